@@ -1,0 +1,40 @@
+# LUMTAS: the main job and its tests.
+#   make          build what exists, sign off every configuration, say what is not built yet
+#   make test     unit tests, then every signoff configuration, then signoff/pending
+# Every tool runs from the repository's root; everything made goes under build/.
+
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
+CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
+
+.PHONY: all cells layout signoff test unit pending clean
+
+all: cells layout
+	@bash tests/run.sh --no-unit $(CONFIGS)
+
+# xschem netlists of the hand-drawn schematics, as subcircuits, into build/cells/.
+cells:
+	@bash xschem/netlist.sh build/cells $(GATES)
+
+# Magic Tcl layouts of the gates on the row template: build/mag/*.mag and build/gds/*.gds.
+layout:
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/gates.tcl </dev/null > build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	@grep -E "^(lt_|layout:)" build/layout.log
+
+signoff: cells layout
+	@for c in $(CONFIGS); do signoff run $$c | tail -1; done
+
+unit:
+	tclsh tests/all.tcl
+
+pending:
+	@cat signoff/pending
+
+test: cells layout
+	@bash tests/run.sh $(CONFIGS)
+
+clean:
+	rm -rf build

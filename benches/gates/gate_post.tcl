@@ -1,0 +1,254 @@
+# gate_post.tcl: the figures of a gate bench, from its ngspice log.
+#
+# Run from the project's root after benches/gates/CELL.sp:
+#   tclsh benches/gates/gate_post.tcl CELL
+# It reads $SIGNOFF_DIR/run.log and $SIGNOFF_VDD (V), and prints:
+#
+#   figure          unit  meaning
+#   level_err_pct   %     worst distance of y from its rail, over vdd
+#   tpd_ns          ns    longest of all tplh and tphl
+#   idd_na          nA    largest |idd| over the input vectors
+#   rf_ratio_max    1     largest tplh/tphl over the inputs
+#   rf_ratio_min    1     least tplh/tphl over the inputs
+#
+# A delay whose measure failed (the output never crossed vdd/2: the gate
+# did not switch) makes tpd_ns and both ratios print as "failed", which
+# signoff judges as a failing figure; the levels and the current are still
+# printed. A missing log, a missing, repeated or garbled measure, a failed
+# level or current measure, a delay that is not positive, an unknown cell
+# or a bad SIGNOFF_VDD stops it with a message on stderr and exit code 1:
+# it never prints a guess.
+
+namespace eval lumtas::gatepost {
+    # Each cell's logic, and its inputs in the order of a vector's bits.
+    variable cells {
+        lt_inv_1   {logic inv  inputs {a}}
+        lt_inv_4   {logic inv  inputs {a}}
+        lt_nand2_1 {logic nand inputs {a b}}
+        lt_nor2_1  {logic nor  inputs {a b}}
+    }
+    # A number as ngspice's .meas prints it; nan and inf are not numbers.
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc lumtas::gatepost::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "unknown cell '$name' (known: [join [dict keys $cells] {, }])"
+    }
+    return [dict get $cells $name]
+}
+
+# The input vectors as bit strings, A first: {0 1} or {00 01 10 11}.
+proc lumtas::gatepost::vectors {cell} {
+    set vectors {{}}
+    foreach input [dict get $cell inputs] {
+        set longer {}
+        foreach vector $vectors {
+            lappend longer ${vector}0 ${vector}1
+        }
+        set vectors $longer
+    }
+    return $vectors
+}
+
+# The level that Y must take for a vector: 0 or 1.
+proc lumtas::gatepost::expected {cell vector} {
+    set bits [split $vector {}]
+    switch -- [dict get $cell logic] {
+        inv  {return [expr {![lindex $bits 0]}]}
+        nand {return [expr {!([lindex $bits 0] && [lindex $bits 1])}]}
+        nor  {return [expr {!([lindex $bits 0] || [lindex $bits 1])}]}
+    }
+    error "cell logic '[dict get $cell logic]' is not known"
+}
+
+# The raw measures that the bench of a cell prints.
+proc lumtas::gatepost::measure_names {cell} {
+    set names {}
+    foreach vector [vectors $cell] {
+        lappend names y_$vector idd_$vector
+    }
+    foreach input [dict get $cell inputs] {
+        lappend names tplh_$input tphl_$input
+    }
+    return $names
+}
+
+# One value, in SI units, from the text of a log, or the word "failed".
+# ngspice 45 prints a failed measure as "Error: measure  NAME ..." and
+# ".meas tran NAME ... failed!", with no value line; "NAME = failed" is
+# taken as failed too.
+proc lumtas::gatepost::measure {text path name} {
+    variable number
+    set words {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*error: measure\\s+$name\\M" $line]
+                || [regexp -nocase "^\\s*\\.meas\\w*\\s+\\w+\\s+$name\\s.*failed!" $line]} {
+            return failed
+        }
+        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S*)" $line -> word]} {
+            lappend words $word
+        }
+    }
+    if {[llength $words] == 0} {
+        error "$path: measure $name is missing"
+    }
+    if {[llength $words] > 1} {
+        error "$path: measure $name is printed [llength $words] times"
+    }
+    set word [lindex $words 0]
+    if {[string equal -nocase $word failed]} {
+        return failed
+    }
+    if {![regexp $number $word] || [scan $word %g value] != 1 || !(abs($value) < Inf)} {
+        error "$path: measure $name is not a number: '$word'"
+    }
+    return $value
+}
+
+# The measures of a cell from the text of its log: a dict, SI units.
+proc lumtas::gatepost::measures {text path cell} {
+    set measures {}
+    foreach name [measure_names $cell] {
+        set value [measure $text $path $name]
+        if {$value eq "failed"} {
+            if {![string match tp* $name]} {
+                error "$path: measure $name failed"
+            }
+            dict set measures $name $value
+            continue
+        }
+        if {[string match tp* $name] && $value <= 0} {
+            error "$path: measure $name is $value s, not a positive delay"
+        }
+        dict set measures $name $value
+    }
+    return $measures
+}
+
+proc lumtas::gatepost::read_log {path} {
+    if {![file isfile $path]} {
+        error "$path: no such log"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The supply in V, from the text of SIGNOFF_VDD.
+proc lumtas::gatepost::supply {word} {
+    variable number
+    if {![regexp $number [string trim $word]] || [scan $word %g vdd] != 1 || !($vdd > 0 && $vdd < Inf)} {
+        error "SIGNOFF_VDD is '$word', not a positive number of volts"
+    }
+    return $vdd
+}
+
+# Worst distance of y from its rail, as a fraction of vdd.
+proc lumtas::gatepost::level_error {cell measures vdd} {
+    set worst {}
+    foreach vector [vectors $cell] {
+        set rail [expr {[expected $cell $vector] * $vdd}]
+        set error [expr {abs([dict get $measures y_$vector] - $rail) / $vdd}]
+        if {$worst eq {} || $error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Longest delay, in s.
+proc lumtas::gatepost::delay {cell measures} {
+    set delays {}
+    foreach input [dict get $cell inputs] {
+        lappend delays [dict get $measures tplh_$input] [dict get $measures tphl_$input]
+    }
+    return [tcl::mathfunc::max {*}$delays]
+}
+
+# Largest |idd| over the vectors, in A.
+proc lumtas::gatepost::supply_current {cell measures} {
+    set currents {}
+    foreach vector [vectors $cell] {
+        lappend currents [expr {abs([dict get $measures idd_$vector])}]
+    }
+    return [tcl::mathfunc::max {*}$currents]
+}
+
+# tplh/tphl of each input, in the order of the inputs.
+proc lumtas::gatepost::rise_fall_ratios {cell measures} {
+    set ratios {}
+    foreach input [dict get $cell inputs] {
+        lappend ratios [expr {[dict get $measures tplh_$input] / [dict get $measures tphl_$input]}]
+    }
+    return $ratios
+}
+
+# True when a delay measure of the cell failed: its output did not switch.
+proc lumtas::gatepost::delay_failed {measures} {
+    dict for {name value} $measures {
+        if {$value eq "failed"} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The figures, each in the unit that its name says; the delay figures are
+# "failed" where a delay measure failed.
+proc lumtas::gatepost::figures {cell measures vdd} {
+    set level [expr {100.0 * [level_error $cell $measures $vdd]}]
+    set current [expr {[supply_current $cell $measures] / 1e-9}]
+    if {[delay_failed $measures]} {
+        lassign {failed failed failed} delay high low
+    } else {
+        set delay [expr {[delay $cell $measures] / 1e-9}]
+        set ratios [rise_fall_ratios $cell $measures]
+        set high [tcl::mathfunc::max {*}$ratios]
+        set low [tcl::mathfunc::min {*}$ratios]
+    }
+    dict create level_err_pct $level tpd_ns $delay idd_na $current rf_ratio_max $high rf_ratio_min $low
+}
+
+# The lines to print, from a cell's name, its log and SIGNOFF_VDD's text.
+proc lumtas::gatepost::report {name path vdd_word} {
+    set cell [cell $name]
+    set vdd [supply $vdd_word]
+    set measures [measures [read_log $path] $path $cell]
+    set lines {}
+    dict for {figure value} [figures $cell $measures $vdd] {
+        if {$value eq "failed"} {
+            lappend lines "$figure = failed"
+        } else {
+            lappend lines [format "%s = %.6g" $figure $value]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc lumtas::gatepost::main {argv} {
+    global env
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/gates/gate_post.tcl CELL"
+        return 2
+    }
+    if {[catch {
+        foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+            if {![info exists env($name)]} {
+                error "$name is not set"
+            }
+        }
+        report [lindex $argv 0] [file join $env(SIGNOFF_DIR) run.log] $env(SIGNOFF_VDD)
+    } text]} {
+        puts stderr "gate_post: $text"
+        return 1
+    }
+    puts $text
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [lumtas::gatepost::main $argv]
+}

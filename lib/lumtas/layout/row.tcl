@@ -1,0 +1,192 @@
+# LUMTAS row template for thick-oxide logic cells (Magic Tcl, run inside magic).
+#
+# One template for every gate: fixed height, VSS rail on met1 at the bottom, VDD rail on met1 at
+# the top, a substrate tap under VSS and an N-well tap under VDD inside each cell. NMOS and PMOS
+# are mvnmos/mvpmos (nfet_g5v0d10v5 / pfet_g5v0d10v5) at L = 0.5 um; poly gates run as columns
+# through both diffusion rows at one pitch, and diffusion between two columns is one terminal.
+# Lengths are in um; Magic's internal grid is 5 nm.
+
+namespace eval lumtas::layout {
+    # Template, um. Rule numbers are the kit's (Magic's sky130A deck names them).
+    variable T [dict create \
+        height     7.20 \
+        rail       0.48 \
+        pitch      0.80 \
+        gate_l     0.50 \
+        cont       0.17 \
+        x_margin   0.33 \
+        n_top      2.20 \
+        p_bot      3.60 \
+        well_bot   3.00 \
+        well_over  0.24 \
+        y_lo       2.40 \
+        y_mid      2.90 \
+        y_hi       3.40 \
+        site       0.48 \
+        poly_over  0.13]
+}
+
+proc lumtas::layout::t {key} {
+    variable T
+    return [dict get $T $key]
+}
+
+# Paint one rectangle of a layer, corners in um.
+proc lumtas::layout::rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# A square contact of the given type centred on (x, y).
+proc lumtas::layout::cut {type x y} {
+    set h [expr {[t cont] / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Centres of as many 0.17 um cuts as fit between lo and hi at the given pitch, with margin m
+# (licon 0.34 um pitch, mcon 0.36 um: mcon.2 spaces them 0.19 um).
+proc lumtas::layout::cut_centres {lo hi m {pitch 0.34}} {
+    set span [expr {$hi - $lo - 2 * $m}]
+    set n [expr {max(1, int(floor(($span - 0.17) / $pitch + 1e-9)) + 1)}]
+    set mid [expr {($lo + $hi) / 2.0}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [expr {$mid + ($i - ($n - 1) / 2.0) * $pitch}]
+    }
+    return $out
+}
+
+# x of terminal k (diffusion between columns k-1 and k) and of gate column k.
+proc lumtas::layout::xc {k} {
+    return [expr {[t x_margin] + 0.145 + $k * [t pitch]}]
+}
+proc lumtas::layout::xg {k} {
+    return [expr {[xc $k] + [t pitch] / 2.0}]
+}
+
+# Width of a cell with n gate columns, rounded up to the placement grid.
+proc lumtas::layout::cell_width {ncol} {
+    set w [expr {[xc $ncol] + 0.145 + [t x_margin]}]
+    set s [t site]
+    return [expr {ceil($w / $s - 1e-9) * $s}]
+}
+
+# Rails, taps and the N-well of a cell of width w.
+proc lumtas::layout::frame {w} {
+    set h [t height]
+    set r [t rail]
+    # VSS: met1 rail, substrate tap and local interconnect under it.
+    rect metal1 0 0 $w $r
+    rect mvpsd 0.20 [expr {$r / 2 - 0.145}] [expr {$w - 0.20}] [expr {$r / 2 + 0.145}]
+    rect locali 0.20 [expr {$r / 2 - 0.165}] [expr {$w - 0.20}] [expr {$r / 2 + 0.165}]
+    foreach x [cut_centres 0.20 [expr {$w - 0.20}] 0.12] {
+        cut mvpsc $x [expr {$r / 2}]
+    }
+    foreach x [cut_centres 0.20 [expr {$w - 0.20}] 0.12 0.36] {
+        cut mcon $x [expr {$r / 2}]
+    }
+    # VDD: met1 rail, N-well tap and local interconnect under it; the well reaches past the top.
+    set yv [expr {$h - $r / 2}]
+    rect nwell 0 [t well_bot] $w [expr {$h + [t well_over]}]
+    rect metal1 0 [expr {$h - $r}] $w $h
+    rect mvnsd [t x_margin] [expr {$yv - 0.145}] [expr {$w - [t x_margin]}] [expr {$yv + 0.145}]
+    rect locali [t x_margin] [expr {$yv - 0.165}] [expr {$w - [t x_margin]}] [expr {$yv + 0.165}]
+    foreach x [cut_centres [t x_margin] [expr {$w - [t x_margin]}] 0.12] {
+        cut mvnsc $x $yv
+    }
+    foreach x [cut_centres [t x_margin] [expr {$w - [t x_margin]}] 0.12 0.36] {
+        cut mcon $x $yv
+    }
+}
+
+# Diffusion rows and gate columns. ncol columns; wn, wp the finger widths.
+# nterm and pterm: one net a terminal (ncol + 1 each); "-" marks a terminal with no contact.
+# Returns a dict: terminal contact spans, for the routing.
+proc lumtas::layout::devices {ncol wn wp nterm pterm} {
+    set x1 [expr {[xc 0] - 0.145}]
+    set x2 [expr {[xc $ncol] + 0.145}]
+    set nb [expr {[t n_top] - $wn}]
+    set pt [expr {[t p_bot] + $wp}]
+    rect mvndiff $x1 $nb $x2 [t n_top]
+    rect mvpdiff $x1 [t p_bot] $x2 $pt
+    set hl [expr {[t gate_l] / 2.0}]
+    for {set k 0} {$k < $ncol} {incr k} {
+        set g [xg $k]
+        rect poly [expr {$g - $hl}] [expr {$nb - [t poly_over]}] [expr {$g + $hl}] [expr {$pt + [t poly_over]}]
+    }
+    set spans [dict create]
+    foreach row {n p} terms [list $nterm $pterm] lo [list $nb [t p_bot]] hi [list [t n_top] $pt] type {mvndc mvpdc} {
+        for {set k 0} {$k <= $ncol} {incr k} {
+            set net [lindex $terms $k]
+            if {$net eq "-"} continue
+            set ys [cut_centres $lo $hi 0.06]
+            foreach y $ys {
+                cut $type [xc $k] $y
+            }
+            dict set spans $row$k [list [expr {[lindex $ys 0] - 0.165}] [expr {[lindex $ys end] + 0.165}]]
+        }
+    }
+    return $spans
+}
+
+# A vertical local-interconnect strip at terminal k, over its contacts and out to y1..y2.
+proc lumtas::layout::li_strip {spans key y1 y2} {
+    lassign [dict get $spans $key] lo hi
+    set k [string range $key 1 end]
+    set x [xc $k]
+    rect locali [expr {$x - 0.085}] [expr {min($lo, $y1)}] [expr {$x + 0.085}] [expr {max($hi, $y2)}]
+}
+
+# Terminal k of a row strapped to its rail.
+proc lumtas::layout::to_rail {spans key} {
+    set r [t rail]
+    if {[string index $key 0] eq "n"} {
+        li_strip $spans $key [expr {$r / 2}] [expr {$r / 2}]
+    } else {
+        set yv [expr {[t height] - $r / 2}]
+        li_strip $spans $key $yv $yv
+    }
+}
+
+# li to met1 at (x, y), with the met1 landing given as half-sizes (met1.5: 0.06 um one way).
+proc lumtas::layout::mcon_at {x y {hx 0.115} {hy 0.2}} {
+    cut mcon $x $y
+    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# A poly contact on gate column k at y_mid, with its li pad and a met1 pad.
+proc lumtas::layout::gate_pin {k} {
+    set g [xg $k]
+    set y [t y_mid]
+    cut polycont $g $y
+    rect locali [expr {$g - 0.085}] [expr {$y - 0.165}] [expr {$g + 0.085}] [expr {$y + 0.165}]
+    mcon_at $g $y
+}
+
+# A met1 wire of width 0.23 um between two points on one axis.
+proc lumtas::layout::m1_wire {x1 y1 x2 y2} {
+    set h 0.115
+    rect metal1 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# A poly bar joining gate columns k1..k2 at y_mid.
+proc lumtas::layout::poly_bar {k1 k2} {
+    set hl [expr {[t gate_l] / 2.0}]
+    set y [t y_mid]
+    rect poly [expr {[xg $k1] - $hl}] [expr {$y - 0.2}] [expr {[xg $k2] + $hl}] [expr {$y + 0.2}]
+}
+
+# A pin: a label on met1 at (x, y), made a port in the given order.
+proc lumtas::layout::pin {name x y index} {
+    box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
+        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
+    label $name c metal1
+    port make $index
+}
+
+# Rail pins at mid-width.
+proc lumtas::layout::rail_pins {w vdd_index vss_index} {
+    set r [t rail]
+    pin VDD [expr {$w / 2}] [expr {[t height] - $r / 2}] $vdd_index
+    pin VSS [expr {$w / 2}] [expr {$r / 2}] $vss_index
+}

@@ -1,0 +1,12 @@
+# xschemrc for LUMTAS.
+# Loads the SKY130A kit's xschemrc ($PDK_ROOT/sky130A/libs.tech/xschem/xschemrc),
+# then appends this folder, so project cells are found as gates/lt_inv_1.sym and so on.
+# Use: xschem --rcfile xschem/xschemrc xschem/gates/lt_inv_1.sch   (from the repo root)
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+  puts stderr "xschemrc: PDK_ROOT is not set; it must name the folder that holds sky130A"
+  return
+}
+source $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

@@ -1,0 +1,82 @@
+# LUMTAS
+
+LUMTAS sizes a current-source time-difference amplifier (TDA) for serial-link test chips from a
+written specification. It writes the amplifier's xschem schematic, its ngspice benches and its
+Magic layout on SKY130A thick-oxide devices (g5v0d10v5, VDD 3.0 to 3.6 V, -40 to 125 C), and
+proves every figure it predicts on the extracted block. It is for test-chip designers who read a
+sampling-phase error of a few hundred picoseconds with a slow coarse TDC behind the amplifier.
+
+The plan is in the architecture document (shared with the project); its known faults and their
+fixes are in the design review, and `docs/review.md` tracks each finding here.
+
+## Two commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
+| `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
+
+Today `make` builds and signs off the thick-oxide gates only. Not built yet, and listed row by row
+in `signoff/pending`: the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element
+`lt_delay`, the specification reader and equation layer, the gm/ID tables, the schematic and bench
+writer, the arrays and MiM capacitors, the gain prediction and the datasheet.
+
+Other targets: `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
+build/gds), `make signoff`, `make unit`, `make pending`.
+
+## Tools it runs on
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcllib | the tool, the bench post-scripts and the tests |
+| xschem 3.4 | schematics and their netlists (`xschem/netlist.sh`, batch, with `xschem/xschemrc`) |
+| Magic 8.3 | layout generators (`lib/lumtas/layout/*.tcl`) and extraction |
+| ngspice 45 | every bench |
+| netgen, KLayout | LVS and DRC, run by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners on the extracted netlists, the planted faults and the lock |
+| gnuplot | plots in the docs |
+
+The kit is SKY130A under `$PDK_ROOT`; models come from `libs.tech/combined/sky130.lib.spice`.
+`.ci/run` installs tcl, tcllib and gnuplot and checks that magic, xschem, ngspice, netgen,
+klayout and signoff are on PATH.
+
+**Only a run whose last line reads `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`; that is not signed off, and no release is cut
+while `signoff/pending` holds a row.
+
+## Sign-off configurations
+
+| config | cells | limits |
+|---|---|---|
+| `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
+| `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
+| `signoff/tda.toml` | lt_tda, lt_encoder (not drawn yet) | the specification's, locked: `signoff/tda.limits.toml` |
+
+The locked limits and the locked open list live outside the repository; the project keeps equal
+copies (`signoff lock` compares them) and may only drop or narrow locked rows of
+`signoff/pending`, or add rows whose reason starts with `tool:`.
+
+## The thick-oxide gates
+
+| cell | NMOS W/L (um) | PMOS W/L (um) | size (um) |
+|---|---|---|---|
+| lt_inv_1 | 1.0/0.5 | 2.8/0.5 | 1.92 x 7.20 |
+| lt_inv_4 | 4 x 1.0/0.5 | 4 x 2.8/0.5 | 4.32 x 7.20 |
+| lt_nand2_1 | 1.4/0.5 in series | 2.8/0.5 in parallel | 2.88 x 7.20 |
+| lt_nor2_1 | 2 x 0.65/0.5 a input, in parallel | two stacks of 2.8/0.5 in series | 4.32 x 7.20 |
+
+All share one row template: height 7.20 um, VSS and VDD rails on met1 (0.48 um), a substrate tap
+under VSS and an N-well tap under VDD inside each cell, pins A, B, Y on met1 labels. Figures and
+the run that made them: `runs/`.
+
+## Layout of the repository
+
+```
+bin/ lib/lumtas/          the tool (lib/lumtas/layout/: Magic Tcl)
+xschem/                   hand-drawn schematics and symbols, the rc file, the netlister
+benches/                  ngspice benches and their post-scripts
+signoff/                  configurations, locked limits, the open list
+tests/                    tcltest suites, fixtures, planted faults (faults/*.patch)
+docs/ runs/               the review table; short reports of sign-off runs
+build/                    everything made; never committed
+```
