@@ -19,4 +19,4 @@ show it fixed, and where it stands. A row is closed only by the test or run it n
 
 | run | what | CPU time |
 |---|---|---|
-| runs/2026-12-21-cells.md | `signoff run signoff/cells.toml`: four gates, 5 corners x 2 VDD x 2 temperatures, four faults | see the run report |
+| runs/2026-12-21-cells.md | `make test` at 6906c14: signoff/cells.toml (four gates, 5 corners x 2 VDD x 2 temperatures and tt, four faults), tda and delay open | 7 min 16 s user for the whole `make test` (1 min 31 s wall on 8 cores); ngspice 35 to 103 s a bench |
