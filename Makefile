@@ -8,7 +8,7 @@ MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells layout signoff test unit pending clean
+.PHONY: all cells layout signoff test test-opoint unit pending clean
 
 all: cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
@@ -29,6 +29,11 @@ signoff: cells layout
 
 unit:
 	tclsh tests/all.tcl
+
+# Use case 2: the equation layer, the reader and `lumtas opoint`, with the ideal-core second
+# simulation. A failure prints tcltest's '==== NAME FAILED' (e.g. opoint-gain FAILED).
+test-opoint:
+	tclsh tests/all.tcl -file "equations.test spec.test opoint.test"
 
 pending:
 	@cat signoff/pending

@@ -22,6 +22,15 @@ else
     failed=$((failed + f))
   fi
 fi
+if [ -f tests/misses.test ]; then
+  echo "== listed misses (tests/misses.test): cases not met yet; none counts as a failure"
+  tclsh tests/all.tcl -file misses.test -notfile "" > build/misses.out 2>&1
+  grep -E '^==== [^ ]+ FAILED$' build/misses.out | sed -E 's/^==== ([^ ]+) FAILED$/miss: \1/'
+  grep -E '^---- Result was:$' -A1 build/misses.out | grep -vE '^(---- Result was:|--)$' | sed 's/^/  measured: /'
+  line=$(grep -E '^all\.tcl:[[:space:]]+Total' build/misses.out | tail -1)
+  [ -n "$line" ] || echo "misses: tcltest printed no summary (see build/misses.out)"
+  echo "${line:-no summary}"
+fi
 for config in "$@"; do
   name=$(basename "$config" .toml)
   echo "== signoff run $config"

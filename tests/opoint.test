@@ -1,0 +1,73 @@
+# opoint.test: `lumtas opoint` and `lumtas help`, run as a user runs them.
+#
+# Use case 2: the TDA paper's operating point (C = 1 pF, V_Href = 0.7 V, t_off = 640 ps,
+# I_B01 = 94 uA, I_B02 = 19.6 uA, I_B03 = 227.3 uA). By hand (architecture, section 2):
+#   G         = (94 + 227.3)/19.6                       = 16.39
+#   dt_IN,max = 0.7 pC/321.3 uA - 0.64 ns               = 1.539 ns
+#   t_MSUS    = (0.7 pC - 301.7 uA x 0.64 ns)/19.6 uA   = 25.87 ns
+#   t_MIN     = 2 t_MSUS                                 = 51.7 ns
+#   f_MAX     = 1/t_MIN                                  = 19.3 MHz
+# The paper prints 1575 ps for the limit (section 3); the report shows it as a compared figure.
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set lumtas [file join $root bin lumtas]
+
+# Runs bin/lumtas from the project's root; returns {exit-code stdout+stderr}.
+proc lumtas {args} {
+    set here [pwd]
+    cd $::root
+    set code [catch {exec tclsh $::lumtas {*}$args 2>@1} out options]
+    cd $here
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} {set status 1}
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $status $out]
+    }
+    return [list 0 $out]
+}
+
+test opoint-cli-figures {lumtas opoint on the paper's point prints the hand-calculated figures} -body {
+    lassign [lumtas opoint specs/opoint_paper.tcl] code out
+    list $code \
+        [regexp {gain G\s+16\.39\M} $out] \
+        [regexp {dt_IN,max\s+1\.539 ns\M} $out] \
+        [regexp {t_MSUS\s+25\.9 ns\M} $out] \
+        [regexp {t_MIN\s+51\.7 ns\M} $out] \
+        [regexp {f_MAX\s+19\.3 MHz\M} $out]
+} -result {0 1 1 1 1 1}
+
+test opoint-cli-compared {the paper's 1575 ps stands beside the computed limit, marked as compared} -body {
+    lassign [lumtas opoint specs/opoint_paper.tcl] code out
+    regexp -line {^.*dt_IN,max\s+1\.539 ns\s+compared: the TDA paper prints 1575 ps.*used for nothing$} $out
+} -result 1
+
+test opoint-cli-wrong-kind {a specification of kind tda is refused} -body {
+    lassign [lumtas opoint specs/tda_g16.tcl] code out
+    list $code [string match "*kind opoint*" $out]
+} -result {1 1}
+
+test opoint-cli-missing-file {a missing specification fails, naming the file} -body {
+    lassign [lumtas opoint specs/no_such_spec.tcl] code out
+    list $code [string match "*specs/no_such_spec.tcl*" $out]
+} -result {1 1}
+
+test opoint-cli-usage {opoint without a specification fails with its usage} -body {
+    lumtas opoint
+} -result {1 {lumtas: usage: lumtas opoint SPEC}}
+
+test help-lists-commands {lumtas help lists opoint and help} -body {
+    lassign [lumtas help] code out
+    list $code [regexp -line {^  opoint } $out] [regexp -line {^  help } $out]
+} -result {0 1 1}
+
+test unknown-command {an unknown subcommand fails} -body {
+    lassign [lumtas frobnicate] code out
+    list $code [string match "*unknown command 'frobnicate'*" $out]
+} -result {1 1}
+
+cleanupTests

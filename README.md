@@ -16,13 +16,41 @@ fixes are in the design review, and `docs/review.md` tracks each finding here.
 | `make` | the main job: netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
-Today `make` builds and signs off the thick-oxide gates only. Not built yet, and listed row by row
-in `signoff/pending`: the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element
-`lt_delay`, the specification reader and equation layer, the gm/ID tables, the schematic and bench
-writer, the arrays and MiM capacitors, the gain prediction and the datasheet.
+Today `make` builds and signs off the thick-oxide gates only; `bin/lumtas opoint` reproduces the
+published operating point. Not built yet, and listed row by row in `signoff/pending`: the
+amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the gm/ID tables, the
+schematic and bench writer, the arrays and MiM capacitors, the gain prediction and the datasheet.
 
 Other targets: `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
-build/gds), `make signoff`, `make unit`, `make pending`.
+build/gds), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
+`bin/lumtas` (`bin/lumtas help` lists its subcommands).
+
+## Reproduce the published operating point
+
+Use case 2: the equation layer against "A 13.73 ns Input Time Range TDA Design Based on Adjustable
+Current Sources Using 40-nm CMOS Process" (the TDA paper), section 3, eqs. 3, 8 and 10 to 12.
+
+```
+$ bin/lumtas opoint specs/opoint_paper.tcl
+Operating point of specs/opoint_paper.tcl (the TDA paper, eqs. 3, 8, 10 to 12)
+  gain G                     16.39
+  input limit dt_IN,max      1.539 ns   compared: the TDA paper prints 1575 ps (section 3); used for nothing
+  t_MSUS                     25.9 ns
+  t_MIN                      51.7 ns
+  f_MAX                      19.3 MHz
+```
+
+By hand: G = 321.3/19.6 = 16.39; dt_IN,max = 0.7 pC/321.3 uA - 0.64 ns = 1.539 ns;
+t_MIN = 2 (0.7 pC - 301.7 uA x 0.64 ns)/19.6 uA = 51.7 ns. The paper prints 1575 ps for the
+limit; the tool shows it as a compared figure and uses it for nothing. `make test-opoint` runs
+the equation, reader and command tests, and the second simulation: an ngspice model of the core
+built from ideal sources and switches (`benches/ideal/`, a bench, not a block) at the paper's
+point, dt = 130 ps and 1.57 ns as in its Figs. 15 and 16.
+
+A specification is a Tcl dict file (`specs/*.tcl`), read in a safe interpreter: one `key value`
+pair a line, SPICE suffixes (`640p`, `19.6uA`, `5megHz`: M is milli), each value with its unit
+or suffix. An unknown, missing or repeated key, an odd word count, a value split across two lines,
+or a value out of its range or without its unit stops the tool with file, line and key.
 
 ## Tools it runs on
 
