@@ -8,10 +8,21 @@ MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells layout signoff test test-opoint unit pending clean
+.PHONY: all cells layout gmid gmid-plots signoff test test-opoint unit pending clean
 
 all: cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
+
+# gm/ID tables (2 devices x 5 corners, each one ngspice run looping 3 temperatures and 5 L) and
+# the Pelgrom fits of a fixed-seed pair Monte Carlo at tt_mm, under build/gmid/. Runs before
+# anything that sizes. LUMTAS_JOBS sets how many ngspice runs go side by side (default: nproc).
+gmid:
+	tclsh bin/lumtas gmid
+	tclsh bin/lumtas mismatch
+
+# The plots of docs/gmid.md, from the tables: docs/gmid_nfet.png and docs/gmid_pfet.png.
+gmid-plots: gmid
+	gnuplot docs/gmid.gp
 
 # xschem netlists of the hand-drawn schematics, as subcircuits, into build/cells/.
 cells:

@@ -1,20 +1,29 @@
 # lumtas: the command line of the tool. `lumtas help` lists the subcommands.
 
 package require lumtas::opoint
+package require lumtas::gmid
+package require lumtas::mismatch
 package provide lumtas 0.1
 
 namespace eval lumtas {
+    # name -> {arguments what}
     variable commands {
-        opoint {SPEC        print the gain, dt_IN,max, t_MSUS, t_MIN and f_MAX of an opoint specification}
-        help   {            list the subcommands}
+        opoint   {SPEC
+                  "print the gain, dt_IN,max, t_MSUS, t_MIN and f_MAX of an opoint specification"}
+        gmid     {"[--jobs N] [--out DIR]"
+                  "sweep both thick-oxide devices (tt ss ff sf fs, -40 27 125 C, five L); write the gm/ID tables"}
+        mismatch {"[--jobs N] [--out DIR] [--seed N]"
+                  "fixed-seed pair Monte Carlo at tt_mm; fit A_VT and A_beta into mismatch.csv"}
+        help     {"" "list the subcommands"}
     }
 }
 
 proc lumtas::help {} {
     variable commands
     set lines [list "usage: lumtas COMMAND ARGS" "" "commands:"]
-    dict for {name text} $commands {
-        lappend lines [format "  %-7s %s" $name $text]
+    dict for {name entry} $commands {
+        lassign $entry arguments what
+        lappend lines [format "  %-9s %-34s %s" $name $arguments $what]
     }
     return [join $lines \n]
 }
@@ -23,6 +32,7 @@ proc lumtas::help {} {
 proc lumtas::main {argv} {
     set command [lindex $argv 0]
     set args [lrange $argv 1 end]
+    set status 0
     if {[catch {
         switch -- $command {
             opoint {
@@ -30,6 +40,12 @@ proc lumtas::main {argv} {
                     error "usage: lumtas opoint SPEC"
                 }
                 puts [lumtas::opoint::report [lindex $args 0]]
+            }
+            gmid {
+                set status [lumtas::gmid::main $args]
+            }
+            mismatch {
+                set status [lumtas::mismatch::main $args]
             }
             help - -h - --help {
                 puts [help]
@@ -43,5 +59,5 @@ proc lumtas::main {argv} {
         puts stderr "lumtas: $message"
         return 1
     }
-    return 0
+    return $status
 }

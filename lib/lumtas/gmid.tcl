@@ -1,0 +1,833 @@
+# gmid.tcl: gm/ID tables of the thick-oxide devices per corner and temperature, and their lookups.
+#
+# `lumtas gmid [--jobs N] [--out DIR]` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners
+# tt ss ff sf fs: one ngspice run a device and corner (the LUMTAS design review, DR6), each in its
+# own folder DIR/runs/DEVICE_CORNER/ with a .spiceinit holding it to one thread, up to N at once
+# (N: --jobs, else LUMTAS_JOBS, else the core count from nproc). Each run loops the temperatures
+# and lengths inside .control (benches/gmid/sweep.sp). DIR is build/gmid by default.
+#
+# Tables, one a device and corner, DIR/DEVICE_CORNER.csv: `#` comment lines (device, corner, W,
+# sweeps, the command), then a header line and one row a point. Magnitudes for the PMOS.
+#
+#   column           unit   what
+#   sweep            -      vgs: VGS swept at a fixed VDS; vds: VDS swept at a fixed VGS
+#   temp_C           C      temperature
+#   L_um             um     drawn length
+#   vds_V vgs_V      V      |VDS|, |VGS| (source and bulk tied)
+#   id_w_A_per_m     A/m    |ID| / W (1 A/m = 1 uA/um)
+#   gm_id_per_V      1/V    gm / ID
+#   gds_id_per_V     1/V    gds / ID
+#   vdsat_V          V      BSIM4 vdsat
+#   cgg_w_F_per_m    F/m    BSIM4 cgg / W
+#   vth_V            V      BSIM4 vth
+#
+# The VGS sweep runs from 0 V; the VDS sweeps from 25 mV, as at VDS = 0 ID is 0 and gm/ID and
+# gds/ID have no value.
+#
+# DIR/stamp.txt says which command made the tables, when, with which ngspice, and the CPU and
+# wall time of each run. A run that fails (non-zero exit, a missing output file, a line that does
+# not parse, a point with ID or gm not positive) is an error that names the run; its table is not
+# written and `main` returns 1.
+#
+# Lookups, pure Tcl, SI units (L in m, ID/W in A/m, cgg/W in F/m, temperatures in C):
+#   lumtas::gmid::load PATH                  -> a table (a dict)
+#   lumtas::gmid::at_vgs TABLE temp L vgs    -> dict of the VGS sweep's point at that VGS
+#   lumtas::gmid::at_gmid TABLE temp L gm_id -> the same at that gm/ID
+# Temperature and L are the table's axes: a value not in the table is an error (no
+# interpolation between temperatures or lengths). Along the VGS sweep, ID/W is interpolated
+# geometrically (linear in ln ID/W) and the other columns linearly. gm/ID is looked up on the
+# branch above its last peak: from the highest VGS of the sweep down to the last VGS at which
+# gm/ID still rises, where gm/ID falls strictly as VGS rises. Below that peak the kit's models
+# give gm/ID that falls and rises again in weak inversion (e.g. nfet tt, L = 1 um, 27 C: 17.6 /V
+# at VGS = 0 V, 18.2 /V near 0.8 V), so a gm/ID there has more than one VGS. A gm/ID above the
+# branch's peak or below its end, a VGS outside the sweep, is an error naming the value and the
+# table's span: never an extrapolation.
+
+package require Tcl 8.6
+package provide lumtas::gmid 0.1
+
+namespace eval lumtas::gmid {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable template [file join $root benches gmid sweep.sp]
+    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
+    variable corners {tt ss ff sf fs}
+    # The sweep plan, magnitudes; the PMOS gets negative voltages. W and L in um (the kit's
+    # scale), voltages in V, temperatures in C.
+    variable plan {
+        W          10
+        lengths    {0.5 0.8 1 2 4}
+        temps      {-40 27 125}
+        vds        1.65
+        vgs_stop   3.6
+        vgs_step   0.01
+        vds_start  0.025
+        vds_stop   3.6
+        vds_step   0.025
+        vgsd_start 1
+        vgsd_stop  3
+        vgsd_step  0.5
+    }
+    # The table's columns: name in the file -> {name inside, factor from the file's unit to SI}.
+    variable columns {
+        sweep         {sweep  {}}
+        temp_C        {temp   1}
+        L_um          {L      1e-6}
+        vds_V         {vds    1}
+        vgs_V         {vgs    1}
+        id_w_A_per_m  {id_w   1}
+        gm_id_per_V   {gm_id  1}
+        gds_id_per_V  {gds_id 1}
+        vdsat_V       {vdsat  1}
+        cgg_w_F_per_m {cgg_w  1}
+        vth_V         {vth    1}
+    }
+    # The quantities of a curve, in the columns' order (load lists them in this order too).
+    variable quantities {vds vgs id_w gm_id gds_id vdsat cgg_w vth}
+    # The vectors each wrdata file holds, after its scale (v-sweep).
+    variable vectors {v(g) v(d) id gm gds vdsat cgg vth}
+    # Their names inside.
+    variable names {vg vd id gm gds vdsat cgg vth}
+    # Runs in flight: run name -> dict of its channel, folder and device; the results of those
+    # done, and their count.
+    variable flight {}
+    variable results {}
+    variable done 0
+}
+
+# --- Errors ---
+
+# Raises a gm/ID error with the code {LUMTAS GMID WHAT}.
+proc lumtas::gmid::Fail {what text} {
+    return -code error -errorcode [list LUMTAS GMID $what] $text
+}
+
+# 1 when $word is a finite number (not nan, not inf), else 0.
+proc lumtas::gmid::Finite {word} {
+    expr {[string is double -strict $word] && ![catch {expr {abs($word) < Inf}} finite] && $finite}
+}
+
+# A finite number, or an error naming what it is.
+proc lumtas::gmid::Number {name value unit} {
+    if {![Finite $value]} {
+        Fail NUMBER "$name is '$value', not a finite number of $unit"
+    }
+    return [expr {double($value)}]
+}
+
+# --- The deck ---
+
+# The text of a file; a missing file is an error naming it.
+proc lumtas::gmid::Slurp {path} {
+    if {![file isfile $path]} {
+        Fail FILE "$path: no such file"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc lumtas::gmid::Write {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+# +1 for the NMOS, -1 for the PMOS: the sign of its gate and drain voltages.
+proc lumtas::gmid::Polarity {device} {
+    switch -glob -- $device {
+        nfet_* {return 1}
+        pfet_* {return -1}
+    }
+    Fail DEVICE "unknown device '$device': nfet_... or pfet_..."
+}
+
+# The kit's combined model library, from PDK_ROOT.
+proc lumtas::gmid::Models {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        Fail MODELS "PDK_ROOT is not set: the models are \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        Fail MODELS "$path: no such file (PDK_ROOT=$env(PDK_ROOT))"
+    }
+    return $path
+}
+
+# The text of the template at $path with each @NAME@ of $map replaced outside comment lines. A
+# token left over is an error.
+proc lumtas::gmid::Fill {path map} {
+    set lines {}
+    foreach line [split [Slurp $path] \n] {
+        if {[string index $line 0] ne "*"} {
+            set line [string map $map $line]
+            if {[regexp {@[A-Z0-9_]+@} $line token]} {
+                Fail DECK "$path: token $token has no value"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# The sweep deck of one device and corner (benches/gmid/sweep.sp filled from the plan).
+proc lumtas::gmid::deck {device corner models} {
+    variable template
+    variable plan
+    set s [Polarity $device]
+    dict with plan {}
+    Fill $template [list @MODELS@ $models @CORNER@ $corner @DEVICE@ sky130_fd_pr__$device \
+        @W@ $W @L0@ [lindex $lengths 0] @LENGTHS@ $lengths @TEMPS@ $temps \
+        @VDS@ [expr {$s * $vds}] \
+        @VGS_STOP@ [expr {$s * $vgs_stop}] @VGS_STEP@ [expr {$s * $vgs_step}] \
+        @VDS_START@ [expr {$s * $vds_start}] @VDS_STOP@ [expr {$s * $vds_stop}] \
+        @VDS_STEP@ [expr {$s * $vds_step}] \
+        @VGSD_START@ [expr {$s * $vgsd_start}] @VGSD_STOP@ [expr {$s * $vgsd_stop}] \
+        @VGSD_STEP@ [expr {$s * $vgsd_step}]]
+}
+
+# A direct .op of one device (benches/gmid/op.sp) in the folder $dir: temperature $temp (C),
+# length $L and width $W (m), |VGS| $vgs and |VDS| $vds (V). Returns a dict of id (A), id_w
+# (A/m), gm, gds (S), vdsat, vth (V) and cgg (F), magnitudes. A missing ngspice, a non-zero exit
+# or a quantity it did not print as a number is an error naming the folder.
+proc lumtas::gmid::operating_point {device corner temp L W vgs vds dir} {
+    variable root
+    set s [Polarity $device]
+    foreach {name value unit} [list temperature $temp C L $L m W $W m VGS $vgs V VDS $vds V] {
+        Number $name $value $unit
+    }
+    set models [Models]
+    file mkdir $dir
+    Write [file join $dir op.sp] [Fill [file join $root benches gmid op.sp] [list \
+        @MODELS@ $models @CORNER@ $corner @DEVICE@ sky130_fd_pr__$device @TEMP@ $temp \
+        @L@ [format %.9g [expr {$L * 1e6}]] @W@ [format %.9g [expr {$W * 1e6}]] \
+        @VGS@ [format %.9g [expr {$s * $vgs}]] @VDS@ [format %.9g [expr {$s * $vds}]]]]
+    Write [file join $dir .spiceinit] "set num_threads=1\n"
+    set log [file join $dir op.log]
+    set saved [pwd]
+    cd $dir
+    try {
+        exec ngspice -b op.sp >& op.log
+    } trap {POSIX ENOENT} {} {
+        Fail RUN "$dir: ngspice is not on PATH"
+    } trap CHILDSTATUS {- options} {
+        Fail RUN "$dir: ngspice exited with status [lindex [dict get $options -errorcode] 2]: see $log"
+    } finally {
+        cd $saved
+    }
+    set text [Slurp $log]
+    if {![regexp -line {^gmid op done$} $text]} {
+        Fail OUTPUT "$log: the deck did not reach its end (no 'gmid op done')"
+    }
+    set point {}
+    foreach name {id gm gds vdsat vth cgg} {
+        set pattern [format {^@m\.xm1\.msky130_fd_pr__%s\[%s\] = (\S+)\s*$} $device $name]
+        if {![regexp -line $pattern $text -> word]} {
+            Fail OUTPUT "$log: no value of $name"
+        }
+        if {![Finite $word]} {
+            Fail OUTPUT "$log: $name is '$word', not a number"
+        }
+        dict set point $name [expr {abs($word)}]
+    }
+    dict set point id_w [expr {[dict get $point id] / $W}]
+    return $point
+}
+
+# --- A run's output ---
+
+# The number of points from a to b by step (both ends in), from the plan's magnitudes.
+proc lumtas::gmid::Count {a b step} {
+    return [expr {int(round(($b - $a) / $step)) + 1}]
+}
+
+# The rows of one wrdata file: a list of dicts {vgs vds id gm gds vdsat cgg vth}, magnitudes.
+# The header must name the scale and the plan's vectors; each row holds nine finite numbers;
+# ID and gm must be positive. $run names the run in every error.
+proc lumtas::gmid::Wrdata {run path device polarity} {
+    variable vectors
+    variable names
+    if {![file isfile $path]} {
+        Fail OUTPUT "run $run: [file tail $path]: missing (see [file join [file dirname $path] run.log])"
+    }
+    set model m.xm1.msky130_fd_pr__$device
+    set expected [list v-sweep]
+    foreach name $vectors {
+        if {[string match v(*) $name]} {
+            lappend expected $name
+        } else {
+            lappend expected @$model\[$name\]
+        }
+    }
+    set rows {}
+    set number 0
+    foreach line [split [Slurp $path] \n] {
+        incr number
+        set where "run $run: [file tail $path]:$number"
+        if {[string trim $line] eq ""} continue
+        if {$number == 1} {
+            if {[regexp -all -inline {\S+} $line] ne $expected} {
+                Fail OUTPUT "$where: header is '[string trim $line]', expected '$expected'"
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $expected]} {
+            Fail OUTPUT "$where: [llength $words] words, expected [llength $expected]: '[string trim $line]'"
+        }
+        set values {}
+        foreach word [lrange $words 1 end] vector $vectors name $names {
+            if {![Finite $word]} {
+                Fail OUTPUT "$where: $vector is '$word', not a number"
+            }
+            lappend values $name $word
+        }
+        dict with values {
+            if {!($id > 0) || !($gm > 0)} {
+                Fail OUTPUT "$where: ID is $id A and gm $gm S: both must be positive"
+            }
+            lappend rows [dict create vgs [expr {$polarity * $vg + 0.0}] vds [expr {$polarity * $vd + 0.0}] \
+                id $id gm $gm gds [expr {abs($gds)}] vdsat [expr {abs($vdsat)}] \
+                cgg [expr {abs($cgg)}] vth [expr {abs($vth)}]]
+        }
+    }
+    if {$number == 0 || ![llength $rows]} {
+        Fail OUTPUT "run $run: [file tail $path]: no points"
+    }
+    return $rows
+}
+
+# The table rows of one finished run in $dir, as CSV lines, in the plan's order. Every file the
+# plan asks for must be there with its full count of points at the planned voltages.
+proc lumtas::gmid::read_run {run dir device} {
+    variable plan
+    dict with plan {}
+    set polarity [Polarity $device]
+    set log [file join $dir run.log]
+    set text [Slurp $log]
+    if {![regexp -line {^gmid sweep done$} $text]} {
+        Fail OUTPUT "run $run: $log: the deck did not reach its end (no 'gmid sweep done')"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        Fail OUTPUT "run $run: $log: [string trim $line]"
+    }
+    set w [expr {$W * 1e-6}]
+    set nvgs [Count 0 $vgs_stop $vgs_step]
+    set nvds [Count $vds_start $vds_stop $vds_step]
+    set nvgsd [Count $vgsd_start $vgsd_stop $vgsd_step]
+    set lines {}
+    foreach t $temps {
+        foreach l $lengths {
+            foreach sweep {vgs vds} {
+                set file [file join $dir ${sweep}_t${t}_l${l}.txt]
+                set rows [Wrdata $run $file $device $polarity]
+                set count [expr {$sweep eq "vgs" ? $nvgs : $nvds * $nvgsd}]
+                if {[llength $rows] != $count} {
+                    Fail OUTPUT "run $run: [file tail $file]: [llength $rows] points, the plan has $count"
+                }
+                set k 0
+                foreach row $rows {
+                    lassign [dict values $row] g d id gm gds vdsat cgg vth
+                    if {$sweep eq "vgs"} {
+                        set want_g [expr {$k * $vgs_step}]
+                        set want_d $vds
+                    } else {
+                        set want_g [expr {$vgsd_start + ($k / $nvds) * $vgsd_step}]
+                        set want_d [expr {$vds_start + ($k % $nvds) * $vds_step}]
+                    }
+                    if {abs($g - $want_g) > 1e-6 || abs($d - $want_d) > 1e-6} {
+                        Fail OUTPUT "run $run: [file tail $file]: point [expr {$k + 1}] is at VGS $g V, VDS $d V; the plan's is VGS $want_g V, VDS $want_d V"
+                    }
+                    lappend lines [format %s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g \
+                        $sweep $t $l $d $g [expr {$id / $w}] [expr {$gm / $id}] [expr {$gds / $id}] \
+                        $vdsat [expr {$cgg / $w}] $vth]
+                    incr k
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+# The table's text: comment lines, the header, the rows.
+proc lumtas::gmid::Table {device corner models command lines} {
+    variable plan
+    variable columns
+    dict with plan {}
+    set head [list \
+        "# gm/ID table: sky130_fd_pr__$device, corner $corner, W = $W um, nf = 1; magnitudes" \
+        "# made by `$command` (lib/lumtas/gmid.tcl, deck benches/gmid/sweep.sp), models [Relative $models] $corner" \
+        "# sweep vgs: VGS 0 to $vgs_stop V by $vgs_step V at VDS $vds V; sweep vds: VDS $vds_start to $vds_stop V by $vds_step V at VGS $vgsd_start to $vgsd_stop V by $vgsd_step V" \
+        "# temperatures $temps C; lengths $lengths um; source and bulk tied" \
+        [join [dict keys $columns] ,]]
+    return [join [concat $head $lines] \n]\n
+}
+
+# A path under the project's root written from the root, e.g. build/gmid/nfet_g5v0d10v5_tt.csv.
+proc lumtas::gmid::Shown {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# A path under PDK_ROOT written as $PDK_ROOT/...
+proc lumtas::gmid::Relative {path} {
+    global env
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set top [file normalize $env(PDK_ROOT)]
+        if {[string first $top/ [file normalize $path]] == 0} {
+            return "\$PDK_ROOT/[string range [file normalize $path] [string length $top/] end]"
+        }
+    }
+    return $path
+}
+
+# --- Runs side by side ---
+
+# Starts one run in $dir (already holding sweep.sp and .spiceinit): ngspice under bash's `time`,
+# its output in run.log, the times in time.txt. Returns the pipe's channel.
+proc lumtas::gmid::Start {dir} {
+    set script {export OMP_NUM_THREADS=1; TIMEFORMAT='cpu_s %3U %3S wall_s %3R'; { time ngspice -b sweep.sp > run.log 2>&1 ; } 2> time.txt}
+    set saved [pwd]
+    cd $dir
+    try {
+        set channel [open |[list bash -c $script] r]
+    } finally {
+        cd $saved
+    }
+    fconfigure $channel -blocking 0
+    return $channel
+}
+
+# The CPU (user + system) and wall seconds of a finished run, from its time.txt.
+proc lumtas::gmid::Times {run dir} {
+    set path [file join $dir time.txt]
+    set text [Slurp $path]
+    if {![regexp -line {^cpu_s ([0-9.]+) ([0-9.]+) wall_s ([0-9.]+)$} $text -> user system wall]} {
+        Fail OUTPUT "run $run: $path: no times: '[string trim $text]'"
+    }
+    return [list [expr {$user + $system}] $wall]
+}
+
+# Called when a run's pipe is readable: at its end, checks the exit status, reads the output
+# and records the result (rows, times, or the error).
+proc lumtas::gmid::Finish {run} {
+    variable flight
+    variable results
+    variable done
+    set channel [dict get $flight $run channel]
+    # The pipe carries nothing (the run writes its files); it ends when the run does. A read
+    # that fails ends the run too, and close tells why.
+    if {![catch {read $channel}] && ![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set dir [dict get $flight $run dir]
+    set device [dict get $flight $run device]
+    set result [dict create dir $dir]
+    try {
+        try {
+            close $channel
+        } trap CHILDSTATUS {- options} {
+            set status [lindex [dict get $options -errorcode] 2]
+            Fail RUN "run $run: ngspice exited with status $status (see [file join $dir run.log], [file join $dir time.txt])"
+        } trap CHILDKILLED {- options} {
+            Fail RUN "run $run: ngspice was killed ([lindex [dict get $options -errorcode] 2])"
+        }
+        lassign [Times $run $dir] cpu wall
+        dict set result cpu $cpu
+        dict set result wall $wall
+        dict set result lines [read_run $run $dir $device]
+    } on error {message} {
+        dict set result error $message
+    }
+    dict set results $run $result
+    dict unset flight $run
+    incr done
+}
+
+# Runs each of $runs (a list of {name device corner}) in $out/runs/NAME, at most $jobs at once.
+# Returns a dict name -> {dir cpu wall lines} or {dir error}.
+proc lumtas::gmid::run_all {runs jobs out models} {
+    variable flight
+    variable results
+    variable done
+    set flight {}
+    set results {}
+    set done 0
+    set queue $runs
+    while {$done < [llength $runs]} {
+        while {[llength $queue] && [dict size $flight] < $jobs} {
+            set queue [lassign $queue next]
+            lassign $next run device corner
+            set dir [file join $out runs $run]
+            if {[catch {
+                file delete -force $dir
+                file mkdir $dir
+                Write [file join $dir sweep.sp] [deck $device $corner $models]
+                Write [file join $dir .spiceinit] "set num_threads=1\n"
+                set channel [Start $dir]
+            } message]} {
+                dict set results $run [dict create dir $dir error "run $run: $message"]
+                incr done
+                continue
+            }
+            dict set flight $run [dict create channel $channel dir $dir device $device]
+            fileevent $channel readable [list [namespace current]::Finish $run]
+        }
+        if {$done < [llength $runs]} {
+            vwait [namespace current]::done
+        }
+    }
+    return $results
+}
+
+# --- Entry ---
+
+# The number of runs at once: --jobs, else LUMTAS_JOBS, else nproc.
+proc lumtas::gmid::Jobs {option} {
+    global env
+    if {$option ne ""} {
+        set value $option
+        set from --jobs
+    } elseif {[info exists env(LUMTAS_JOBS)] && $env(LUMTAS_JOBS) ne ""} {
+        set value $env(LUMTAS_JOBS)
+        set from LUMTAS_JOBS
+    } else {
+        if {[catch {exec nproc} value]} {
+            Fail JOBS "nproc failed: $value; set LUMTAS_JOBS or --jobs"
+        }
+        set from nproc
+    }
+    if {![string is integer -strict $value] || $value < 1} {
+        Fail JOBS "$from is '$value', not a positive whole number"
+    }
+    return $value
+}
+
+# The ngspice version line, e.g. "ngspice-45 : Circuit level simulation program".
+proc lumtas::gmid::Version {} {
+    if {[catch {exec ngspice --version 2>@1} text]} {
+        Fail RUN "ngspice --version failed: $text"
+    }
+    if {![regexp -line {ngspice-\S+.*$} $text line]} {
+        Fail RUN "ngspice --version printed no version: '$text'"
+    }
+    return [string trim [string trim $line] *]
+}
+
+# `lumtas gmid [--jobs N] [--out DIR]`: all ten runs, the tables and the stamp. Prints one line a
+# run and the total; returns 0, or 1 on any failure.
+proc lumtas::gmid::main {argv} {
+    variable root
+    variable devices
+    variable corners
+    set usage "usage: lumtas gmid \[--jobs N\] \[--out DIR\]"
+    set jobs ""
+    set out [file join $root build gmid]
+    set command [string trim "lumtas gmid $argv"]
+    try {
+        while {[llength $argv]} {
+            set argv [lassign $argv option]
+            if {$option ni {--jobs --out} || ![llength $argv]} {
+                Fail USAGE $usage
+            }
+            set argv [lassign $argv value]
+            switch -- $option {
+                --jobs {set jobs $value}
+                --out {set out $value}
+            }
+        }
+        set jobs [Jobs $jobs]
+        set models [Models]
+        set version [Version]
+        set runs {}
+        foreach device $devices {
+            foreach corner $corners {
+                lappend runs [list ${device}_$corner $device $corner]
+                file delete [file join $out ${device}_$corner.csv]
+            }
+        }
+        file mkdir $out
+        file delete [file join $out stamp.txt]
+        set start [clock milliseconds]
+        set results [run_all $runs $jobs $out $models]
+        set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    } on error {message} {
+        puts stderr "lumtas gmid: $message"
+        return 1
+    }
+    set failed 0
+    set cpu 0.0
+    set stamp [list "# gm/ID tables: the stamp" \
+        "command  $command" \
+        "finished [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}]" \
+        "ngspice  $version" \
+        "models   [Relative $models]" \
+        "jobs     $jobs" \
+        [format "%-22s %8s %8s  %s" run cpu_s wall_s table]]
+    foreach entry $runs {
+        lassign $entry run device corner
+        set result [dict get $results $run]
+        if {[dict exists $result error]} {
+            incr failed
+            puts [format "%-22s FAILED: %s" $run [dict get $result error]]
+            lappend stamp [format "%-22s FAILED" $run]
+            continue
+        }
+        set table [file join $out $run.csv]
+        if {[catch {Write $table [Table $device $corner $models $command [dict get $result lines]]} message]} {
+            incr failed
+            puts [format "%-22s FAILED: run %s: %s" $run $run $message]
+            lappend stamp [format "%-22s FAILED" $run]
+            continue
+        }
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        puts [format "%-22s cpu %6.2f s   wall %6.2f s   %s" $run [dict get $result cpu] [dict get $result wall] [Shown $table]]
+        lappend stamp [format "%-22s %8.2f %8.2f  %s" $run [dict get $result cpu] [dict get $result wall] [file tail $table]]
+    }
+    puts [format "%-22s cpu %6.2f s   wall %6.2f s   (%d runs, %d at once, %d failed)" total $cpu $wall [llength $runs] $jobs $failed]
+    lappend stamp [format "%-22s %8.2f %8.2f  (wall of all runs, %d at once; %d failed)" total $cpu $wall $jobs $failed]
+    if {[catch {Write [file join $out stamp.txt] [join $stamp \n]\n} message]} {
+        puts stderr "lumtas gmid: $message"
+        return 1
+    }
+    return [expr {$failed ? 1 : 0}]
+}
+
+# --- Loading a table ---
+
+# The table in the CSV at PATH: a dict
+#   path      the file
+#   temps     temperatures, C, ascending
+#   lengths   lengths, m, ascending
+#   vgs       "temp L" -> curve: a dict quantity -> list along VGS (ascending)
+#   vds       "temp L vgs" -> curve along VDS (ascending)
+# A missing file, a missing column, a row with the wrong count of fields, a field that is not a
+# finite number, a sweep not vgs or vds, ID/W or gm/ID not positive, a sweep not ascending or a
+# temperature and L without their VGS sweep is an error `PATH:LINE: WHAT`.
+proc lumtas::gmid::load {path} {
+    variable columns
+    variable quantities
+    if {![file exists $path]} {
+        Fail FILE "$path: no such table (made by `lumtas gmid`)"
+    }
+    if {[catch {Slurp $path} text]} {
+        Fail FILE "$path: cannot be read: $text"
+    }
+    set header {}
+    set number 0
+    set points {}
+    set last {}
+    set temps {}
+    set lengths {}
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line ,]
+        if {$header eq ""} {
+            set header $fields
+            set numeric {}
+            foreach column [dict keys $columns] {
+                set at [lsearch -exact $header $column]
+                if {$at < 0} {
+                    Fail COLUMN "$path:$number: column '$column' is missing; the header is '$line'"
+                }
+                lassign [dict get $columns $column] name factor
+                if {$factor eq ""} {
+                    set sweep_at $at
+                } else {
+                    lappend numeric $at $name $factor $column
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            Fail ROW "$path:$number: [llength $fields] fields, the header has [llength $header]"
+        }
+        set sweep [lindex $fields $sweep_at]
+        foreach {at name factor column} $numeric {
+            set field [lindex $fields $at]
+            if {![Finite $field]} {
+                Fail ROW "$path:$number: $column is '$field', not a number"
+            }
+            set $name [expr {double($field) * $factor}]
+        }
+        if {$sweep ni {vgs vds}} {
+            Fail ROW "$path:$number: sweep is '$sweep', not vgs or vds"
+        }
+        if {!($id_w > 0) || !($gm_id > 0) || !($L > 0)} {
+            Fail ROW "$path:$number: id_w_A_per_m, gm_id_per_V and L_um must be positive"
+        }
+        set tkey [format %.9g $temp]
+        set lkey [format %.9g $L]
+        if {[lsearch -exact $temps $tkey] < 0} {lappend temps $tkey}
+        if {[lsearch -exact $lengths $lkey] < 0} {lappend lengths $lkey}
+        set key [list $sweep $tkey $lkey]
+        if {$sweep eq "vds"} {
+            lappend key [format %.9g $vgs]
+        }
+        set along $sweep
+        if {[dict exists $last $key] && !([set $along] > [dict get $last $key])} {
+            Fail ROW "$path:$number: $along [set $along] V does not rise from the row before ([dict get $last $key] V)"
+        }
+        dict set last $key [set $along]
+        dict lappend points $key [list $vds $vgs $id_w $gm_id $gds_id $vdsat $cgg_w $vth]
+    }
+    if {$header eq ""} {
+        Fail COLUMN "$path: no header line"
+    }
+    set curves {vgs {} vds {}}
+    dict for {key rows} $points {
+        set curve {}
+        foreach quantity $quantities {
+            dict set curve $quantity {}
+        }
+        foreach row $rows {
+            foreach quantity $quantities value $row {
+                dict lappend curve $quantity $value
+            }
+        }
+        dict set curves [lindex $key 0] [lrange $key 1 end] $curve
+    }
+    set temps [lsort -real $temps]
+    set lengths [lsort -real $lengths]
+    foreach t $temps {
+        foreach l $lengths {
+            if {![dict exists $curves vgs [list $t $l]]} {
+                Fail ROW "$path: no VGS sweep at $t C, L [Um $l] um"
+            }
+            if {[llength [dict get $curves vgs [list $t $l] vgs]] < 2} {
+                Fail ROW "$path: the VGS sweep at $t C, L [Um $l] um has fewer than two points"
+            }
+        }
+    }
+    dict create path $path temps $temps lengths $lengths \
+        vgs [dict get $curves vgs] vds [dict get $curves vds]
+}
+
+# A length in m written in um.
+proc lumtas::gmid::Um {l} {
+    return [format %.6g [expr {$l * 1e6}]]
+}
+
+# --- Lookups ---
+
+# The member of $axis equal to $value (within a part in a million), or an error listing the axis.
+proc lumtas::gmid::Member {table axis value what} {
+    foreach member [dict get $table $axis] {
+        if {abs($value - $member) <= 1e-6 * max(abs($member), $axis eq "lengths" ? 1e-6 : 1.0)} {
+            return $member
+        }
+    }
+    if {$axis eq "lengths"} {
+        set list [lmap l [dict get $table lengths] {Um $l}]
+        Fail AXIS "$what: L [Um $value] um is not in [dict get $table path]: its lengths are [join $list {, }] um (no interpolation between lengths)"
+    }
+    Fail AXIS "$what: temperature [format %.6g $value] C is not in [dict get $table path]: its temperatures are [join [dict get $table temps] {, }] C"
+}
+
+# The VGS sweep at temperature $temp (C) and length $L (m).
+proc lumtas::gmid::Curve {table temp L what} {
+    set temp [Number temperature $temp C]
+    set L [Number L $L m]
+    set t [Member $table temps $temp $what]
+    set l [Member $table lengths $L $what]
+    return [list [dict get $table vgs [list $t $l]] "[dict get $table path] at $t C, L [Um $l] um"]
+}
+
+# The point a fraction $f of the way from point $i to point $i+1 of a curve: ID/W
+# geometrically, the rest linearly; gm_gds added.
+proc lumtas::gmid::Point {curve i f} {
+    set point {}
+    dict for {quantity values} $curve {
+        set a [lindex $values $i]
+        set b [lindex $values [expr {$i + 1}]]
+        if {$quantity eq "id_w"} {
+            dict set point $quantity [expr {exp(log($a) + $f * (log($b) - log($a)))}]
+        } else {
+            dict set point $quantity [expr {$a + $f * ($b - $a)}]
+        }
+    }
+    dict set point gm_gds [expr {[dict get $point gm_id] / [dict get $point gds_id]}]
+    return $point
+}
+
+# The VGS sweep's point at $vgs (V), temperature $temp (C), length $L (m): a dict of vgs vds id_w
+# gm_id gds_id vdsat cgg_w vth gm_gds, SI units. A VGS outside the sweep is an error.
+proc lumtas::gmid::at_vgs {table temp L vgs} {
+    lassign [Curve $table $temp $L at_vgs] curve where
+    set vgs [Number VGS $vgs V]
+    set axis [dict get $curve vgs]
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    if {$vgs < $first || $vgs > $last} {
+        Fail SPAN [format "at_vgs: VGS %.6g V is outside %s: its sweep runs from %.6g to %.6g V" \
+            $vgs $where $first $last]
+    }
+    # The interval [i, i+1] holding vgs: the last point at or below it, the end one back.
+    set lo 0
+    set hi [expr {[llength $axis] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $axis $mid] <= $vgs} {set lo $mid} else {set hi $mid}
+    }
+    set a [lindex $axis $lo]
+    set b [lindex $axis $hi]
+    set point [Point $curve $lo [expr {($vgs - $a) / ($b - $a)}]]
+    dict set point vgs $vgs
+    return $point
+}
+
+# The first index of a curve's gm/ID branch: from the end down, the last index at which gm/ID
+# still rises going down in VGS.
+proc lumtas::gmid::Branch {curve} {
+    set g [dict get $curve gm_id]
+    set p [expr {[llength $g] - 1}]
+    while {$p > 0 && [lindex $g [expr {$p - 1}]] > [lindex $g $p]} {
+        incr p -1
+    }
+    return $p
+}
+
+# The VGS sweep's point at gm/ID $gm_id (1/V) on the branch above the last gm/ID peak, at
+# temperature $temp (C) and length $L (m); the same dict as at_vgs. A gm/ID above the peak or
+# below the branch's end is an error naming the span.
+proc lumtas::gmid::at_gmid {table temp L gm_id} {
+    lassign [Curve $table $temp $L at_gmid] curve where
+    set gm_id [Number gm/ID $gm_id 1/V]
+    set g [dict get $curve gm_id]
+    set p [Branch $curve]
+    set top [lindex $g $p]
+    set bottom [lindex $g end]
+    if {$gm_id > $top || $gm_id < $bottom} {
+        Fail SPAN [format "at_gmid: gm/ID %.6g /V is outside %s: its branch above the last gm/ID peak (VGS %.6g to %.6g V) runs from %.6g down to %.6g /V" \
+            $gm_id $where [lindex [dict get $curve vgs] $p] [lindex [dict get $curve vgs] end] $top $bottom]
+    }
+    # The interval [i, i+1] of the branch holding gm_id: g falls strictly along it.
+    set lo $p
+    set hi [expr {[llength $g] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $g $mid] >= $gm_id} {set lo $mid} else {set hi $mid}
+    }
+    if {$lo == $hi} {
+        # A one-point branch (the peak at the sweep's end) holds only its own value.
+        set point [Point $curve [expr {$lo - 1}] 1.0]
+    } else {
+        set a [lindex $g $lo]
+        set b [lindex $g $hi]
+        set point [Point $curve $lo [expr {($a - $gm_id) / ($a - $b)}]]
+    }
+    dict set point gm_id $gm_id
+    return $point
+}
