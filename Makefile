@@ -10,7 +10,7 @@ CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells layout gmid gmid-plots signoff test test-opoint unit pending clean
 
-all: cells layout
+all: gmid cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
 
 # gm/ID tables (2 devices x 5 corners, each one ngspice run looping 3 temperatures and 5 L) and

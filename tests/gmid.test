@@ -13,6 +13,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root lib]
 source [file join $root lib lumtas gmid.tcl]
 
 set fixtures [file join $here fixtures gmid]
@@ -433,10 +434,9 @@ test gmid-run-short {a run's output with points missing is an error naming run a
 } -result {run nfet_g5v0d10v5_tt: vgs_t27_l1.txt: 1 points, the plan has 6}
 
 test gmid-run-no-ngspice {without ngspice on PATH each run fails, naming itself} -body {
-    # PATH holds bash alone.
+    # PATH holds an empty folder alone.
     set bin [stand_in none {exit 0}]
     file delete [file join $bin ngspice]
-    file link -symbolic [file join $bin bash] [lindex [auto_execok bash] 0]
     set old $::env(PATH)
     set ::env(PATH) $bin
     set lumtas::gmid::plan $small_plan
@@ -446,8 +446,8 @@ test gmid-run-no-ngspice {without ngspice on PATH each run fails, naming itself}
         set ::env(PATH) $old
         set lumtas::gmid::plan $full_plan
     }
-    dict get $r pfet_g5v0d10v5_tt error
-} -match glob -result {run pfet_g5v0d10v5_tt: ngspice exited with status 127*}
+    list [dict get $r nfet_g5v0d10v5_tt error] [dict get $r pfet_g5v0d10v5_tt error]
+} -result {{run nfet_g5v0d10v5_tt: cannot start ngspice: not on PATH} {run pfet_g5v0d10v5_tt: cannot start ngspice: not on PATH}}
 
 # --- main and its options ---
 
@@ -467,34 +467,6 @@ test gmid-main-usage {an unknown option or a missing value fails with the usage}
 test gmid-main-jobs-zero {--jobs 0 fails} -body {
     lumtas::gmid::main {--jobs 0}
 } -errorOutput "lumtas gmid: --jobs is '0', not a positive whole number\n" -result 1
-
-test gmid-jobs-order {--jobs before LUMTAS_JOBS before nproc, in either order of size} -setup {
-    set had [info exists env(LUMTAS_JOBS)]
-    if {$had} {set old $env(LUMTAS_JOBS)}
-} -body {
-    set env(LUMTAS_JOBS) 2
-    set a [list [lumtas::gmid::Jobs 3] [lumtas::gmid::Jobs 1] [lumtas::gmid::Jobs ""]]
-    set env(LUMTAS_JOBS) 5
-    lappend a [lumtas::gmid::Jobs 3] [lumtas::gmid::Jobs ""]
-    unset env(LUMTAS_JOBS)
-    lappend a [expr {[lumtas::gmid::Jobs ""] == [exec nproc]}]
-} -cleanup {
-    if {$had} {set env(LUMTAS_JOBS) $old} else {unset -nocomplain env(LUMTAS_JOBS)}
-} -result {3 1 2 3 5 1}
-
-test gmid-jobs-bad {a LUMTAS_JOBS or --jobs that is not a positive whole number fails} -setup {
-    set had [info exists env(LUMTAS_JOBS)]
-    if {$had} {set old $env(LUMTAS_JOBS)}
-} -body {
-    set env(LUMTAS_JOBS) two
-    set a [list [lindex [failure {lumtas::gmid::Jobs ""}] 1]]
-    foreach bad {-1 1.5 x} {
-        lappend a [lindex [failure {lumtas::gmid::Jobs $bad}] 1]
-    }
-    set a
-} -cleanup {
-    if {$had} {set env(LUMTAS_JOBS) $old} else {unset -nocomplain env(LUMTAS_JOBS)}
-} -result {{LUMTAS_JOBS is 'two', not a positive whole number} {--jobs is '-1', not a positive whole number} {--jobs is '1.5', not a positive whole number} {--jobs is 'x', not a positive whole number}}
 
 test gmid-models-unset {without PDK_ROOT the models are an error} -setup {
     set old $env(PDK_ROOT)

@@ -22,6 +22,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root lib]
 source [file join $root lib lumtas mismatch.tcl]
 set fixture [file join $here fixtures mismatch mismatch_seed1301.csv]
 
@@ -251,27 +252,6 @@ test mismatch-table-round-trip {a table written from the fixture's fits reads ba
 
 # --- Options ---
 
-test mismatch-jobs {--jobs 1 is taken, 0 fails; LUMTAS_JOBS stands in for --jobs} -setup {
-    set saved [array get env LUMTAS_JOBS]
-    set env(LUMTAS_JOBS) 3
-} -body {
-    list [lumtas::mismatch::jobs 1] [failure {lumtas::mismatch::jobs 0}] \
-        [failure {lumtas::mismatch::jobs 1.5}] [lumtas::mismatch::jobs ""] \
-        [apply {{} {set ::env(LUMTAS_JOBS) 0; failure {lumtas::mismatch::jobs ""}}}]
-} -cleanup {
-    unset -nocomplain env(LUMTAS_JOBS)
-    array set env $saved
-} -result {1 {--jobs is '0': a positive integer} {--jobs is '1.5': a positive integer} 3 {LUMTAS_JOBS is '0': a positive integer}}
-
-test mismatch-jobs-nproc {without --jobs and LUMTAS_JOBS, the core count from nproc} -setup {
-    set saved [array get env LUMTAS_JOBS]
-    unset -nocomplain env(LUMTAS_JOBS)
-} -body {
-    expr {[lumtas::mismatch::jobs ""] == [exec nproc]}
-} -cleanup {
-    array set env $saved
-} -result 1
-
 test mismatch-seed-limits {seeds 1 and 2147483647 are taken; 0 and 2147483648 fail} -body {
     list [dict get [lumtas::mismatch::options {--jobs 1 --seed 1}] seed] \
         [dict get [lumtas::mismatch::options {--jobs 1 --seed 2147483647}] seed] \
@@ -313,41 +293,34 @@ test mismatch-deck-bad {an unknown device, zero draws or no PDK_ROOT fails} -set
 
 # --- Runs that fail ---
 
-# A prepared run that a stand-in for ngspice runs; the run's folder under the scratch folder.
-proc stand_in_run {name command {jobs 1}} {
-    set saved $lumtas::mismatch::ngspice
-    set lumtas::mismatch::ngspice $command
+# Runs $script with PATH set to $path alone.
+proc with_path {path script} {
+    set saved $::env(PATH)
+    set ::env(PATH) $path
     try {
-        set runs {}
-        foreach n $name {
-            lappend runs [lumtas::mismatch::prepare $::scratch $n nfet_g5v0d10v5 {{1e-6 1e-6} {1e-6 4e-6}} 1 2 5]
-        }
-        return [lumtas::mismatch::simulate $runs $jobs]
+        uplevel 1 $script
     } finally {
-        set lumtas::mismatch::ngspice $saved
+        set ::env(PATH) $saved
     }
 }
 
-test mismatch-run-no-ngspice {ngspice missing: an error naming the run} -body {
-    failure {stand_in_run missing lumtas_no_such_ngspice}
-} -result {run missing: cannot start ngspice ('lumtas_no_such_ngspice'): not on PATH}
-
-test mismatch-run-exit-status {a non-zero exit fails, naming every such run} -body {
-    failure {stand_in_run {fails_1 fails_2} false 2}
-} -match glob -result "run fails_1: ngspice exited with status 1: see *fails_1/run.log\nrun fails_2: ngspice exited with status 1: see *fails_2/run.log"
-
 test mismatch-run-no-output {a run that exits 0 without output fails when its log is read} -body {
-    set run [lindex [stand_in_run silent true] 0]
+    # A stand-in for ngspice that prints nothing and exits 0, alone on PATH.
+    set bin [file join $scratch silent_bin]
+    file mkdir $bin
+    write_text [file join $bin ngspice] "#!/bin/sh\nexit 0\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set run [lumtas::mismatch::prepare $scratch silent nfet_g5v0d10v5 {{1e-6 1e-6} {1e-6 4e-6}} 1 2 5]
+    set run [lindex [with_path $bin:$::env(PATH) {lumtas::mismatch::simulate [list $run] 1}] 0]
     failure {lumtas::mismatch::collect $run}
 } -match glob -result {*silent/run.log: no 'mismatch end' (no 'mismatch begin' either): the run did not finish}
 
-test mismatch-main-no-ngspice {lumtas mismatch without ngspice returns 1 and names the runs} -setup {
-    set saved $lumtas::mismatch::ngspice
-    set lumtas::mismatch::ngspice lumtas_no_such_ngspice
-} -body {
-    lumtas::mismatch::main [list --jobs 2 --out [file join $scratch main_missing]]
-} -cleanup {
-    set lumtas::mismatch::ngspice $saved
+test mismatch-main-no-ngspice {lumtas mismatch without ngspice returns 1 and names the runs} -body {
+    set empty [file join $scratch empty_bin]
+    file mkdir $empty
+    with_path $empty {
+        lumtas::mismatch::main [list --jobs 2 --out [file join $scratch main_missing]]
+    }
 } -match glob -result 1 \
     -errorOutput "lumtas mismatch: run mismatch_nfet_g5v0d10v5: cannot start ngspice*\nrun mismatch_pfet_g5v0d10v5: cannot start ngspice*"
 
@@ -400,7 +373,7 @@ proc real_runs {} {
             lappend runs [lumtas::mismatch::prepare $::scratch $name pfet_g5v0d10v5 {{2e-6 4e-6}} 1 $draws $seed]
         }
         set real {}
-        foreach run [lumtas::mismatch::simulate $runs [lumtas::mismatch::jobs ""]] {
+        foreach run [lumtas::mismatch::simulate $runs [lumtas::runner::jobs ""]] {
             set log [dict get $run log]
             dict set real [dict get $run name] [dict create run $run \
                 parsed [lumtas::mismatch::parse_log [text_of $log] $log $run]]

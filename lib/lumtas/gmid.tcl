@@ -3,7 +3,7 @@
 # `lumtas gmid [--jobs N] [--out DIR]` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners
 # tt ss ff sf fs: one ngspice run a device and corner (the LUMTAS design review, DR6), each in its
 # own folder DIR/runs/DEVICE_CORNER/ with a .spiceinit holding it to one thread, up to N at once
-# (N: --jobs, else LUMTAS_JOBS, else the core count from nproc). Each run loops the temperatures
+# (lumtas::runner; N: --jobs, else LUMTAS_JOBS, else the core count from nproc). Each run loops the temperatures
 # and lengths inside .control (benches/gmid/sweep.sp). DIR is build/gmid by default.
 #
 # Tables, one a device and corner, DIR/DEVICE_CORNER.csv: `#` comment lines (device, corner, W,
@@ -44,6 +44,7 @@
 # table's span: never an extrapolation.
 
 package require Tcl 8.6
+package require lumtas::runner
 package provide lumtas::gmid 0.1
 
 namespace eval lumtas::gmid {
@@ -88,11 +89,6 @@ namespace eval lumtas::gmid {
     variable vectors {v(g) v(d) id gm gds vdsat cgg vth}
     # Their names inside.
     variable names {vg vd id gm gds vdsat cgg vth}
-    # Runs in flight: run name -> dict of its channel, folder and device; the results of those
-    # done, and their count.
-    variable flight {}
-    variable results {}
-    variable done 0
 }
 
 # --- Errors ---
@@ -394,135 +390,47 @@ proc lumtas::gmid::Relative {path} {
 
 # --- Runs side by side ---
 
-# Starts one run in $dir (already holding sweep.sp and .spiceinit): ngspice under bash's `time`,
-# its output in run.log, the times in time.txt. Returns the pipe's channel.
-proc lumtas::gmid::Start {dir} {
-    set script {export OMP_NUM_THREADS=1; TIMEFORMAT='cpu_s %3U %3S wall_s %3R'; { time ngspice -b sweep.sp > run.log 2>&1 ; } 2> time.txt}
-    set saved [pwd]
-    cd $dir
-    try {
-        set channel [open |[list bash -c $script] r]
-    } finally {
-        cd $saved
-    }
-    fconfigure $channel -blocking 0
-    return $channel
-}
-
-# The CPU (user + system) and wall seconds of a finished run, from its time.txt.
-proc lumtas::gmid::Times {run dir} {
-    set path [file join $dir time.txt]
-    set text [Slurp $path]
-    if {![regexp -line {^cpu_s ([0-9.]+) ([0-9.]+) wall_s ([0-9.]+)$} $text -> user system wall]} {
-        Fail OUTPUT "run $run: $path: no times: '[string trim $text]'"
-    }
-    return [list [expr {$user + $system}] $wall]
-}
-
-# Called when a run's pipe is readable: at its end, checks the exit status, reads the output
-# and records the result (rows, times, or the error).
-proc lumtas::gmid::Finish {run} {
-    variable flight
-    variable results
-    variable done
-    set channel [dict get $flight $run channel]
-    # The pipe carries nothing (the run writes its files); it ends when the run does. A read
-    # that fails ends the run too, and close tells why.
-    if {![catch {read $channel}] && ![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set dir [dict get $flight $run dir]
-    set device [dict get $flight $run device]
-    set result [dict create dir $dir]
-    try {
-        try {
-            close $channel
-        } trap CHILDSTATUS {- options} {
-            set status [lindex [dict get $options -errorcode] 2]
-            Fail RUN "run $run: ngspice exited with status $status (see [file join $dir run.log], [file join $dir time.txt])"
-        } trap CHILDKILLED {- options} {
-            Fail RUN "run $run: ngspice was killed ([lindex [dict get $options -errorcode] 2])"
-        }
-        lassign [Times $run $dir] cpu wall
-        dict set result cpu $cpu
-        dict set result wall $wall
-        dict set result lines [read_run $run $dir $device]
-    } on error {message} {
-        dict set result error $message
-    }
-    dict set results $run $result
-    dict unset flight $run
-    incr done
-}
-
-# Runs each of $runs (a list of {name device corner}) in $out/runs/NAME, at most $jobs at once.
-# Returns a dict name -> {dir cpu wall lines} or {dir error}.
+# Runs each of $runs (a list of {name device corner}) in $out/runs/NAME with its deck sweep.sp,
+# at most $jobs at once (lumtas::runner), and reads each run that ended well. Returns a dict
+# name -> {dir cpu wall lines} or {dir error}, in the runs' order.
 proc lumtas::gmid::run_all {runs jobs out models} {
-    variable flight
-    variable results
-    variable done
-    set flight {}
+    set unprepared {}
+    set prepared {}
+    foreach entry $runs {
+        lassign $entry run device corner
+        set dir [file join $out runs $run]
+        if {[catch {
+            file delete -force $dir
+            file mkdir $dir
+            Write [file join $dir sweep.sp] [deck $device $corner $models]
+        } message]} {
+            dict set unprepared $run [dict create dir $dir error "run $run: $message"]
+        } else {
+            lappend prepared [dict create name $run dir $dir deck sweep.sp]
+        }
+    }
+    set outcomes [lumtas::runner::outcomes $prepared $jobs]
     set results {}
-    set done 0
-    set queue $runs
-    while {$done < [llength $runs]} {
-        while {[llength $queue] && [dict size $flight] < $jobs} {
-            set queue [lassign $queue next]
-            lassign $next run device corner
-            set dir [file join $out runs $run]
-            if {[catch {
-                file delete -force $dir
-                file mkdir $dir
-                Write [file join $dir sweep.sp] [deck $device $corner $models]
-                Write [file join $dir .spiceinit] "set num_threads=1\n"
-                set channel [Start $dir]
-            } message]} {
-                dict set results $run [dict create dir $dir error "run $run: $message"]
-                incr done
-                continue
+    foreach entry $runs {
+        lassign $entry run device
+        if {[dict exists $unprepared $run]} {
+            dict set results $run [dict get $unprepared $run]
+            continue
+        }
+        set result [dict remove [dict get $outcomes $run] log]
+        if {![dict exists $result error]} {
+            if {[catch {read_run $run [dict get $result dir] $device} lines]} {
+                dict set result error $lines
+            } else {
+                dict set result lines $lines
             }
-            dict set flight $run [dict create channel $channel dir $dir device $device]
-            fileevent $channel readable [list [namespace current]::Finish $run]
         }
-        if {$done < [llength $runs]} {
-            vwait [namespace current]::done
-        }
+        dict set results $run $result
     }
     return $results
 }
 
 # --- Entry ---
-
-# The number of runs at once: --jobs, else LUMTAS_JOBS, else nproc.
-proc lumtas::gmid::Jobs {option} {
-    global env
-    if {$option ne ""} {
-        set value $option
-        set from --jobs
-    } elseif {[info exists env(LUMTAS_JOBS)] && $env(LUMTAS_JOBS) ne ""} {
-        set value $env(LUMTAS_JOBS)
-        set from LUMTAS_JOBS
-    } else {
-        if {[catch {exec nproc} value]} {
-            Fail JOBS "nproc failed: $value; set LUMTAS_JOBS or --jobs"
-        }
-        set from nproc
-    }
-    if {![string is integer -strict $value] || $value < 1} {
-        Fail JOBS "$from is '$value', not a positive whole number"
-    }
-    return $value
-}
-
-# The ngspice version line, e.g. "ngspice-45 : Circuit level simulation program".
-proc lumtas::gmid::Version {} {
-    if {[catch {exec ngspice --version 2>@1} text]} {
-        Fail RUN "ngspice --version failed: $text"
-    }
-    if {![regexp -line {ngspice-\S+.*$} $text line]} {
-        Fail RUN "ngspice --version printed no version: '$text'"
-    }
-    return [string trim [string trim $line] *]
-}
 
 # `lumtas gmid [--jobs N] [--out DIR]`: all ten runs, the tables and the stamp. Prints one line a
 # run and the total; returns 0, or 1 on any failure.
@@ -546,9 +454,9 @@ proc lumtas::gmid::main {argv} {
                 --out {set out $value}
             }
         }
-        set jobs [Jobs $jobs]
+        set jobs [lumtas::runner::jobs $jobs]
         set models [Models]
-        set version [Version]
+        set version [lumtas::runner::ngspice_version]
         set runs {}
         foreach device $devices {
             foreach corner $corners {

@@ -6,7 +6,8 @@
 # one ngspice run a device (benches/mismatch/pairs.sp), in its own folder DIR/runs/mismatch_DEVICE
 # with one thread. The deck holds `pairs` pair instances of every size of the grid; a loop inside
 # `.control` draws them `draws` times (mc_source, then op), after `setseed SEED`. The runs go side
-# by side, up to N at once (--jobs, else LUMTAS_JOBS, else the core count from nproc).
+# by side, up to N at once (lumtas::runner; N: --jobs, else LUMTAS_JOBS, else the core count
+# from nproc).
 #
 # Per pair at |VDS| = 1.65 V and the device's |VGS| (strong inversion), from the BSIM4 instance:
 #   dVT        = |vth_A| - |vth_B|                                       V
@@ -27,7 +28,7 @@
 # Output DIR/mismatch.csv (DIR is build/gmid unless --out): a stamp (command, seed, ngspice
 # version, CPU time), one row a size and one row a fit. Units: SI inside; the table in um,
 # V um and um (A_beta 0.001 um is 0.1 % um); printed figures in mV um and % um. A run's CPU
-# time is this process's children's time (/proc/self/stat) across the close that reaps it.
+# and wall time are lumtas::runner's (lib/lumtas/runner.tcl says how they are read).
 #
 # Draws: each instance of the kit's subcircuit draws its own AGAUSS when the deck is read, and
 # mc_source reads it again. `setseed` in .control fixes the sequence: the same seed gives the
@@ -39,13 +40,13 @@
 # repeated value, a missing or garbled row or column of a table.
 
 package require Tcl 8.6
+package require lumtas::runner
 package provide lumtas::mismatch 0.1
 
 namespace eval lumtas::mismatch {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable template [file join $root benches mismatch pairs.sp]
-    variable ngspice ngspice
 
     # Devices: the kit's subcircuit, the polarity of VD and VG, and |VGS| in V. The pfet's
     # |VGS| gives 13 uA at W 4 um L 2 um, the unit finger's current (architecture, section 4).
@@ -90,9 +91,6 @@ namespace eval lumtas::mismatch {
         {^\*\* Please }
         {^\*\* Creation Date}
     }
-    # Runs in progress, for the event loop.
-    variable active {}
-    variable finished 0
 }
 
 # --- Statistics ---
@@ -400,161 +398,18 @@ proc lumtas::mismatch::prepare {top name device sizes pairs draws seed} {
     write_file [file join $dir pairs.sp] $text
     write_file [file join $dir .spiceinit] \
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-    dict create name $name dir $dir device $device sizes $sizes pairs $pairs draws $draws seed $seed
+    dict create name $name dir $dir deck pairs.sp device $device sizes $sizes pairs $pairs \
+        draws $draws seed $seed
 }
 
-# CPU seconds of this process's waited-for children (user and system), from /proc.
-proc lumtas::mismatch::children_cpu {} {
-    variable ticks
-    if {![info exists ticks]} {
-        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || $ticks < 1} {
-            unset -nocomplain ticks
-            error "cannot read the clock tick (getconf CLK_TCK) to time the runs"
-        }
-    }
-    set text [read_file /proc/self/stat]
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    # Fields 16 and 17 of proc(5), cutime and cstime, counted from field 3 (state).
-    lassign [lrange $fields 13 14] user system
-    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
-        error "cannot read the children's CPU time from /proc/self/stat"
-    }
-    return [expr {double($user + $system) / $ticks}]
-}
-
-# Runs each run's deck with ngspice in its folder, up to JOBS at once; each run's output goes
-# to run.log there. Returns the runs, each with cpu (s), wall (s) and log added. Any run that
-# does not start or exits with an error makes this an error naming every such run, in the
-# runs' order. Run names must differ.
+# Runs each run's deck with ngspice in its folder, up to JOBS at once (lumtas::runner::run_all:
+# the output in run.log there, an error naming every run that failed). Returns the runs in their
+# order, each with log, cpu (s) and wall (s) added.
 proc lumtas::mismatch::simulate {runs jobs} {
-    variable active
-    variable finished
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "jobs is '$jobs': a positive integer"
+    set results [lumtas::runner::run_all $runs $jobs]
+    lmap run $runs {
+        dict merge $run [dict get $results [dict get $run name]]
     }
-    set names {}
-    foreach run $runs {
-        if {[dict exists $names [dict get $run name]]} {
-            error "two runs named [dict get $run name]"
-        }
-        dict set names [dict get $run name] 1
-    }
-    set active {}
-    set queue $runs
-    set results {}
-    set failures {}
-    while {[llength $queue] || [dict size $active]} {
-        while {[llength $queue] && [dict size $active] < $jobs} {
-            set run [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            if {[catch {Start $run} message]} {
-                dict set failures [dict get $run name] $message
-            }
-        }
-        if {![dict size $active]} {
-            continue
-        }
-        set finished 0
-        vwait [namespace current]::finished
-        foreach {run message} $finished {
-            if {$message ne ""} {
-                dict set failures [dict get $run name] $message
-            } else {
-                dict set results [dict get $run name] $run
-            }
-        }
-    }
-    # In the order of the runs, whichever ended first.
-    if {[dict size $failures]} {
-        set lines {}
-        foreach run $runs {
-            set name [dict get $run name]
-            if {[dict exists $failures $name]} {
-                lappend lines "run $name: [dict get $failures $name]"
-            }
-        }
-        error [join $lines \n]
-    }
-    set done {}
-    foreach run $runs {
-        lappend done [dict get $results [dict get $run name]]
-    }
-    return $done
-}
-
-proc lumtas::mismatch::Start {run} {
-    variable active
-    variable ngspice
-    set dir [dict get $run dir]
-    set log [file join $dir run.log]
-    set out [open $log w]
-    set saved [pwd]
-    cd $dir
-    try {
-        set channel [open |[list $ngspice -b pairs.sp 2>@1] r]
-    } trap {POSIX ENOENT} {} {
-        close $out
-        error "cannot start ngspice ('$ngspice'): not on PATH"
-    } on error {message} {
-        close $out
-        error "cannot start ngspice ('$ngspice'): $message"
-    } finally {
-        cd $saved
-    }
-    fconfigure $channel -blocking 0 -translation binary
-    fconfigure $out -translation binary
-    dict set run log $log
-    dict set run start [clock milliseconds]
-    dict set active $channel [dict create run $run out $out]
-    fileevent $channel readable [list [namespace current]::Readable $channel]
-}
-
-# The event handler of a run's pipe: copies its output to run.log; at the end of the output,
-# closes the pipe, checks the exit status, and reports the run to `simulate` with its CPU and
-# wall time and an error message (empty when it passed). Never raises: an error of its own
-# (a log that cannot be written, /proc unreadable) becomes the run's error message.
-proc lumtas::mismatch::Readable {channel} {
-    variable active
-    variable finished
-    set entry [dict get $active $channel]
-    set run [dict get $entry run]
-    set out [dict get $entry out]
-    set message ""
-    if {[catch {
-        puts -nonewline $out [read $channel]
-        eof $channel
-    } ended]} {
-        set message "cannot copy ngspice's output to [dict get $run log]: $ended"
-    } elseif {!$ended} {
-        return
-    }
-    dict unset active $channel
-    catch {close $out}
-    fconfigure $channel -blocking 1
-    if {[catch {children_cpu} before]} {
-        set message $before
-    }
-    try {
-        close $channel
-    } trap CHILDSTATUS {- options} {
-        set message "ngspice exited with status [lindex [dict get $options -errorcode] 2]: see [dict get $run log]"
-    } trap CHILDKILLED {- options} {
-        set message "ngspice was killed ([lindex [dict get $options -errorcode] 2]): see [dict get $run log]"
-    } on error {error} {
-        set message "ngspice: $error: see [dict get $run log]"
-    }
-    if {$message eq "" && [catch {expr {[children_cpu] - $before}} cpu]} {
-        set message $cpu
-    }
-    if {$message eq ""} {
-        dict set run cpu $cpu
-    }
-    dict set run wall [expr {([clock milliseconds] - [dict get $run start]) / 1000.0}]
-    # Several runs may end before the waiting loop wakes: collect them all.
-    if {$finished eq "0"} {
-        set finished {}
-    }
-    lappend finished $run $message
 }
 
 # --- Logs ---
@@ -905,27 +760,6 @@ proc lumtas::mismatch::load {path} {
 
 # --- Command ---
 
-# Jobs: --jobs, else LUMTAS_JOBS, else the core count (nproc).
-proc lumtas::mismatch::jobs {option} {
-    global env
-    if {$option ne ""} {
-        set jobs $option
-        set from --jobs
-    } elseif {[info exists env(LUMTAS_JOBS)] && $env(LUMTAS_JOBS) ne ""} {
-        set jobs $env(LUMTAS_JOBS)
-        set from LUMTAS_JOBS
-    } else {
-        if {[catch {exec nproc} jobs]} {
-            error "cannot count the cores (nproc): $jobs; give --jobs N"
-        }
-        set from nproc
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "$from is '$jobs': a positive integer"
-    }
-    return $jobs
-}
-
 proc lumtas::mismatch::options {argv} {
     variable root
     variable seed
@@ -949,7 +783,7 @@ proc lumtas::mismatch::options {argv} {
             }
         }
     }
-    dict set options jobs [jobs [dict get $options jobs]]
+    dict set options jobs [lumtas::runner::jobs [dict get $options jobs]]
     return $options
 }
 

@@ -5,3 +5,4 @@ package ifneeded lumtas::equations 0.1 [list source [file join $dir equations.tc
 package ifneeded lumtas::opoint 0.1    [list source [file join $dir opoint.tcl]]
 package ifneeded lumtas::gmid 0.1      [list source [file join $dir gmid.tcl]]
 package ifneeded lumtas::mismatch 0.1  [list source [file join $dir mismatch.tcl]]
+package ifneeded lumtas::runner 0.1 [list source [file join $dir runner.tcl]]

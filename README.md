@@ -17,12 +17,14 @@ fixes are in the design review, and `docs/review.md` tracks each finding here.
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
 Today `make` builds and signs off the thick-oxide gates only; `bin/lumtas opoint` reproduces the
-published operating point. Not built yet, and listed row by row in `signoff/pending`: the
-amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the gm/ID tables, the
-schematic and bench writer, the arrays and MiM capacitors, the gain prediction and the datasheet.
+published operating point; `make gmid` sweeps the gm/ID and mismatch tables. Not built yet, and
+listed row by row in `signoff/pending`: the amplifier `lt_tda`, its encoder `lt_encoder`, the
+delay element `lt_delay`, the sizing, the schematic and bench writer, the arrays and MiM
+capacitors, the gain prediction and the datasheet.
 
-Other targets: `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
-build/gds), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
+Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make gmid-plots`,
+`make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into build/gds),
+`make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
 
 ## Reproduce the published operating point
@@ -51,6 +53,14 @@ A specification is a Tcl dict file (`specs/*.tcl`), read in a safe interpreter: 
 pair a line, SPICE suffixes (`640p`, `19.6uA`, `5megHz`: M is milli), each value with its unit
 or suffix. An unknown, missing or repeated key, an odd word count, a value split across two lines,
 or a value out of its range or without its unit stops the tool with file, line and key.
+
+## gm/ID and mismatch tables
+
+`make gmid` runs `bin/lumtas gmid` (nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt ss ff sf fs: one
+ngspice run a device and corner, looping -40, 27 and 125 C and L of 0.5, 0.8, 1, 2 and 4 um)
+and `bin/lumtas mismatch` (a fixed-seed pair Monte Carlo at tt_mm, Pelgrom fits of A_VT and
+A_beta). The runs go side by side, one thread each (`LUMTAS_JOBS` or `--jobs` sets how many).
+Tables, lookups, plots and the fitted figures: `docs/gmid.md`.
 
 ## Tools it runs on
 
