@@ -19,6 +19,9 @@
 # or a bad SIGNOFF_VDD stops it with a message on stderr and exit code 1:
 # it never prints a guess.
 
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require lumtas::meas
+
 namespace eval lumtas::gatepost {
     # Each cell's logic, and its inputs in the order of a vector's bits.
     variable cells {
@@ -75,36 +78,14 @@ proc lumtas::gatepost::measure_names {cell} {
     return $names
 }
 
-# One value, in SI units, from the text of a log, or the word "failed".
-# ngspice 45 prints a failed measure as "Error: measure  NAME ..." and
-# ".meas tran NAME ... failed!", with no value line; "NAME = failed" is
-# taken as failed too.
+# One value, in SI units, from the text of a log, or the word "failed" where
+# ngspice says the measure failed (lumtas::meas reads the log's lines).
 proc lumtas::gatepost::measure {text path name} {
-    variable number
-    set words {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*error: measure\\s+$name\\M" $line]
-                || [regexp -nocase "^\\s*\\.meas\\w*\\s+\\w+\\s+$name\\s.*failed!" $line]} {
-            return failed
-        }
-        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S*)" $line -> word]} {
-            lappend words $word
-        }
-    }
-    if {[llength $words] == 0} {
-        error "$path: measure $name is missing"
-    }
-    if {[llength $words] > 1} {
-        error "$path: measure $name is printed [llength $words] times"
-    }
-    set word [lindex $words 0]
-    if {[string equal -nocase $word failed]} {
+    try {
+        return [lumtas::meas::value $text $path $name]
+    } trap {LUMTAS MEAS FAILED} {} {
         return failed
     }
-    if {![regexp $number $word] || [scan $word %g value] != 1 || !(abs($value) < Inf)} {
-        error "$path: measure $name is not a number: '$word'"
-    }
-    return $value
 }
 
 # The measures of a cell from the text of its log: a dict, SI units.

@@ -23,6 +23,9 @@
 # missing, repeated, failed or garbled measure, a dt that differs from the
 # one asked for, or t4 not after t3 is an error: it never returns a guess.
 
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require lumtas::meas
+
 namespace eval lumtas::idealcore {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -94,30 +97,10 @@ proc lumtas::idealcore::folder {top text changes} {
     return [file join $top $name]
 }
 
-# One measure's value from the text of a log, in SI units. ngspice 45 prints
-# a failed measure as "Error: measure  NAME ..." with no value line.
+# One measure's value from the text of a log, in SI units; a failed, missing,
+# repeated or garbled measure is an error (lumtas::meas reads the log's lines).
 proc lumtas::idealcore::measure {text path name} {
-    variable number
-    set words {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*error: measure\\s+$name\\M" $line]} {
-            error "$path: measure $name failed: [string trim $line]"
-        }
-        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S*)" $line -> word]} {
-            lappend words $word
-        }
-    }
-    if {[llength $words] == 0} {
-        error "$path: measure $name is missing"
-    }
-    if {[llength $words] > 1} {
-        error "$path: measure $name is printed [llength $words] times"
-    }
-    set word [lindex $words 0]
-    if {![regexp $number $word] || [scan $word %g value] != 1 || !(abs($value) < Inf)} {
-        error "$path: measure $name is not a number: '$word'"
-    }
-    return $value
+    return [lumtas::meas::value $text $path $name]
 }
 
 # The figures of a log's text: a dict of G_sim, limit_sim, t_msus_sim (SI
