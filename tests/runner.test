@@ -15,6 +15,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root lib]
 source [file join $root lib lumtas runner.tcl]
 
 set scratch [file join $root build test runner]

@@ -21,6 +21,7 @@
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require lumtas::meas
+package require lumtas::files
 
 namespace eval lumtas::gatepost {
     # Each cell's logic, and its inputs in the order of a vector's bits.
@@ -109,13 +110,7 @@ proc lumtas::gatepost::measures {text path cell} {
 }
 
 proc lumtas::gatepost::read_log {path} {
-    if {![file isfile $path]} {
-        error "$path: no such log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [lumtas::files::read $path log]
 }
 
 # The supply in V, from the text of SIGNOFF_VDD.

@@ -25,6 +25,7 @@
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require lumtas::meas
+package require lumtas::files
 
 namespace eval lumtas::idealcore {
     variable here [file dirname [file normalize [info script]]]
@@ -37,19 +38,11 @@ namespace eval lumtas::idealcore {
 }
 
 proc lumtas::idealcore::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [lumtas::files::read $path]
 }
 
 proc lumtas::idealcore::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    lumtas::files::write $path $text
 }
 
 # The parameters that a deck's text sets to a value, in their order: a dict

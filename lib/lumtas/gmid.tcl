@@ -44,6 +44,7 @@
 # table's span: never an extrapolation.
 
 package require Tcl 8.6
+package require lumtas::files
 package require lumtas::runner
 package provide lumtas::gmid 0.1
 
@@ -115,24 +116,15 @@ proc lumtas::gmid::Number {name value unit} {
 
 # The text of a file; a missing file is an error naming it.
 proc lumtas::gmid::Slurp {path} {
-    if {![file isfile $path]} {
-        Fail FILE "$path: no such file"
-    }
-    set channel [open $path r]
     try {
-        return [read $channel]
-    } finally {
-        close $channel
+        return [lumtas::files::read $path]
+    } trap {LUMTAS FILE MISSING} {message} {
+        Fail FILE $message
     }
 }
 
 proc lumtas::gmid::Write {path text} {
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
+    lumtas::files::write $path $text
 }
 
 # +1 for the NMOS, -1 for the PMOS: the sign of its gate and drain voltages.

@@ -40,6 +40,7 @@
 # repeated value, a missing or garbled row or column of a table.
 
 package require Tcl 8.6
+package require lumtas::files
 package require lumtas::runner
 package provide lumtas::mismatch 0.1
 
@@ -283,24 +284,11 @@ proc lumtas::mismatch::sigma {fits device W L} {
 # --- Decks and runs ---
 
 proc lumtas::mismatch::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [lumtas::files::read $path]
 }
 
 proc lumtas::mismatch::write_file {path text} {
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
+    lumtas::files::write $path $text
 }
 
 # The grid as a list of sizes {L W}, m, in order of L then W.

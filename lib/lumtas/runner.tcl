@@ -28,6 +28,7 @@
 # to check: a run that exits 0 with nothing in run.log passes here.
 
 package require Tcl 8.6
+package require lumtas::files
 package provide lumtas::runner 0.1
 
 namespace eval lumtas::runner {
@@ -45,12 +46,7 @@ proc lumtas::runner::Fail {what text} {
 }
 
 proc lumtas::runner::Slurp {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [lumtas::files::read $path]
 }
 
 # --- How many at once, which ngspice ---

@@ -1,0 +1,32 @@
+# files.tcl: whole-file reads and writes, as every LUMTAS module and bench script does them.
+#
+#   lumtas::files::read PATH ?WHAT?   -> the file's text; a missing file is an error
+#                                        "PATH: no such WHAT" (WHAT: file, log, table ...)
+#                                        with the code {LUMTAS FILE MISSING}
+#   lumtas::files::write PATH TEXT    -> writes TEXT as it is, no newline added
+
+package require Tcl 8.6
+package provide lumtas::files 0.1
+
+namespace eval lumtas::files {}
+
+proc lumtas::files::read {path {what file}} {
+    if {![file isfile $path]} {
+        return -code error -errorcode {LUMTAS FILE MISSING} "$path: no such $what"
+    }
+    set channel [open $path r]
+    try {
+        return [::read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc lumtas::files::write {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
