@@ -20,9 +20,9 @@ gmid:
 	tclsh bin/lumtas gmid
 	tclsh bin/lumtas mismatch
 
-# The plots of docs/gmid.md, from the tables: docs/gmid_nfet.png and docs/gmid_pfet.png.
+# The plots of doc/gmid.md, from the tables: doc/gmid_nfet.png and doc/gmid_pfet.png.
 gmid-plots: gmid
-	gnuplot docs/gmid.gp
+	gnuplot doc/gmid.gp
 
 # xschem netlists of the hand-drawn schematics, as subcircuits, into build/cells/.
 cells:

@@ -203,7 +203,7 @@ test args-fmax-no-period {f_max with V_Href C too small for t_off: no rate} -bod
 # --- The figures of an ideal-core log (benches/ideal/core.tcl) ---
 
 proc fixture {name} {
-    lumtas::idealcore::read_file [file join $::here fixtures ideal $name.txt]
+    lumtas::idealcore::read_file [file join $::here cases ideal $name.txt]
 }
 
 # The log's text with one measure's value replaced.
@@ -315,13 +315,13 @@ test run-ngspice-no-measures {an ngspice that prints no measures fails} -body {
 } -match glob -result "*run.log: measure t3 is missing"
 
 test run-log-read {an ngspice that prints the 130 ps log gives its figures} -body {
-    set log [file join $here fixtures ideal core_130ps.txt]
+    set log [file join $here cases ideal core_130ps.txt]
     set answer [run_with_path [fake_ngspice cat130 "'[auto_execok cat]' '$log'"] {dt 130e-12}]
     near [dict get [string range $answer [string length "accepted: "] end] G_sim] 16.3929 0.0001
 } -result ok
 
 test run-dt-other {a run whose dt is not the one asked for fails} -body {
-    set log [file join $here fixtures ideal core_130ps.txt]
+    set log [file join $here cases ideal core_130ps.txt]
     run_with_path [fake_ngspice cat130 "'[auto_execok cat]' '$log'"] {dt 131e-12}
 } -match glob -result "*run.log: dt is 1.3e-10 s in the run, 1.31e-10 s in the deck"
 

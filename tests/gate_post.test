@@ -1,6 +1,6 @@
 # gate_post.test: tests of benches/gates/gate_post.tcl, the figures of the gate benches.
 #
-# The clean logs in tests/fixtures/gates are real ngspice runs (each fixture's
+# The clean logs in tests/cases/gates are real ngspice runs (each fixture's
 # header says how it was made); the other cases edit one or two measures of
 # such a log, so that each case differs from a real run in what it tests alone.
 
@@ -19,7 +19,7 @@ file delete $probe
 file mkdir $scratch
 
 proc fixture {name} {
-    set channel [open [file join $::here fixtures gates $name.txt] r]
+    set channel [open [file join $::here cases gates $name.txt] r]
     set text [read $channel]
     close $channel
     return $text

@@ -1,6 +1,6 @@
 # mismatch.test: lib/lumtas/mismatch.tcl, the pair Monte Carlo and its Pelgrom fits.
 #
-# The fit runs on tests/fixtures/mismatch/mismatch_seed1301.csv, the table of a real run of
+# The fit runs on tests/cases/mismatch/mismatch_seed1301.csv, the table of a real run of
 # `lumtas mismatch --jobs 2` (seed 1301; its first lines say so). Hand check of the pfet fit
 # at L = 2 um, A = mean of sigma(dVT) sqrt(W L) over its three sizes (400 pairs each):
 #   W 0.42 um: 18.8703 mV x sqrt(0.84 um2) = 18.8703 x 0.916515 = 17.2949 mV um
@@ -24,7 +24,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 source [file join $root lib lumtas mismatch.tcl]
-set fixture [file join $here fixtures mismatch mismatch_seed1301.csv]
+set fixture [file join $here cases mismatch mismatch_seed1301.csv]
 
 # A scratch folder beside the system's temporary files.
 close [file tempfile probe]

@@ -2,7 +2,7 @@
 #
 # The shipped specifications must read, with their values in SI. Suffix and range cases edit
 # one line of a shipped specification into a scratch copy, so that each case differs from a
-# good file in what it tests alone. Garbled files are fixtures in tests/fixtures/spec, each
+# good file in what it tests alone. Garbled files are fixtures in tests/cases/spec, each
 # with a header saying what is wrong and on which line; every one must fail with file, line
 # and key in the message.
 
@@ -15,7 +15,7 @@ set root [file dirname $here]
 source [file join $root lib lumtas spec.tcl]
 
 set specs [file join $root specs]
-set fixtures [file join $here fixtures spec]
+set fixtures [file join $here cases spec]
 
 # A scratch folder beside the system's temporary files.
 close [file tempfile probe]

@@ -8,3 +8,4 @@ package ifneeded lumtas::mismatch 0.1  [list source [file join $dir mismatch.tcl
 package ifneeded lumtas::runner 0.1 [list source [file join $dir runner.tcl]]
 package ifneeded lumtas::meas 0.1      [list source [file join $dir meas.tcl]]
 package ifneeded lumtas::files 0.1     [list source [file join $dir files.tcl]]
+package ifneeded lumtas::size 0.1      [list source [file join $dir size.tcl]]

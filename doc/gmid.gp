@@ -1,8 +1,8 @@
 # gmid.gp: gm/ID against ID/W of the thick-oxide devices, for the docs.
 #
 # From the project's root, after `lumtas gmid` (which writes build/gmid/*.csv):
-#   gnuplot docs/gmid.gp
-# writes docs/gmid_nfet.png and docs/gmid_pfet.png: the VGS sweep (|VDS| = 1.65 V, W = 10 um) at
+#   gnuplot doc/gmid.gp
+# writes doc/gmid_nfet.png and doc/gmid_pfet.png: the VGS sweep (|VDS| = 1.65 V, W = 10 um) at
 # 27 C, L = 0.5 and 4 um, corners tt, ss and ff. Both pictures are generated and committed with
 # this script; each says so in its bottom line.
 
@@ -38,10 +38,10 @@ do for [device in "nfet pfet"] {
 }
 
 do for [device in "nfet pfet"] {
-    set output sprintf("docs/gmid_%s.png", device)
+    set output sprintf("doc/gmid_%s.png", device)
     set title sprintf("%s\\_g5v0d10v5: g_m/I_D against I_D/W at 27 C, |V_{DS}| = 1.65 V, W = 10 um", device)
     unset label
-    set label 1 "made by: gnuplot docs/gmid.gp, after lumtas gmid (tables build/gmid/*.csv)" \
+    set label 1 "made by: gnuplot doc/gmid.gp, after lumtas gmid (tables build/gmid/*.csv)" \
         at screen 0.01, screen 0.02 font "sans,8"
     set label 2 "at each L the three corners lie nearly on one curve:\na corner moves V_{GS}, hardly g_m/I_D at a given I_D/W" \
         at graph 0.03, graph 0.12 font "sans,9"

@@ -60,7 +60,7 @@ or a value out of its range or without its unit stops the tool with file, line a
 ngspice run a device and corner, looping -40, 27 and 125 C and L of 0.5, 0.8, 1, 2 and 4 um)
 and `bin/lumtas mismatch` (a fixed-seed pair Monte Carlo at tt_mm, Pelgrom fits of A_VT and
 A_beta). The runs go side by side, one thread each (`LUMTAS_JOBS` or `--jobs` sets how many).
-Tables, lookups, plots and the fitted figures: `docs/gmid.md`.
+Tables, lookups, plots and the fitted figures: `doc/gmid.md`.
 
 ## Tools it runs on
 

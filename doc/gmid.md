@@ -30,7 +30,7 @@ peak of 23.6 /V near 0.85 V).
 
 ![gm/ID against ID/W, pfet_g5v0d10v5](gmid_pfet.png)
 
-Both plots: `gnuplot docs/gmid.gp` (`make gmid-plots`), from the tables of `lumtas gmid`; 27 C,
+Both plots: `gnuplot doc/gmid.gp` (`make gmid-plots`), from the tables of `lumtas gmid`; 27 C,
 corners tt, ss and ff, L = 0.5 and 4 um.
 
 Looked up at tt, 27 C, L = 0.5 um:
