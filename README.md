@@ -7,7 +7,8 @@ proves every figure it predicts on the extracted block. It is for test-chip desi
 sampling-phase error of a few hundred picoseconds with a slow coarse TDC behind the amplifier.
 
 The plan is in the architecture document (shared with the project); its known faults and their
-fixes are in the design review, and `docs/review.md` tracks each finding here.
+fixes are in the design review, and the review table in `doc/design_review.rst` tracks each
+finding here.
 
 ## Two commands
 
@@ -44,10 +45,11 @@ Operating point of specs/opoint_paper.tcl (the TDA paper, eqs. 3, 8, 10 to 12)
 
 By hand: G = 321.3/19.6 = 16.39; dt_IN,max = 0.7 pC/321.3 uA - 0.64 ns = 1.539 ns;
 t_MIN = 2 (0.7 pC - 301.7 uA x 0.64 ns)/19.6 uA = 51.7 ns. The paper prints 1575 ps for the
-limit; the tool shows it as a compared figure and uses it for nothing. `make test-opoint` runs
-the equation, reader and command tests, and the second simulation: an ngspice model of the core
-built from ideal sources and switches (`benches/ideal/`, a bench, not a block) at the paper's
-point, dt = 130 ps and 1.57 ns as in its Figs. 15 and 16.
+limit at its own point, so the tool shows that figure beside the limit only when every value of
+the specification matches the paper's within a relative 1e-9, and uses it for nothing.
+`make test-opoint` runs the equation, reader and command tests, and the second simulation: an
+ngspice model of the core built from ideal sources and switches (`benches/ideal/`, a bench, not
+a block) at the paper's point, dt = 130 ps and 1.57 ns as in its Figs. 15 and 16.
 
 A specification is a Tcl dict file (`specs/*.tcl`), read in a safe interpreter: one `key value`
 pair a line, SPICE suffixes (`640p`, `19.6uA`, `5megHz`: M is milli), each value with its unit
@@ -114,7 +116,8 @@ bin/ lib/lumtas/          the tool (lib/lumtas/layout/: Magic Tcl)
 xschem/                   hand-drawn schematics and symbols, the rc file, the netlister
 benches/                  ngspice benches and their post-scripts
 signoff/                  configurations, locked limits, the open list
-tests/                    tcltest suites, fixtures, planted faults (faults/*.patch)
-docs/ runs/               the review table; short reports of sign-off runs
+tests/                    tcltest suites, their inputs (cases/), planted faults (faults/*.patch)
+doc/                      design notes and the review table
+runs/                     short reports of sign-off runs
 build/                    everything made; never committed
 ```
