@@ -7,7 +7,8 @@
 #   t_MSUS    = (0.7 pC - 301.7 uA x 0.64 ns)/19.6 uA   = 25.87 ns
 #   t_MIN     = 2 t_MSUS                                 = 51.7 ns
 #   f_MAX     = 1/t_MIN                                  = 19.3 MHz
-# The paper prints 1575 ps for the limit (section 3); the report shows it as a compared figure.
+# The paper prints 1575 ps for the limit (section 3). The report shows it beside the limit at
+# that point only.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -45,6 +46,34 @@ test opoint-cli-compared {the paper's 1575 ps stands beside the computed limit, 
     lassign [lumtas opoint specs/opoint_paper.tcl] code out
     regexp -line {^.*dt_IN,max\s+1\.539 ns\s+compared: the TDA paper prints 1575 ps.*used for nothing$} $out
 } -result 1
+
+test opoint-cli-compared-other-units {the paper's point written with other suffixes is still the paper's} -body {
+    lassign [lumtas opoint tests/cases/opoint/paper_other_units.tcl] code out
+    list $code [regexp -line {^.*dt_IN,max\s+1\.539 ns\s+compared: the TDA paper prints 1575 ps} $out]
+} -result {0 1}
+
+test opoint-cli-not-compared {one value off the paper's point: no compared figure} -body {
+    lassign [lumtas opoint tests/cases/opoint/ib02_20ua.tcl] code out
+    list $code \
+        [regexp {gain G\s+16\.06\M} $out] \
+        [regexp -line {^  input limit dt_IN,max\s+1\.539 ns$} $out] \
+        [string match "*compared*" $out] \
+        [string match "*1575*" $out]
+} -result {0 1 1 0 0}
+
+test opoint-paper-point-each-key {each key moved by 1e-6 of its value leaves the paper's point} -setup {
+    lappend auto_path [file join $root lib]
+    package require lumtas::opoint
+} -body {
+    set paper [lumtas::spec::read [file join $root specs opoint_paper.tcl]]
+    set verdicts [lumtas::opoint::is_paper_point $paper]
+    foreach key {C V_Href t_off I_B01 I_B02 I_B03} {
+        set moved $paper
+        dict set moved $key [expr {[dict get $paper $key] * (1 + 1e-6)}]
+        lappend verdicts $key [lumtas::opoint::is_paper_point $moved]
+    }
+    set verdicts
+} -result {1 C 0 V_Href 0 t_off 0 I_B01 0 I_B02 0 I_B03 0}
 
 test opoint-cli-wrong-kind {a specification of kind tda is refused} -body {
     lassign [lumtas opoint specs/tda_g16.tcl] code out
