@@ -3,6 +3,7 @@
 package require lumtas::opoint
 package require lumtas::gmid
 package require lumtas::mismatch
+package require lumtas::size
 package provide lumtas 0.1
 
 namespace eval lumtas {
@@ -14,6 +15,8 @@ namespace eval lumtas {
                   "sweep both thick-oxide devices (tt ss ff sf fs, -40 27 125 C, five L); write the gm/ID tables"}
         mismatch {"[--jobs N] [--out DIR] [--seed N]"
                   "fixed-seed pair Monte Carlo at tt_mm; fit A_VT and A_beta into mismatch.csv"}
+        size     {"SPEC [--tables DIR] [--out FILE]"
+                  "size the core's sources, bias and hold; write designs/NAME/sizes.tcl"}
         help     {"" "list the subcommands"}
     }
 }
@@ -46,6 +49,9 @@ proc lumtas::main {argv} {
             }
             mismatch {
                 set status [lumtas::mismatch::main $args]
+            }
+            size {
+                set status [lumtas::size::main $args]
             }
             help - -h - --help {
                 puts [help]
