@@ -1,12 +1,4 @@
-# equations.test: lib/lumtas/equations.tcl against hand calculations and
-# against a second simulation, benches/ideal/core.sp run by
-# benches/ideal/core.tcl (needs ngspice on PATH: without it the opoint-sim
-# tests fail, they do not skip).
-#
-# Use case 2, the operating point of "A 13.73 ns Input Time Range TDA Design
-# Based on Adjustable Current Sources Using 40-nm CMOS Process", section 3:
-# C = 1 pF, V_Href = 0.7 V, t_off = 640 ps, I_B01 = 94 uA, I_B02 = 19.6 uA,
-# I_B03 = 227.3 uA; I_hi = I_B01 + I_B03 = 321.3 uA.
+# Equation layer, against hand calculations and the ideal core bench
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -18,7 +10,8 @@ source [file join $root lib lumtas equations.tcl]
 source [file join $root benches ideal core.tcl]
 namespace import lumtas::equations::*
 
-# The paper's point, in the order of the paper-form procs' arguments.
+# Use case 2, the operating point in section 3 of the TDA paper, in the order of the paper-form
+# procs' arguments. I_hi = I_B01 + I_B03 = 321.3 uA.
 set P {V_Href 0.7 C 1e-12 t_off 640e-12 I_B01 94e-6 I_B02 19.6e-6 I_B03 227.3e-6}
 dict with P {}
 set I_hi [expr {$I_B01 + $I_B03}]

@@ -1,8 +1,4 @@
-# gate_post.test: tests of benches/gates/gate_post.tcl, the figures of the gate benches.
-#
-# The clean logs in tests/cases/gates are real ngspice runs (each fixture's
-# header says how it was made); the other cases edit one or two measures of
-# such a log, so that each case differs from a real run in what it tests alone.
+# Figures of the gate benches
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -18,6 +14,7 @@ set scratch [file join [file dirname $probe] lumtas_gate_post_[pid]]
 file delete $probe
 file mkdir $scratch
 
+# The clean logs are real ngspice runs, each fixture's header saying how it was made.
 proc fixture {name} {
     set channel [open [file join $::here cases gates $name.txt] r]
     set text [read $channel]

@@ -1,11 +1,4 @@
-# gmid.test: lib/lumtas/gmid.tcl, the gm/ID tables and their lookups.
-#
-# Lookups run on the fixture tables tests/cases/gmid/*_tt.csv, cut from a run of `lumtas gmid`
-# by tests/cases/gmid/cut.sh (VGS sweeps at -40 and 27 C, L 0.5 and 1 um, up to VGS 1.5 V).
-# Their second simulation is a direct .op (benches/gmid/op.sp) at the interpolated VGS. The runs
-# are checked on a small plan with the real ngspice (both devices, two at once) and, for their
-# failures, with stand-ins for ngspice on PATH. Without ngspice or PDK_ROOT the gmid-sim and
-# gmid-run tests fail: they do not skip.
+# gm/ID sweeps, tables and lookups
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -16,6 +9,8 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 source [file join $root lib lumtas gmid.tcl]
 
+# Fixtures cut from a run of `lumtas gmid` by tests/cases/gmid/cut.sh (VGS sweeps at -40 and
+# 27 C, L 0.5 and 1 um, VGS up to 1.5 V).
 set fixtures [file join $here cases gmid]
 set nfet [file join $fixtures nfet_g5v0d10v5_tt.csv]
 set pfet [file join $fixtures pfet_g5v0d10v5_tt.csv]

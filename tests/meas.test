@@ -1,4 +1,4 @@
-# meas.test: lib/lumtas/meas.tcl, one measure of an ngspice log.
+# One measure of an ngspice log
 
 package require tcltest 2.5
 namespace import ::tcltest::*

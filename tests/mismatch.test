@@ -1,20 +1,4 @@
-# mismatch.test: lib/lumtas/mismatch.tcl, the pair Monte Carlo and its Pelgrom fits.
-#
-# The fit runs on tests/cases/mismatch/mismatch_seed1301.csv, the table of a real run of
-# `lumtas mismatch --jobs 2` (seed 1301; its first lines say so). Hand check of the pfet fit
-# at L = 2 um, A = mean of sigma(dVT) sqrt(W L) over its three sizes (400 pairs each):
-#   W 0.42 um: 18.8703 mV x sqrt(0.84 um2) = 18.8703 x 0.916515 = 17.2949 mV um
-#   W 2 um:     8.22556 mV x sqrt(4 um2)   =  8.22556 x 2        = 16.4511 mV um
-#   W 10 um:    3.76134 mV x sqrt(20 um2)  =  3.76134 x 4.47214  = 16.8212 mV um
-#   A_VT = (17.2949 + 16.4511 + 16.8212) / 3 = 50.5672 / 3 = 16.8557 mV um
-# and over all 15 pfet sizes 17.1652 mV um, so sigma(dVT) at W 4 um L 2 um is
-# 17.1652 / sqrt(8) = 6.0688 mV.
-#
-# The second simulation: a direct run of 200 pairs of pfet W 4 um L 2 um alone (seed 2718, a
-# size the fit's grid does not hold) against that 6.0688 mV, within 10 %. Two short runs of that
-# size (seeds 2718 and 2719) show that a seed repeats its draws and another seed does not;
-# `lumtas mismatch` on a small grid gives the log that the log reader's tests edit. These runs
-# need ngspice and $PDK_ROOT: without them the tests fail, they do not skip.
+# Pair mismatch: statistics, fits, table, deck, runs and log reader
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -24,6 +8,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 source [file join $root lib lumtas mismatch.tcl]
+
+# the table of a real run of `lumtas mismatch --jobs 2`, seed 1301
 set fixture [file join $here cases mismatch mismatch_seed1301.csv]
 
 # A scratch folder beside the system's temporary files.
@@ -170,6 +156,14 @@ test mismatch-pelgrom-bad-point {a zero sigma, a zero count or a zero area fails
 
 # --- The table and the fit of the fixture ---
 
+# The fixture's pfet fit at L = 2 um by hand, the mean of sigma(dVT) sqrt(W L) over its three
+# sizes of 400 pairs each:
+#   W 0.42 um: 18.8703 mV x sqrt(0.84 um2) = 18.8703 x 0.916515 = 17.2949 mV um
+#   W 2 um:     8.22556 mV x sqrt(4 um2)   =  8.22556 x 2        = 16.4511 mV um
+#   W 10 um:    3.76134 mV x sqrt(20 um2)  =  3.76134 x 4.47214  = 16.8212 mV um
+#   A_VT = (17.2949 + 16.4511 + 16.8212) / 3 = 50.5672 / 3 = 16.8557 mV um
+# Over all 15 pfet sizes it is 17.1652 mV um, so sigma(dVT) at W 4 um L 2 um is
+# 17.1652 / sqrt(8) = 6.0688 mV.
 test mismatch-fixture-hand {the fixture's pfet fit at L 2 um is the hand-checked 16.8557 mV um} -body {
     set fits [lumtas::mismatch::load $fixture]
     near [dict get $fits pfet_g5v0d10v5 2e-06 A_VT] 16.8557e-9 0.0001e-9

@@ -1,13 +1,4 @@
-# runner.test: lib/lumtas/runner.tcl, ngspice runs side by side.
-#
-# The runs are made by a stand-in for ngspice (a bash script named ngspice, first on PATH while a
-# test runs) that does what its run's deck says: the deck is bash that it sources, setting how
-# many empty loops to burn, what to print, a barrier to wait at, a file to mark its start and end
-# in, and its exit status. Its last two lines are bash's `times`: its own user and system time
-# and its children's, to the ms, against which the runner's CPU time of that run is checked (to
-# 2 ticks of the clock: the runner reads ticks). Loops and polls are counts: the barrier gives up
-# after 3000 polls and exits 9.
-# `ngspice_version` runs the real ngspice; without it on PATH that test fails, it does not skip.
+# ngspice runs side by side
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -45,7 +36,11 @@ proc spill {path text} {
     return $path
 }
 
-# The stand-in's folder, made once: bin/ngspice.
+# The stand-in for ngspice sources its deck as bash. The deck sets how many empty loops to burn,
+# what to print, a barrier to wait at, a file to mark its start and end in, and its exit status.
+# Its last two lines are bash's `times`, its own and its children's CPU time to the ms, which the
+# runner's CPU time of that run must match to 2 clock ticks. The barrier gives up after 3000
+# polls and exits 9.
 set bin [file join $scratch bin]
 file mkdir $bin
 spill [file join $bin ngspice] {#!/usr/bin/env bash

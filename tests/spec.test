@@ -1,10 +1,4 @@
-# spec.test: tests of lib/lumtas/spec.tcl, the specification reader (DR9).
-#
-# The shipped specifications must read, with their values in SI. Suffix and range cases edit
-# one line of a shipped specification into a scratch copy, so that each case differs from a
-# good file in what it tests alone. Garbled files are fixtures in tests/cases/spec, each
-# with a header saying what is wrong and on which line; every one must fail with file, line
-# and key in the message.
+# Specification reader
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -43,7 +37,7 @@ proc line_of {name key} {
 }
 
 # A scratch copy of a shipped specification (opoint: opoint_paper, tda: tda_g16) with the
-# value of each key replaced.
+# value of each key replaced. Each case then differs from a good file only in what it tests.
 proc edited {name changes} {
     set name [dict get {opoint opoint_paper tda tda_g16} $name]
     set text [slurp [file join $::specs $name.tcl]]
@@ -395,6 +389,8 @@ test spec-3.151 {temp_min equal to temp_max reads (125 C each)} -body {
 } -result {125.0 125.0}
 
 # --- 4. Garbled files -----------------------------------------------------------------------
+
+# Each fixture's header says what is wrong and on which line.
 
 test spec-4.1 {DR9: code 16 on line 3 and a pasted code 64 on line 30 fail} -body {
     failure [fixture repeated_key]

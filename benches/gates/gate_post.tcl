@@ -1,37 +1,18 @@
-# gate_post.tcl: the figures of a gate bench, from its ngspice log.
-#
-# Run from the project's root after benches/gates/CELL.sp:
-#   tclsh benches/gates/gate_post.tcl CELL
-# It reads $SIGNOFF_DIR/run.log and $SIGNOFF_VDD (V), and prints:
-#
-#   figure          unit  meaning
-#   level_err_pct   %     worst distance of y from its rail, over vdd
-#   tpd_ns          ns    longest of all tplh and tphl
-#   idd_na          nA    largest |idd| over the input vectors
-#   rf_ratio_max    1     largest tplh/tphl over the inputs
-#   rf_ratio_min    1     least tplh/tphl over the inputs
-#
-# A delay whose measure failed (the output never crossed vdd/2: the gate
-# did not switch) makes tpd_ns and both ratios print as "failed", which
-# signoff judges as a failing figure; the levels and the current are still
-# printed. A missing log, a missing, repeated or garbled measure, a failed
-# level or current measure, a delay that is not positive, an unknown cell
-# or a bad SIGNOFF_VDD stops it with a message on stderr and exit code 1:
-# it never prints a guess.
+# Figures of a gate bench from its ngspice log
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require lumtas::meas
 package require lumtas::files
 
 namespace eval lumtas::gatepost {
-    # Each cell's logic, and its inputs in the order of a vector's bits.
+    # logic and inputs, in the order of a vector's bits
     variable cells {
         lt_inv_1   {logic inv  inputs {a}}
         lt_inv_4   {logic inv  inputs {a}}
         lt_nand2_1 {logic nand inputs {a b}}
         lt_nor2_1  {logic nor  inputs {a b}}
     }
-    # A number as ngspice's .meas prints it; nan and inf are not numbers.
+    # plain decimal numbers only (no nan, no inf)
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -43,7 +24,7 @@ proc lumtas::gatepost::cell {name} {
     return [dict get $cells $name]
 }
 
-# The input vectors as bit strings, A first: {0 1} or {00 01 10 11}.
+# bit strings, A first
 proc lumtas::gatepost::vectors {cell} {
     set vectors {{}}
     foreach input [dict get $cell inputs] {
@@ -56,7 +37,6 @@ proc lumtas::gatepost::vectors {cell} {
     return $vectors
 }
 
-# The level that Y must take for a vector: 0 or 1.
 proc lumtas::gatepost::expected {cell vector} {
     set bits [split $vector {}]
     switch -- [dict get $cell logic] {
@@ -67,7 +47,6 @@ proc lumtas::gatepost::expected {cell vector} {
     error "cell logic '[dict get $cell logic]' is not known"
 }
 
-# The raw measures that the bench of a cell prints.
 proc lumtas::gatepost::measure_names {cell} {
     set names {}
     foreach vector [vectors $cell] {
@@ -79,8 +58,8 @@ proc lumtas::gatepost::measure_names {cell} {
     return $names
 }
 
-# One value, in SI units, from the text of a log, or the word "failed" where
-# ngspice says the measure failed (lumtas::meas reads the log's lines).
+# A failed delay measure means the gate did not switch. It becomes the word "failed", which
+# signoff judges as a failing figure, instead of stopping the script.
 proc lumtas::gatepost::measure {text path name} {
     try {
         return [lumtas::meas::value $text $path $name]
@@ -89,7 +68,6 @@ proc lumtas::gatepost::measure {text path name} {
     }
 }
 
-# The measures of a cell from the text of its log: a dict, SI units.
 proc lumtas::gatepost::measures {text path cell} {
     set measures {}
     foreach name [measure_names $cell] {
@@ -113,7 +91,6 @@ proc lumtas::gatepost::read_log {path} {
     return [lumtas::files::read $path log]
 }
 
-# The supply in V, from the text of SIGNOFF_VDD.
 proc lumtas::gatepost::supply {word} {
     variable number
     if {![regexp $number [string trim $word]] || [scan $word %g vdd] != 1 || !($vdd > 0 && $vdd < Inf)} {
@@ -122,7 +99,9 @@ proc lumtas::gatepost::supply {word} {
     return $vdd
 }
 
-# Worst distance of y from its rail, as a fraction of vdd.
+# Figures
+
+# fraction of vdd
 proc lumtas::gatepost::level_error {cell measures vdd} {
     set worst {}
     foreach vector [vectors $cell] {
@@ -135,7 +114,6 @@ proc lumtas::gatepost::level_error {cell measures vdd} {
     return $worst
 }
 
-# Longest delay, in s.
 proc lumtas::gatepost::delay {cell measures} {
     set delays {}
     foreach input [dict get $cell inputs] {
@@ -144,7 +122,6 @@ proc lumtas::gatepost::delay {cell measures} {
     return [tcl::mathfunc::max {*}$delays]
 }
 
-# Largest |idd| over the vectors, in A.
 proc lumtas::gatepost::supply_current {cell measures} {
     set currents {}
     foreach vector [vectors $cell] {
@@ -153,7 +130,6 @@ proc lumtas::gatepost::supply_current {cell measures} {
     return [tcl::mathfunc::max {*}$currents]
 }
 
-# tplh/tphl of each input, in the order of the inputs.
 proc lumtas::gatepost::rise_fall_ratios {cell measures} {
     set ratios {}
     foreach input [dict get $cell inputs] {
@@ -162,7 +138,6 @@ proc lumtas::gatepost::rise_fall_ratios {cell measures} {
     return $ratios
 }
 
-# True when a delay measure of the cell failed: its output did not switch.
 proc lumtas::gatepost::delay_failed {measures} {
     dict for {name value} $measures {
         if {$value eq "failed"} {
@@ -172,8 +147,6 @@ proc lumtas::gatepost::delay_failed {measures} {
     return 0
 }
 
-# The figures, each in the unit that its name says; the delay figures are
-# "failed" where a delay measure failed.
 proc lumtas::gatepost::figures {cell measures vdd} {
     set level [expr {100.0 * [level_error $cell $measures $vdd]}]
     set current [expr {[supply_current $cell $measures] / 1e-9}]
@@ -188,7 +161,6 @@ proc lumtas::gatepost::figures {cell measures vdd} {
     dict create level_err_pct $level tpd_ns $delay idd_na $current rf_ratio_max $high rf_ratio_min $low
 }
 
-# The lines to print, from a cell's name, its log and SIGNOFF_VDD's text.
 proc lumtas::gatepost::report {name path vdd_word} {
     set cell [cell $name]
     set vdd [supply $vdd_word]

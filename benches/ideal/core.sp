@@ -1,45 +1,6 @@
-* ideal TDA core: the second simulation of the equation layer
-*
-* A bench, not a block: every element here is ideal (current sources,
-* switches, a comparator and a latch written as behavioural sources). It
-* checks lib/lumtas/equations.tcl against a simulation; nothing of it goes
-* into lt_tda.
-*
-* Two nodes, X01 and X02, each C to VSS (node 0), and Cc between them.
-* IN01 leads: it rises at t0, IN02 at t1 = t0 + dt (dt > 0).
-*
-*   instant              event
-*   t0, t1               IN01, IN02 rise
-*   t0+td, t1+td         HOLD01, HOLD02 fall: the node's hold releases and
-*                        I_hi = I_B01 + I_B03 charges it (PH = IN AND NOT DONE)
-*   t2 = t1 + td + t_off DONE rises: I_hi stops on both nodes; I_lo = I_B02
-*                        charges each node whose FIRED is low
-*   t3, t4               X01, X02 cross V_Href; FIRED01, FIRED02 latch and
-*                        stop that node's I_lo
-*
-* As in "A 13.73 ns Input Time Range TDA Design Based on Adjustable Current
-* Sources Using 40-nm CMOS Process", section 2.3 (Fig. 6), and LUMTAS's
-* architecture, sections 2 and 3 (D3, D4). The high phase is not clamped:
-* with dt past the range the leading node crosses V_Href before t2 and
-* goes on charging to t2; FIRED stops only I_lo.
-*
-* hold_short = 1: while held, the node is shorted to VSS by an ideal switch
-* (D3: the lagging node sits at 0 V while the leading one charges, and Cc
-* is charged through the switch). hold_short = 0: while held, the node gets
-* no current but floats (the ideal core of the design review, DR4). The two
-* agree at Cc = 0.
-*
-* Control edges are ideal: each PWL edge is tedge wide and centred on its
-* instant, so a switched current carries the charge of a step. The
-* comparator fires 10 uV above V_Href (0.5 ps at I_B02's slope on 1 pF) so
-* that the node's crossing of V_Href is measured on the node itself with
-* full slope. FIM01/FIM02 hold each latch (10 ps, longer than any time
-* step) and clear while the input is low (reset stage 2).
-*
-* Figures: benches/ideal/core.tcl turns the measures into G_sim, limit_sim
-* and t_msus_sim.
+* Ideal TDA core, the second simulation of the equation layer
 
-* parameters, SI units; defaults at the TDA paper's operating point (section 3)
+* parameters (SI), set to the TDA paper's operating point
 .param C=1p
 .param V_Href=0.7
 .param t_off=640p
@@ -49,8 +10,11 @@
 .param Cc=0
 .param dt=130p
 .param td=0
+* hold_short 1 shorts a held node to VSS, 0 leaves it floating
 .param hold_short=1
 .param t0=10n
+* Edges are 1 fs wide and centred on their instant, so a switched current carries the
+* charge of an ideal step.
 .param tedge=1f
 
 .param I_hi={I_B01+I_B03}
@@ -61,7 +25,7 @@
 
 .options reltol=1e-5
 
-* inputs, holds and DONE: logic levels 0 and 1 V
+* inputs, holds and DONE (0 and 1 V)
 VIN01 IN01 0 PWL(0 0 {t0-tedge/2} 0 {t0+tedge/2} 1)
 VIN02 IN02 0 PWL(0 0 {t1-tedge/2} 0 {t1+tedge/2} 1)
 VHOLD01 HOLD01 0 PWL(0 1 {t0+td-tedge/2} 1 {t0+td+tedge/2} 0)
@@ -83,13 +47,15 @@ SHOLD01 X01 0 SH01 0 swhold
 SHOLD02 X02 0 SH02 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=1m roff=1e15
 
-* charging currents into the nodes: I_hi while PH and released, I_lo from DONE to FIRED
+* charging currents, I_hi while PH and released, I_lo from DONE to FIRED
 BHI01 0 X01 I=I_hi*V(PH01)*(1-V(HOLD01))
 BHI02 0 X02 I=I_hi*V(PH02)*(1-V(HOLD02))
 BLO01 0 X01 I=I_lo*V(DONE)*(1-V(FIRED01))
 BLO02 0 X02 I=I_lo*V(DONE)*(1-V(FIRED02))
 
-* comparators and FIRED latches
+* Each comparator fires 10 uV above V_Href, 0.5 ps at I_B02's slope on 1 pF, so the crossing
+* is measured on the node itself at full slope. FIM holds the latch for 10 ps, longer than any
+* time step, and clears while the input is low.
 BFIRED01 FIRED01 0 V=((V(X01) >= V(VHREF)+10u || V(FIM01) > 0.5) && V(IN01) > 0.5) ? 1 : 0
 RFIM01 FIRED01 FIM01 1k
 CFIM01 FIM01 0 10f
@@ -97,10 +63,10 @@ BFIRED02 FIRED02 0 V=((V(X02) >= V(VHREF)+10u || V(FIM02) > 0.5) && V(IN02) > 0.
 RFIM02 FIRED02 FIM02 1k
 CFIM02 FIM02 0 10f
 
-* 1 ps steps throughout: the edges, the crossings and the latches all see them
+* 1 ps steps, so the edges, the crossings and the latches all see them
 .tran 1p {tstop} 0 1p
 
-* measures (names fixed; benches/ideal/core.tcl reads them)
+* measures, read by name in core.tcl
 .meas tran t3 when v(X01)=V_Href rise=1
 .meas tran t4 when v(X02)=V_Href rise=1
 .meas tran v1_t2 find v(X01) at={t2}

@@ -1,27 +1,4 @@
-# core.tcl: runs the ideal core bench (benches/ideal/core.sp) and reads its figures.
-#
-# From the project's root:
-#   tclsh benches/ideal/core.tcl [NAME VALUE ...]
-# NAME is a .param of core.sp (C V_Href t_off I_B01 I_B02 I_B03 Cc dt td
-# hold_short t0 tedge), VALUE a plain number in SI units (1e-12, not 1p).
-# Each run gets its own folder, build/ideal/core[_NAME=VALUE...], named
-# from the parameters changed, so the same parameters reuse the same
-# folder. In it: core.sp (the template with the values set), .spiceinit
-# (one thread) and run.log (ngspice's output).
-#
-# Figures, from the measures of run.log alone:
-#
-#   figure      unit  meaning
-#   G_sim       1     (t4 - t3) / dt
-#   limit_sim   s     dt + (V_Href - v1_t2) / (I_hi / C): the range read off
-#                     one pair, as the tran bench reads range_pos_ns
-#   t_msus_sim  s     t4 - (t0 + dt): the lagging node, from its input
-#                     edge to its crossing of V_Href
-#
-# with dt = tin02 - tin01 (the input edges as simulated) and I_hi, C and
-# V_Href as the deck printed them. A missing ngspice, a non-zero exit, a
-# missing, repeated, failed or garbled measure, a dt that differs from the
-# one asked for, or t4 not after t3 is an error: it never returns a guess.
+# Runs the ideal core bench and reads its figures
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require lumtas::meas
@@ -31,9 +8,8 @@ namespace eval lumtas::idealcore {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable template [file join $here core.sp]
-    # The measures that core.sp prints, and that the figures need.
     variable measures {t3 t4 v1_t2 tin01 tin02 i_hi c_node v_href}
-    # A number as ngspice's .meas prints it; nan and inf are not numbers.
+    # plain decimal numbers only (no nan, no inf)
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -45,8 +21,7 @@ proc lumtas::idealcore::write_file {path text} {
     lumtas::files::write $path $text
 }
 
-# The parameters that a deck's text sets to a value, in their order: a dict
-# name -> value text. Those it derives ({...}) are not among them.
+# one-line .params with a plain value, in deck order
 proc lumtas::idealcore::parameters {text} {
     set parameters {}
     foreach line [split $text \n] {
@@ -57,9 +32,6 @@ proc lumtas::idealcore::parameters {text} {
     return $parameters
 }
 
-# The deck's text with each parameter of $changes set to its value. A name
-# that is not a one-line .param of the deck, or a value that is not a finite
-# number, is an error.
 proc lumtas::idealcore::deck {text changes} {
     variable number
     set known [parameters $text]
@@ -78,8 +50,7 @@ proc lumtas::idealcore::deck {text changes} {
     return $text
 }
 
-# The run folder of a set of changes under $top: core, then _NAME=VALUE for
-# each change in the deck's order of parameters.
+# e.g. build/ideal/core_Cc=5e-14_hold_short=0
 proc lumtas::idealcore::folder {top text changes} {
     set name core
     foreach parameter [dict keys [parameters $text]] {
@@ -90,14 +61,10 @@ proc lumtas::idealcore::folder {top text changes} {
     return [file join $top $name]
 }
 
-# One measure's value from the text of a log, in SI units; a failed, missing,
-# repeated or garbled measure is an error (lumtas::meas reads the log's lines).
 proc lumtas::idealcore::measure {text path name} {
     return [lumtas::meas::value $text $path $name]
 }
 
-# The figures of a log's text: a dict of G_sim, limit_sim, t_msus_sim (SI
-# units) and the measures they came from.
 proc lumtas::idealcore::figures {text path} {
     variable measures
     set m {}
@@ -125,7 +92,6 @@ proc lumtas::idealcore::figures {text path} {
     return [dict merge $figures $m]
 }
 
-# Runs ngspice on the deck in $dir, one thread; the log goes to $dir/run.log.
 proc lumtas::idealcore::simulate {dir} {
     global env
     set log [file join $dir run.log]
@@ -135,7 +101,7 @@ proc lumtas::idealcore::simulate {dir} {
     if {$had} {
         set old $env(NGSPICE_MEAS_PRECISION)
     }
-    # .meas prints 5 decimals unless told: 0.1 ps on a 30 ns time.
+    # .meas prints 5 decimals unless told, which is 0.1 ps on a 30 ns time.
     set env(NGSPICE_MEAS_PRECISION) 10
     cd $dir
     try {
@@ -158,9 +124,6 @@ proc lumtas::idealcore::simulate {dir} {
     return $log
 }
 
-# Runs the bench with the parameters of $changes (a dict, SI units; dt > 0)
-# in a folder under $top (build/ideal by default), and returns its figures
-# (see figures) and the run folder as dir.
 proc lumtas::idealcore::run {changes {top {}}} {
     variable template
     variable root
@@ -179,7 +142,7 @@ proc lumtas::idealcore::run {changes {top {}}} {
     write_file [file join $dir .spiceinit] "set num_threads=1\n"
     set log [simulate $dir]
     set figures [figures [read_file $log] $log]
-    # The deck ran what was asked: dt as simulated against dt as set.
+    # dt as simulated against dt as set
     if {abs([dict get $figures dt] - $asked) > 1e-15 + 1e-9 * $asked} {
         error [format "%s: dt is %.6g s in the run, %.6g s in the deck" $log [dict get $figures dt] $asked]
     }
@@ -187,7 +150,7 @@ proc lumtas::idealcore::run {changes {top {}}} {
     return $figures
 }
 
-# A value as the template writes it: a number with an optional SPICE scale.
+# a number with an optional SPICE scale
 proc lumtas::idealcore::spice_number {word} {
     variable number
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}

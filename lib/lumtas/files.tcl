@@ -1,9 +1,4 @@
-# files.tcl: whole-file reads and writes, as every LUMTAS module and bench script does them.
-#
-#   lumtas::files::read PATH ?WHAT?   -> the file's text; a missing file is an error
-#                                        "PATH: no such WHAT" (WHAT: file, log, table ...)
-#                                        with the code {LUMTAS FILE MISSING}
-#   lumtas::files::write PATH TEXT    -> writes TEXT as it is, no newline added
+# Whole-file reads and writes
 
 package require Tcl 8.6
 package provide lumtas::files 0.1

@@ -1,47 +1,4 @@
-# gmid.tcl: gm/ID tables of the thick-oxide devices per corner and temperature, and their lookups.
-#
-# `lumtas gmid [--jobs N] [--out DIR]` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the corners
-# tt ss ff sf fs: one ngspice run a device and corner (the LUMTAS design review, DR6), each in its
-# own folder DIR/runs/DEVICE_CORNER/ with a .spiceinit holding it to one thread, up to N at once
-# (lumtas::runner; N: --jobs, else LUMTAS_JOBS, else the core count from nproc). Each run loops the temperatures
-# and lengths inside .control (benches/gmid/sweep.sp). DIR is build/gmid by default.
-#
-# Tables, one a device and corner, DIR/DEVICE_CORNER.csv: `#` comment lines (device, corner, W,
-# sweeps, the command), then a header line and one row a point. Magnitudes for the PMOS.
-#
-#   column           unit   what
-#   sweep            -      vgs: VGS swept at a fixed VDS; vds: VDS swept at a fixed VGS
-#   temp_C           C      temperature
-#   L_um             um     drawn length
-#   vds_V vgs_V      V      |VDS|, |VGS| (source and bulk tied)
-#   id_w_A_per_m     A/m    |ID| / W (1 A/m = 1 uA/um)
-#   gm_id_per_V      1/V    gm / ID
-#   gds_id_per_V     1/V    gds / ID
-#   vdsat_V          V      BSIM4 vdsat
-#   cgg_w_F_per_m    F/m    BSIM4 cgg / W
-#   vth_V            V      BSIM4 vth
-#
-# The VGS sweep runs from 0 V; the VDS sweeps from 25 mV, as at VDS = 0 ID is 0 and gm/ID and
-# gds/ID have no value.
-#
-# DIR/stamp.txt says which command made the tables, when, with which ngspice, and the CPU and
-# wall time of each run. A run that fails (non-zero exit, a missing output file, a line that does
-# not parse, a point with ID or gm not positive) is an error that names the run; its table is not
-# written and `main` returns 1.
-#
-# Lookups, pure Tcl, SI units (L in m, ID/W in A/m, cgg/W in F/m, temperatures in C):
-#   lumtas::gmid::load PATH                  -> a table (a dict)
-#   lumtas::gmid::at_vgs TABLE temp L vgs    -> dict of the VGS sweep's point at that VGS
-#   lumtas::gmid::at_gmid TABLE temp L gm_id -> the same at that gm/ID
-# Temperature and L are the table's axes: a value not in the table is an error (no
-# interpolation between temperatures or lengths). Along the VGS sweep, ID/W is interpolated
-# geometrically (linear in ln ID/W) and the other columns linearly. gm/ID is looked up on the
-# branch above its last peak: from the highest VGS of the sweep down to the last VGS at which
-# gm/ID still rises, where gm/ID falls strictly as VGS rises. Below that peak the kit's models
-# give gm/ID that falls and rises again in weak inversion (e.g. nfet tt, L = 1 um, 27 C: 17.6 /V
-# at VGS = 0 V, 18.2 /V near 0.8 V), so a gm/ID there has more than one VGS. A gm/ID above the
-# branch's peak or below its end, a VGS outside the sweep, is an error naming the value and the
-# table's span: never an extrapolation.
+# lumtas gmid: the gm/ID sweeps and their tables
 
 package require Tcl 8.6
 package require lumtas::files
@@ -55,8 +12,7 @@ namespace eval lumtas::gmid {
     variable template [file join $root benches gmid sweep.sp]
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable corners {tt ss ff sf fs}
-    # The sweep plan, magnitudes; the PMOS gets negative voltages. W and L in um (the kit's
-    # scale), voltages in V, temperatures in C.
+    # sweep plan in magnitudes (um, V, C)
     variable plan {
         W          10
         lengths    {0.5 0.8 1 2 4}
@@ -71,19 +27,17 @@ namespace eval lumtas::gmid {
         vgsd_stop  3
         vgsd_step  0.5
     }
-    # The vectors each wrdata file holds, after its scale (v-sweep).
+    # wrdata vectors after the scale, and their names here
     variable vectors {v(g) v(d) id gm gds vdsat cgg vth}
-    # Their names inside.
     variable names {vg vd id gm gds vdsat cgg vth}
 }
 
-# --- The deck ---
+# Decks
 
 proc lumtas::gmid::Write {path text} {
     lumtas::files::write $path $text
 }
 
-# +1 for the NMOS, -1 for the PMOS: the sign of its gate and drain voltages.
 proc lumtas::gmid::Polarity {device} {
     switch -glob -- $device {
         nfet_* {return 1}
@@ -92,7 +46,6 @@ proc lumtas::gmid::Polarity {device} {
     Fail DEVICE "unknown device '$device': nfet_... or pfet_..."
 }
 
-# The kit's combined model library, from PDK_ROOT.
 proc lumtas::gmid::Models {} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -105,8 +58,7 @@ proc lumtas::gmid::Models {} {
     return $path
 }
 
-# The text of the template at $path with each @NAME@ of $map replaced outside comment lines. A
-# token left over is an error.
+# Tokens are replaced outside comment lines only, so a deck's comments may name them.
 proc lumtas::gmid::Fill {path map} {
     set lines {}
     foreach line [split [Slurp $path] \n] {
@@ -121,7 +73,6 @@ proc lumtas::gmid::Fill {path map} {
     return [join $lines \n]
 }
 
-# The sweep deck of one device and corner (benches/gmid/sweep.sp filled from the plan).
 proc lumtas::gmid::deck {device corner models} {
     variable template
     variable plan
@@ -137,16 +88,15 @@ proc lumtas::gmid::deck {device corner models} {
         @VGSD_STEP@ [expr {$s * $vgsd_step}]]
 }
 
-# A direct .op of one device (benches/gmid/op.sp) in the folder $dir: temperature $temp (C),
-# length $L and width $W (m), |VGS| $vgs and |VDS| $vds (V). Returns a dict of id (A), id_w
-# (A/m), gm, gds (S), vdsat, vth (V) and cgg (F), magnitudes. A missing ngspice, a non-zero exit
-# or a quantity it did not print as a number is an error naming the folder.
+# Direct operating point
 proc lumtas::gmid::operating_point {device corner temp L W vgs vds dir} {
     variable root
     set s [Polarity $device]
     foreach {name value unit} [list temperature $temp C L $L m W $W m VGS $vgs V VDS $vds V] {
         Number $name $value $unit
     }
+
+    # Deck and run
     set models [Models]
     file mkdir $dir
     Write [file join $dir op.sp] [Fill [file join $root benches gmid op.sp] [list \
@@ -166,6 +116,8 @@ proc lumtas::gmid::operating_point {device corner temp L W vgs vds dir} {
     } finally {
         cd $saved
     }
+
+    # Printed values
     set text [Slurp $log]
     if {![regexp -line {^gmid op done$} $text]} {
         Fail OUTPUT "$log: the deck did not reach its end (no 'gmid op done')"
@@ -185,16 +137,12 @@ proc lumtas::gmid::operating_point {device corner temp L W vgs vds dir} {
     return $point
 }
 
-# --- A run's output ---
+# Reading a run
 
-# The number of points from a to b by step (both ends in), from the plan's magnitudes.
 proc lumtas::gmid::Count {a b step} {
     return [expr {int(round(($b - $a) / $step)) + 1}]
 }
 
-# The rows of one wrdata file: a list of dicts {vgs vds id gm gds vdsat cgg vth}, magnitudes.
-# The header must name the scale and the plan's vectors; each row holds nine finite numbers;
-# ID and gm must be positive. $run names the run in every error.
 proc lumtas::gmid::Wrdata {run path device polarity} {
     variable vectors
     variable names
@@ -210,6 +158,7 @@ proc lumtas::gmid::Wrdata {run path device polarity} {
             lappend expected @$model\[$name\]
         }
     }
+
     set rows {}
     set number 0
     foreach line [split [Slurp $path] \n] {
@@ -248,8 +197,6 @@ proc lumtas::gmid::Wrdata {run path device polarity} {
     return $rows
 }
 
-# The table rows of one finished run in $dir, as CSV lines, in the plan's order. Every file the
-# plan asks for must be there with its full count of points at the planned voltages.
 proc lumtas::gmid::read_run {run dir device} {
     variable plan
     dict with plan {}
@@ -262,6 +209,8 @@ proc lumtas::gmid::read_run {run dir device} {
     if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
         Fail OUTPUT "run $run: $log: [string trim $line]"
     }
+
+    # Every planned file, count and voltage
     set w [expr {$W * 1e-6}]
     set nvgs [Count 0 $vgs_stop $vgs_step]
     set nvds [Count $vds_start $vds_stop $vds_step]
@@ -300,7 +249,8 @@ proc lumtas::gmid::read_run {run dir device} {
     return $lines
 }
 
-# The table's text: comment lines, the header, the rows.
+# Writing a table
+
 proc lumtas::gmid::Table {device corner models command lines} {
     variable plan
     variable columns
@@ -314,7 +264,6 @@ proc lumtas::gmid::Table {device corner models command lines} {
     return [join [concat $head $lines] \n]\n
 }
 
-# A path under the project's root written from the root, e.g. build/gmid/nfet_g5v0d10v5_tt.csv.
 proc lumtas::gmid::Shown {path} {
     variable root
     set path [file normalize $path]
@@ -324,7 +273,6 @@ proc lumtas::gmid::Shown {path} {
     return $path
 }
 
-# A path under PDK_ROOT written as $PDK_ROOT/...
 proc lumtas::gmid::Relative {path} {
     global env
     if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
@@ -336,12 +284,10 @@ proc lumtas::gmid::Relative {path} {
     return $path
 }
 
-# --- Runs side by side ---
+# Runs side by side
 
-# Runs each of $runs (a list of {name device corner}) in $out/runs/NAME with its deck sweep.sp,
-# at most $jobs at once (lumtas::runner), and reads each run that ended well. Returns a dict
-# name -> {dir cpu wall lines} or {dir error}, in the runs' order.
 proc lumtas::gmid::run_all {runs jobs out models} {
+    # Decks
     set unprepared {}
     set prepared {}
     foreach entry $runs {
@@ -357,6 +303,8 @@ proc lumtas::gmid::run_all {runs jobs out models} {
             lappend prepared [dict create name $run dir $dir deck sweep.sp]
         }
     }
+
+    # Runs, then each one read
     set outcomes [lumtas::runner::outcomes $prepared $jobs]
     set results {}
     foreach entry $runs {
@@ -378,10 +326,8 @@ proc lumtas::gmid::run_all {runs jobs out models} {
     return $results
 }
 
-# --- Entry ---
+# Command
 
-# `lumtas gmid [--jobs N] [--out DIR]`: all ten runs, the tables and the stamp. Prints one line a
-# run and the total; returns 0, or 1 on any failure.
 proc lumtas::gmid::main {argv} {
     variable root
     variable devices
@@ -391,6 +337,7 @@ proc lumtas::gmid::main {argv} {
     set out [file join $root build gmid]
     set command [string trim "lumtas gmid $argv"]
     try {
+        # Options
         while {[llength $argv]} {
             set argv [lassign $argv option]
             if {$option ni {--jobs --out} || ![llength $argv]} {
@@ -403,8 +350,11 @@ proc lumtas::gmid::main {argv} {
             }
         }
         set jobs [lumtas::runner::jobs $jobs]
+
+        # Runs
         set models [Models]
         set version [lumtas::runner::ngspice_version]
+        # Old tables go first, so a failed run never leaves a stale one behind.
         set runs {}
         foreach device $devices {
             foreach corner $corners {
@@ -421,6 +371,8 @@ proc lumtas::gmid::main {argv} {
         puts stderr "lumtas gmid: $message"
         return 1
     }
+
+    # Tables and stamp
     set failed 0
     set cpu 0.0
     set stamp [list "# gm/ID tables: the stamp" \

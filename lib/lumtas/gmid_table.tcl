@@ -1,11 +1,11 @@
-# gmid_table.tcl: loading a gm/ID table and its lookups (part of lumtas::gmid).
+# gm/ID tables: loading and lookups (part of lumtas::gmid)
 
 package require Tcl 8.6
 package require lumtas::files
 package provide lumtas::gmid::table 0.1
 
 namespace eval lumtas::gmid {
-    # The table's columns: name in the file -> {name inside, factor from the file's unit to SI}.
+    # file column -> {key, factor to SI}
     variable columns {
         sweep         {sweep  {}}
         temp_C        {temp   1}
@@ -19,23 +19,20 @@ namespace eval lumtas::gmid {
         cgg_w_F_per_m {cgg_w  1}
         vth_V         {vth    1}
     }
-    # The quantities of a curve, in the columns' order (load lists them in this order too).
+    # curve quantities, in column order
     variable quantities {vds vgs id_w gm_id gds_id vdsat cgg_w vth}
 }
 
-# --- Errors ---
+# Errors and numbers
 
-# Raises a gm/ID error with the code {LUMTAS GMID WHAT}.
 proc lumtas::gmid::Fail {what text} {
     return -code error -errorcode [list LUMTAS GMID $what] $text
 }
 
-# 1 when $word is a finite number (not nan, not inf), else 0.
 proc lumtas::gmid::Finite {word} {
     expr {[string is double -strict $word] && ![catch {expr {abs($word) < Inf}} finite] && $finite}
 }
 
-# A finite number, or an error naming what it is.
 proc lumtas::gmid::Number {name value unit} {
     if {![Finite $value]} {
         Fail NUMBER "$name is '$value', not a finite number of $unit"
@@ -43,7 +40,6 @@ proc lumtas::gmid::Number {name value unit} {
     return [expr {double($value)}]
 }
 
-# The text of a file; a missing file is an error naming it.
 proc lumtas::gmid::Slurp {path} {
     try {
         return [lumtas::files::read $path]
@@ -52,17 +48,8 @@ proc lumtas::gmid::Slurp {path} {
     }
 }
 
-# --- Loading a table ---
+# Loading
 
-# The table in the CSV at PATH: a dict
-#   path      the file
-#   temps     temperatures, C, ascending
-#   lengths   lengths, m, ascending
-#   vgs       "temp L" -> curve: a dict quantity -> list along VGS (ascending)
-#   vds       "temp L vgs" -> curve along VDS (ascending)
-# A missing file, a missing column, a row with the wrong count of fields, a field that is not a
-# finite number, a sweep not vgs or vds, ID/W or gm/ID not positive, a sweep not ascending or a
-# temperature and L without their VGS sweep is an error `PATH:LINE: WHAT`.
 proc lumtas::gmid::load {path} {
     variable columns
     variable quantities
@@ -78,6 +65,8 @@ proc lumtas::gmid::load {path} {
     set last {}
     set temps {}
     set lengths {}
+
+    # Header and rows
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
@@ -135,6 +124,8 @@ proc lumtas::gmid::load {path} {
     if {$header eq ""} {
         Fail COLUMN "$path: no header line"
     }
+
+    # Rows to curves
     set curves {vgs {} vds {}}
     dict for {key rows} $points {
         set curve {}
@@ -150,6 +141,8 @@ proc lumtas::gmid::load {path} {
     }
     set temps [lsort -real $temps]
     set lengths [lsort -real $lengths]
+
+    # A VGS sweep at every temperature and L
     foreach t $temps {
         foreach l $lengths {
             if {![dict exists $curves vgs [list $t $l]]} {
@@ -164,14 +157,12 @@ proc lumtas::gmid::load {path} {
         vgs [dict get $curves vgs] vds [dict get $curves vds]
 }
 
-# A length in m written in um.
 proc lumtas::gmid::Um {l} {
     return [format %.6g [expr {$l * 1e6}]]
 }
 
-# --- Lookups ---
+# Lookups
 
-# The member of $axis equal to $value (within a part in a million), or an error listing the axis.
 proc lumtas::gmid::Member {table axis value what} {
     foreach member [dict get $table $axis] {
         if {abs($value - $member) <= 1e-6 * max(abs($member), $axis eq "lengths" ? 1e-6 : 1.0)} {
@@ -185,7 +176,6 @@ proc lumtas::gmid::Member {table axis value what} {
     Fail AXIS "$what: temperature [format %.6g $value] C is not in [dict get $table path]: its temperatures are [join [dict get $table temps] {, }] C"
 }
 
-# The VGS sweep at temperature $temp (C) and length $L (m).
 proc lumtas::gmid::Curve {table temp L what} {
     set temp [Number temperature $temp C]
     set L [Number L $L m]
@@ -194,8 +184,7 @@ proc lumtas::gmid::Curve {table temp L what} {
     return [list [dict get $table vgs [list $t $l]] "[dict get $table path] at $t C, L [Um $l] um"]
 }
 
-# The point a fraction $f of the way from point $i to point $i+1 of a curve: ID/W
-# geometrically, the rest linearly; gm_gds added.
+# ID/W is interpolated on a log scale because it grows exponentially in weak inversion.
 proc lumtas::gmid::Point {curve i f} {
     set point {}
     dict for {quantity values} $curve {
@@ -211,8 +200,6 @@ proc lumtas::gmid::Point {curve i f} {
     return $point
 }
 
-# The VGS sweep's point at $vgs (V), temperature $temp (C), length $L (m): a dict of vgs vds id_w
-# gm_id gds_id vdsat cgg_w vth gm_gds, SI units. A VGS outside the sweep is an error.
 proc lumtas::gmid::at_vgs {table temp L vgs} {
     lassign [Curve $table $temp $L at_vgs] curve where
     set vgs [Number VGS $vgs V]
@@ -223,7 +210,7 @@ proc lumtas::gmid::at_vgs {table temp L vgs} {
         Fail SPAN [format "at_vgs: VGS %.6g V is outside %s: its sweep runs from %.6g to %.6g V" \
             $vgs $where $first $last]
     }
-    # The interval [i, i+1] holding vgs: the last point at or below it, the end one back.
+    # Bisection for the interval
     set lo 0
     set hi [expr {[llength $axis] - 1}]
     while {$hi - $lo > 1} {
@@ -237,8 +224,9 @@ proc lumtas::gmid::at_vgs {table temp L vgs} {
     return $point
 }
 
-# The first index of a curve's gm/ID branch: from the end down, the last index at which gm/ID
-# still rises going down in VGS.
+# gm/ID is looked up only above its last peak, because in weak inversion the kit's models give
+# a gm/ID that falls and rises again, so one gm/ID can have several VGS. Branch returns the
+# index of that peak.
 proc lumtas::gmid::Branch {curve} {
     set g [dict get $curve gm_id]
     set p [expr {[llength $g] - 1}]
@@ -248,9 +236,6 @@ proc lumtas::gmid::Branch {curve} {
     return $p
 }
 
-# The VGS sweep's point at gm/ID $gm_id (1/V) on the branch above the last gm/ID peak, at
-# temperature $temp (C) and length $L (m); the same dict as at_vgs. A gm/ID above the peak or
-# below the branch's end is an error naming the span.
 proc lumtas::gmid::at_gmid {table temp L gm_id} {
     lassign [Curve $table $temp $L at_gmid] curve where
     set gm_id [Number gm/ID $gm_id 1/V]
@@ -262,7 +247,7 @@ proc lumtas::gmid::at_gmid {table temp L gm_id} {
         Fail SPAN [format "at_gmid: gm/ID %.6g /V is outside %s: its branch above the last gm/ID peak (VGS %.6g to %.6g V) runs from %.6g down to %.6g /V" \
             $gm_id $where [lindex [dict get $curve vgs] $p] [lindex [dict get $curve vgs] end] $top $bottom]
     }
-    # The interval [i, i+1] of the branch holding gm_id: g falls strictly along it.
+    # Bisection on the falling branch
     set lo $p
     set hi [expr {[llength $g] - 1}]
     while {$hi - $lo > 1} {
@@ -270,7 +255,7 @@ proc lumtas::gmid::at_gmid {table temp L gm_id} {
         if {[lindex $g $mid] >= $gm_id} {set lo $mid} else {set hi $mid}
     }
     if {$lo == $hi} {
-        # A one-point branch (the peak at the sweep's end) holds only its own value.
+        # one-point branch: the peak at the sweep's end
         set point [Point $curve [expr {$lo - 1}] 1.0]
     } else {
         set a [lindex $g $lo]

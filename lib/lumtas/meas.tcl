@@ -1,22 +1,10 @@
-# meas.tcl: one measure of an ngspice log, as every LUMTAS bench script reads it.
-#
-#   lumtas::meas::value TEXT PATH NAME  ->  the value of NAME, SI units
-#
-# TEXT is the log's text, PATH its name for messages. ngspice 45 prints a measure as
-# `NAME = 1.23e-10 ...`, and a failed one as `Error: measure  NAME ...` or
-# `.meas tran NAME ... failed!` with no value line; `NAME = failed` is taken as failed too.
-# Every other case is an error naming the log and the measure, with an error code:
-#   {LUMTAS MEAS FAILED}   the measure failed (the message ends with the line that says so)
-#   {LUMTAS MEAS MISSING}  no line holds it
-#   {LUMTAS MEAS REPEATED} more than one line holds it
-#   {LUMTAS MEAS NUMBER}   its value is not a finite number (nan and inf are not)
-# A caller that takes a failed measure as a figure (a gate that did not switch) traps FAILED.
+# One measure of an ngspice log
 
 package require Tcl 8.6
 package provide lumtas::meas 0.1
 
 namespace eval lumtas::meas {
-    # A number as ngspice's .meas prints it.
+    # plain decimal numbers only (no nan, no inf)
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -28,6 +16,8 @@ proc lumtas::meas::value {text path name} {
     variable number
     set words {}
     foreach line [split $text \n] {
+        # ngspice 45 reports a failed measure in either of the first two forms and prints no
+        # value line for it.
         if {[regexp -nocase "^\\s*error: measure\\s+$name\\M" $line]
                 || [regexp -nocase "^\\s*\\.meas\\w*\\s+\\w+\\s+$name\\s.*failed!" $line]
                 || [regexp -nocase "^\\s*$name\\s*=\\s*failed\\M" $line]} {

@@ -1,43 +1,4 @@
-# mismatch.tcl: pair Monte Carlo of the thick-oxide devices and its Pelgrom fits.
-#
-#   lumtas mismatch [--jobs N] [--out DIR] [--seed N]    (lumtas::mismatch::main ARGV)
-#
-# For nfet_g5v0d10v5 and pfet_g5v0d10v5 at section tt_mm of the kit's combined library, 27 C:
-# one ngspice run a device (benches/mismatch/pairs.sp), in its own folder DIR/runs/mismatch_DEVICE
-# with one thread. The deck holds `pairs` pair instances of every size of the grid; a loop inside
-# `.control` draws them `draws` times (mc_source, then op), after `setseed SEED`. The runs go side
-# by side, up to N at once (lumtas::runner; N: --jobs, else LUMTAS_JOBS, else the core count
-# from nproc).
-#
-# Per pair at |VDS| = 1.65 V and the device's |VGS| (strong inversion), from the BSIM4 instance:
-#   dVT        = |vth_A| - |vth_B|                                       V
-#   dbeta/beta = dID/ID + (gm/ID) dVT, dID = |id_A| - |id_B|,            1
-#                ID and gm the means of the pair
-# (|ID| = beta f(|VGS| - |VT|) gives dID/ID = dbeta/beta - (gm/ID) dVT). Per size, sigma of each
-# over its pairs (sample sigma, n - 1), and rho, their correlation. Section tt_mm draws only a
-# threshold shift (delvto) for these two devices; dbeta/beta is then the model's own response
-# to that shift (its mobility depends on Vth), rho comes out at -1, and a pair's current error is
-# dID/ID = -(gm/ID + sigma_dbeta/sigma_dvt) dVT, not a sum of two independent draws.
-#
-# Pelgrom: sigma(dVT) = A_VT / sqrt(W L), sigma(dbeta/beta) = A_beta / sqrt(W L). Each size's
-# sigma has a variance of about sigma^2 / 2n, so least squares weighted by the inverse of that
-# variance gives A = sum(n sigma sqrt(W L)) / sum(n): the sample-weighted mean of
-# sigma sqrt(W L). Fitted per device over each L and over all L; `sigma` (for the sizing) uses
-# the fit over all L. dev is the largest |sigma sqrt(W L) / A - 1| of the fit's sizes.
-#
-# Output DIR/mismatch.csv (DIR is build/gmid unless --out): a stamp (command, seed, ngspice
-# version, CPU time), one row a size and one row a fit. Units: SI inside; the table in um,
-# V um and um (A_beta 0.001 um is 0.1 % um); printed figures in mV um and % um. A run's CPU
-# and wall time are lumtas::runner's (lib/lumtas/runner.tcl says how they are read).
-#
-# Draws: each instance of the kit's subcircuit draws its own AGAUSS when the deck is read, and
-# mc_source reads it again. `setseed` in .control fixes the sequence: the same seed gives the
-# same numbers, another seed other numbers (tests/mismatch.test). `.option seed` re-seeds at
-# every mc_source (every draw the same), and `set rndseed` comes too late for the draws.
-#
-# Every failure is an error naming its run or file and line: ngspice missing or not starting, a
-# non-zero exit, a missing output, a line of the log that is not understood, a missing or
-# repeated value, a missing or garbled row or column of a table.
+# lumtas mismatch: fixed-seed pair Monte Carlo and its Pelgrom fits
 
 package require Tcl 8.6
 package require lumtas::files
@@ -52,15 +13,14 @@ namespace eval lumtas::mismatch {
     variable root [file dirname [file dirname $here]]
     variable template [file join $root benches mismatch pairs.sp]
 
-    # Devices: the kit's subcircuit, the polarity of VD and VG, and |VGS| in V. The pfet's
-    # |VGS| gives 13 uA at W 4 um L 2 um, the unit finger's current (architecture, section 4).
+    # The pfet's |VGS| gives 13 uA at W 4 um L 2 um, the current of a unit finger.
     variable devices {
         nfet_g5v0d10v5 {subckt sky130_fd_pr__nfet_g5v0d10v5 sign 1  vgs 1.2}
         pfet_g5v0d10v5 {subckt sky130_fd_pr__pfet_g5v0d10v5 sign -1 vgs 1.6}
     }
-    # |VDS| in V: saturation.
+    # |VDS| (V), saturated
     variable vds 1.65
-    # The sizes, m: L -> W. Three W a L, W L from about 0.5 to 20 um2 (W >= 0.42 um).
+    # L -> W (m), W L from about 0.5 to 20 um2
     variable grid {
         0.5e-6 {1e-6    6e-6 40e-6}
         0.8e-6 {0.63e-6 4e-6 25e-6}
@@ -68,15 +28,14 @@ namespace eval lumtas::mismatch {
         2e-6   {0.42e-6 2e-6 10e-6}
         4e-6   {0.42e-6 1e-6 5e-6}
     }
-    # Pair instances a size in the deck, and draws: pairs x draws samples a size.
+    # pair instances a size, each drawn `draws` times
     variable pairs 4
     variable draws 100
     variable seed 1301
-    # Seeds: an integer 1 to 2^31 - 1.
     variable seed_max 2147483647
 }
 
-# --- Decks and runs ---
+# Decks and runs
 
 proc lumtas::mismatch::read_file {path} {
     return [lumtas::files::read $path]
@@ -86,7 +45,6 @@ proc lumtas::mismatch::write_file {path text} {
     lumtas::files::write $path $text
 }
 
-# The grid as a list of sizes {L W}, m, in order of L then W.
 proc lumtas::mismatch::grid_sizes {} {
     variable grid
     set sizes {}
@@ -106,12 +64,11 @@ proc lumtas::mismatch::device {name} {
     return [dict get $devices $name]
 }
 
-# The instance of size index s (1-based), pair p, side A or B, as ngspice names it.
+# instance name, e.g. xs01p2a
 proc lumtas::mismatch::instance {s p side} {
     format xs%02dp%d%s $s $p [string tolower $side]
 }
 
-# The deck of a run: the template with the device, sizes {L W} (m), pairs, draws and seed.
 proc lumtas::mismatch::deck {device sizes pairs draws seed} {
     variable template
     variable vds
@@ -133,6 +90,8 @@ proc lumtas::mismatch::deck {device sizes pairs draws seed} {
     if {![file isfile $models]} {
         error "$models: no such file"
     }
+
+    # Instances and their prints
     set lines {}
     set prints {}
     set s 0
@@ -152,6 +111,8 @@ proc lumtas::mismatch::deck {device sizes pairs draws seed} {
             }
         }
     }
+
+    # Template
     set sign [dict get $d sign]
     set map [list \
         @MODELS@ $models @DEVICE@ $device \
@@ -172,7 +133,6 @@ proc lumtas::mismatch::deck {device sizes pairs draws seed} {
     return $text
 }
 
-# A run's folder under TOP with its deck and a .spiceinit of one thread: the run as a dict.
 proc lumtas::mismatch::prepare {top name device sizes pairs draws seed} {
     set dir [file join $top runs $name]
     set text [deck $device $sizes $pairs $draws $seed]
@@ -185,9 +145,6 @@ proc lumtas::mismatch::prepare {top name device sizes pairs draws seed} {
         draws $draws seed $seed
 }
 
-# Runs each run's deck with ngspice in its folder, up to JOBS at once (lumtas::runner::run_all:
-# the output in run.log there, an error naming every run that failed). Returns the runs in their
-# order, each with log, cpu (s) and wall (s) added.
 proc lumtas::mismatch::simulate {runs jobs} {
     set results [lumtas::runner::run_all $runs $jobs]
     lmap run $runs {
@@ -195,7 +152,6 @@ proc lumtas::mismatch::simulate {runs jobs} {
     }
 }
 
-# The size rows of a finished run (from its log).
 proc lumtas::mismatch::collect {run} {
     set log [dict get $run log]
     set parsed [parse_log [read_file $log] $log $run]
@@ -207,7 +163,7 @@ proc lumtas::mismatch::collect {run} {
     dict create version [dict get $parsed version] rows $rows
 }
 
-# --- Command ---
+# Command
 
 proc lumtas::mismatch::options {argv} {
     variable root
@@ -236,12 +192,12 @@ proc lumtas::mismatch::options {argv} {
     return $options
 }
 
-# Runs both devices, writes the table; returns dict rows, fits, runs, version, path.
 proc lumtas::mismatch::measure {out jobs seed {argv {}}} {
     variable devices
     variable vds
     variable pairs
     variable draws
+    # Runs
     set sizes [grid_sizes]
     set runs {}
     foreach device [dict keys $devices] {
@@ -250,6 +206,8 @@ proc lumtas::mismatch::measure {out jobs seed {argv {}}} {
     set start [clock milliseconds]
     set runs [simulate $runs $jobs]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # Rows and fits
     set rows {}
     set versions {}
     set cpu {}
@@ -262,6 +220,8 @@ proc lumtas::mismatch::measure {out jobs seed {argv {}}} {
         lappend cpu [format "%s %.1f s" [dict get $run device] [dict get $run cpu]]
     }
     set fits [fit $rows]
+
+    # Stamp and table
     set bias {}
     dict for {device d} $devices {
         lappend bias [format "%s |VGS| %.3g V" $device [dict get $d vgs]]
@@ -294,7 +254,6 @@ proc lumtas::mismatch::measure {out jobs seed {argv {}}} {
     dict create rows $rows fits $fits runs $runs versions [dict keys $versions] path $path wall $wall
 }
 
-# lumtas mismatch [--jobs N] [--out DIR] [--seed N]: prints the fits; returns 0, or 1 on failure.
 proc lumtas::mismatch::main {argv} {
     variable root
     if {[catch {
@@ -308,7 +267,6 @@ proc lumtas::mismatch::main {argv} {
     return 0
 }
 
-# The printed lines of a measure's result.
 proc lumtas::mismatch::report {result seed jobs} {
     variable root
     set path [dict get $result path]

@@ -1,11 +1,11 @@
-# mismatch_log.tcl: the reader of a pair run's log (part of lumtas::mismatch).
+# Pair mismatch: the run log reader (part of lumtas::mismatch)
 
 package require Tcl 8.6
 package require lumtas::mismatch::stats
 package provide lumtas::mismatch::log 0.1
 
 namespace eval lumtas::mismatch {
-    # ngspice's own lines in a run's log: understood, carrying nothing.
+    # ngspice lines that carry no values
     variable chatter {
         {^\s*$}
         {^Note: Compatibility modes selected: }
@@ -22,12 +22,6 @@ namespace eval lumtas::mismatch {
     }
 }
 
-# --- Logs ---
-
-# The samples of a run's log TEXT (from PATH): a dict version (ngspice's) and pairs, a list a
-# size (the run's sizes, in order) of that size's pairs, each a dict of `pair`. A line it does
-# not understand, a value missing or repeated in a block, a block or a size short of its pairs,
-# or a missing end is an error naming PATH and the line.
 proc lumtas::mismatch::parse_log {text path run} {
     variable chatter
     set device [dict get $run device]
@@ -35,7 +29,8 @@ proc lumtas::mismatch::parse_log {text path run} {
     set sizes [dict get $run sizes]
     set npairs [dict get $run pairs]
     set draws [dict get $run draws]
-    # The instances of a block (one draw), each with vth, id and gm.
+
+    # Instances of one draw
     set expected {}
     for {set s 1} {$s <= [llength $sizes]} {incr s} {
         for {set p 1} {$p <= $npairs} {incr p} {
@@ -49,6 +44,8 @@ proc lumtas::mismatch::parse_log {text path run} {
     foreach name $expected {
         dict set known_names $name 1
     }
+
+    # Lines
     set device_name m[string tolower $subckt]
     set version ""
     set state before
@@ -58,7 +55,8 @@ proc lumtas::mismatch::parse_log {text path run} {
     set number 0
     foreach line [split [string map {\r\n \n} $text] \n] {
         incr number
-        # Value lines first: most lines of a log are values (scan: regexp is slow here).
+        # Value lines are tested first and read with scan, because they are most of the log
+        # and regexp is slow on them.
         if {[string match @m.* $line]} {
             if {[scan $line {@m.%[^.].%[^\[][%[a-z]] = %s%n} name model quantity word used] != 5
                     || $used != [string length $line] || $model ne $device_name
@@ -135,7 +133,7 @@ proc lumtas::mismatch::parse_log {text path run} {
     dict create version $version pairs $by_size
 }
 
-# Closes a block (one draw): every value present, then each pair added to its size.
+# End of one draw
 proc lumtas::mismatch::Block {block expected per_block by_size path line} {
     set count 0
     dict for {name quantities} $block {

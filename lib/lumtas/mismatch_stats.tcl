@@ -1,13 +1,12 @@
-# mismatch_stats.tcl: statistics, pair figures and Pelgrom fits (part of lumtas::mismatch).
+# Pair mismatch: statistics and Pelgrom fits (part of lumtas::mismatch)
 
 package require Tcl 8.6
 package provide lumtas::mismatch::stats 0.1
 
 namespace eval lumtas::mismatch {}
 
-# --- Statistics ---
+# Statistics
 
-# 1 when $word is a finite number (not nan, not inf), else 0.
 proc lumtas::mismatch::Finite {word} {
     expr {[string is double -strict $word] && ![catch {expr {abs($word) < Inf}} finite] && $finite}
 }
@@ -23,7 +22,7 @@ proc lumtas::mismatch::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# Sample standard deviation (n - 1).
+# sample sigma (n - 1)
 proc lumtas::mismatch::sigma_of {values} {
     set n [llength $values]
     if {$n < 2} {
@@ -37,7 +36,6 @@ proc lumtas::mismatch::sigma_of {values} {
     return [expr {sqrt($sum / ($n - 1))}]
 }
 
-# Pearson's correlation of two lists of equal length.
 proc lumtas::mismatch::correlation {xs ys} {
     set n [llength $xs]
     if {$n != [llength $ys]} {
@@ -62,10 +60,9 @@ proc lumtas::mismatch::correlation {xs ys} {
     return [expr {$sxy / sqrt($sxx * $syy)}]
 }
 
-# --- Pairs and fits ---
+# Pairs and fits
 
-# One pair's figures from its two devices, each {vth id gm} as the instance gives them:
-# dict dvt (V), dbeta (1), id (A, mean of the pair), gm_id (1/V), and vth_a, vth_b (V).
+# dbeta/beta = dID/ID + (gm/ID) dVT
 proc lumtas::mismatch::pair {a b} {
     lassign $a vth_a id_a gm_a
     lassign $b vth_b id_b gm_b
@@ -80,8 +77,6 @@ proc lumtas::mismatch::pair {a b} {
         vth_a $vth_a vth_b $vth_b
 }
 
-# One size's row from its pairs (each a dict of `pair`): SI units; rho is the correlation of
-# dVT and dbeta/beta over the pairs.
 proc lumtas::mismatch::size_row {device L W pairs} {
     set dvt {}
     set dbeta {}
@@ -98,8 +93,7 @@ proc lumtas::mismatch::size_row {device L W pairs} {
         sigma_dvt [sigma_of $dvt] sigma_dbeta [sigma_of $dbeta] rho [correlation $dvt $dbeta]
 }
 
-# Pelgrom fit of points {area sigma n} (area W L in m2): dict A (sigma's unit times m) and dev,
-# the largest |sigma sqrt(area) / A - 1|. At least two different areas.
+# A = sum(n sigma sqrt(W L)) / sum(n)
 proc lumtas::mismatch::pelgrom {points} {
     set areas {}
     set sum 0.0
@@ -128,8 +122,6 @@ proc lumtas::mismatch::pelgrom {points} {
     dict create A $A dev $dev
 }
 
-# The fit of a device's size rows: dict A_VT (V m), A_beta (m), rho (the sample-weighted mean of
-# the sizes' rho), samples, sizes, dev_dvt, dev_dbeta.
 proc lumtas::mismatch::fit_rows {rows} {
     set vt {}
     set beta {}
@@ -149,7 +141,7 @@ proc lumtas::mismatch::fit_rows {rows} {
         samples $samples sizes [llength $rows] dev_dvt [dict get $a dev] dev_dbeta [dict get $b dev]
 }
 
-# The fits of size rows: device -> group -> fit, group `all` or L in m (as %.6g).
+# device -> `all` or L -> fit
 proc lumtas::mismatch::fit {rows} {
     set by {}
     foreach row $rows {
@@ -168,7 +160,7 @@ proc lumtas::mismatch::fit {rows} {
     }
     set fits {}
     dict for {device groups} $by {
-        # `all` first, then L in increasing order.
+        # `all` first, then L ascending
         set order [concat all [lsort -real [lsearch -all -inline -not [dict keys $groups] all]]]
         foreach group $order {
             if {[catch {fit_rows [dict get $groups $group]} f]} {
@@ -180,8 +172,7 @@ proc lumtas::mismatch::fit {rows} {
     return $fits
 }
 
-# sigma(dVT) (V) and sigma(dbeta/beta) (1) of a pair of W x L (m) from the fit over all L, and
-# rho, the correlation of the two: dict dvt dbeta rho.
+# Pair sigma from the fit over all L
 proc lumtas::mismatch::sigma {fits device W L} {
     if {![dict exists $fits $device all]} {
         error "no mismatch fit for device '$device' (fitted: [join [dict keys $fits] {, }])"

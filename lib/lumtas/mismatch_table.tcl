@@ -1,4 +1,4 @@
-# mismatch_table.tcl: writing, reading and loading mismatch.csv (part of lumtas::mismatch).
+# Pair mismatch: the table mismatch.csv (part of lumtas::mismatch)
 
 package require Tcl 8.6
 package require lumtas::files
@@ -6,16 +6,12 @@ package require lumtas::mismatch::stats
 package provide lumtas::mismatch::table 0.1
 
 namespace eval lumtas::mismatch {
-    # The table's columns, in order.
     variable columns {kind device L_um W_um samples id_A gm_id_perV sigma_dvt_V sigma_dbeta
         rho A_VT_Vum A_beta_um dev_dvt dev_dbeta}
-    # A number as ngspice prints it, or as the table holds it; nan and inf are not numbers.
+    # plain decimal numbers only (no nan, no inf)
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# --- Table ---
-
-# A number of the log, or an error naming the log, its line and what it is.
 proc lumtas::mismatch::Number {word path line what} {
     variable number
     if {![regexp $number $word] || [scan $word %g value] != 1 || !(abs($value) < Inf)} {
@@ -24,7 +20,8 @@ proc lumtas::mismatch::Number {word path line what} {
     return $value
 }
 
-# Writes the table: stamp lines (comments), the header, the size rows and the fit rows.
+# Writing
+
 proc lumtas::mismatch::write_table {path rows fits stamp} {
     variable columns
     set lines {}
@@ -68,7 +65,7 @@ proc lumtas::mismatch::Line {values} {
     variable columns
     set cells {}
     foreach column $columns {
-        # Not expr's ?: which would turn "-1.0000" into -1.0.
+        # An if, not expr's ?:, because ?: would turn "-1.0000" into -1.0.
         if {[dict exists $values $column]} {
             lappend cells [dict get $values $column]
         } else {
@@ -78,10 +75,8 @@ proc lumtas::mismatch::Line {values} {
     join $cells ,
 }
 
-# The rows of a table: a dict sizes (size rows, SI) and fits (fit rows: device -> group -> A_VT,
-# A_beta in SI, with line). A missing file, a missing or unknown column, a row of the wrong
-# length, an unknown kind or device, or a cell that is not what its column holds is an error
-# `PATH:LINE: ...`.
+# Reading
+
 proc lumtas::mismatch::read_table {path} {
     variable columns
     variable devices
@@ -182,8 +177,7 @@ proc lumtas::mismatch::Count {row column path line} {
     return $word
 }
 
-# The fits of a table file: fitted again from its size rows, and each fit row of the file
-# checked against that fit (to its printed digits).
+# Loading refits the size rows and holds each fit row of the file to that refit.
 proc lumtas::mismatch::load {path} {
     set table [read_table $path]
     set fits [fit [dict get $table sizes]]
@@ -192,7 +186,7 @@ proc lumtas::mismatch::load {path} {
             if {![dict exists $fits $device $group]} {
                 error "$path:[dict get $row line]: a fit row of $device, L $group, with no size rows"
             }
-            # The file prints 6 digits of A and 4 decimals of rho, and its size rows as many.
+            # Tolerances follow the printed digits (6 of A, 4 decimals of rho).
             foreach {key relative absolute} {A_VT 2e-5 0 A_beta 2e-5 0 samples 0 0 rho 0 1.5e-4} {
                 set file_value [dict get $row $key]
                 set fitted [dict get $fits $device $group $key]

@@ -1,4 +1,4 @@
-# LUMTAS package index: one module a file, namespace lumtas::MODULE.
+# LUMTAS package index
 package ifneeded lumtas 0.1            [list source [file join $dir lumtas.tcl]]
 package ifneeded lumtas::spec 0.1      [list source [file join $dir spec.tcl]]
 package ifneeded lumtas::equations 0.1 [list source [file join $dir equations.tcl]]
@@ -13,3 +13,4 @@ package ifneeded lumtas::runner 0.1 [list source [file join $dir runner.tcl]]
 package ifneeded lumtas::meas 0.1      [list source [file join $dir meas.tcl]]
 package ifneeded lumtas::files 0.1     [list source [file join $dir files.tcl]]
 package ifneeded lumtas::size 0.1      [list source [file join $dir size.tcl]]
+package ifneeded lumtas::predict 0.1   [list source [file join $dir predict.tcl]]

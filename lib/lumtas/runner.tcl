@@ -1,46 +1,18 @@
-# runner.tcl: ngspice runs side by side, one folder and one thread a run.
-#
-#   lumtas::runner::jobs OPTION         -> runs at once: OPTION (--jobs), else LUMTAS_JOBS, else
-#                                          the core count from nproc; a positive whole number
-#   lumtas::runner::ngspice_version     -> ngspice's version line
-#   lumtas::runner::outcomes RUNS JOBS  -> dict name -> {dir log cpu wall}, or {dir log error}
-#                                          for a run that failed
-#   lumtas::runner::run_all RUNS JOBS   -> dict name -> {dir log cpu wall}; an error naming every
-#                                          failed run, in the runs' order, if any failed
-#
-# RUNS is a list of dicts {name dir deck ...}: the deck a plain file name, already written in the
-# folder dir; other keys are the caller's and are left alone. Names differ. Each run is
-# `ngspice -b DECK` in dir, its output (stdout and stderr) copied to dir/run.log, with
-# OMP_NUM_THREADS=1 and a dir/.spiceinit that holds `set num_threads=1`: written when there is
-# none; one that sets another thread count, or none, is an error. The runs start in their order,
-# at most JOBS at once; the dicts come back in the runs' order, whichever ended first.
-#
-# Time of a run, in s. CPU: this process's children's time (cutime + cstime, fields 16 and 17 of
-# /proc/self/stat, proc(5)), read just before and just after the blocking close that waits for
-# the run's ngspice. That close reaps that one process (waitpid on its pid) and nothing else runs
-# between the two reads, so runs that end together are each charged their own time, not each
-# other's (tests/runner.test, runner-together). Read across a whole run instead, the same figure
-# would take in every other run reaped meanwhile. Wall: from the start to the close.
-#
-# Each failure is an error naming its run: a missing folder or deck, a .spiceinit not of one
-# thread, ngspice not starting (not on PATH), a non-zero exit, a kill, output that cannot be
-# copied to run.log, a CPU time that cannot be read. What a run's output holds is the caller's
-# to check: a run that exits 0 with nothing in run.log passes here.
+# ngspice runs side by side, one folder and one thread a run
 
 package require Tcl 8.6
 package require lumtas::files
 package provide lumtas::runner 0.1
 
 namespace eval lumtas::runner {
-    # Runs in flight: pipe channel -> dict name dir log out (the log's channel) start (ms).
+    # pipe -> {name dir log out start}
     variable flight {}
-    # Runs ended since the waiting loop last woke: name outcome name outcome ...
+    # runs ended since the wait last woke
     variable ended {}
-    # Clock ticks a second (getconf CLK_TCK), read at the first run's end.
+    # CLK_TCK, read at the first run's end
     variable ticks ""
 }
 
-# Raises a runner error with the code {LUMTAS RUNNER WHAT}.
 proc lumtas::runner::Fail {what text} {
     return -code error -errorcode [list LUMTAS RUNNER $what] $text
 }
@@ -49,9 +21,9 @@ proc lumtas::runner::Slurp {path} {
     return [lumtas::files::read $path]
 }
 
-# --- How many at once, which ngspice ---
+# Runs at once and ngspice version
 
-# The number of runs at once: OPTION (--jobs), else LUMTAS_JOBS, else nproc.
+# --jobs, else LUMTAS_JOBS, else nproc
 proc lumtas::runner::jobs {option} {
     global env
     if {$option ne ""} {
@@ -72,7 +44,6 @@ proc lumtas::runner::jobs {option} {
     return $value
 }
 
-# The ngspice version line, e.g. "ngspice-45 : Circuit level simulation program".
 proc lumtas::runner::ngspice_version {} {
     if {[catch {exec ngspice --version 2>@1} text]} {
         Fail VERSION "ngspice --version failed: $text"
@@ -83,9 +54,9 @@ proc lumtas::runner::ngspice_version {} {
     return [string trim [string trim $line] *]
 }
 
-# --- One run ---
+# One run
 
-# CPU seconds of this process's waited-for children (user and system), from /proc.
+# cutime + cstime of this process, in s
 proc lumtas::runner::ChildrenCpu {} {
     variable ticks
     if {$ticks eq ""} {
@@ -98,7 +69,8 @@ proc lumtas::runner::ChildrenCpu {} {
         Fail CPU "cannot read the children's CPU time: $text"
     }
     set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    # Fields 16 and 17 of proc(5), cutime and cstime, counted from field 3 (state).
+    # cutime and cstime are fields 16 and 17 of proc(5), counted here from field 3 because the
+    # command name before it may hold spaces.
     lassign [lrange $fields 13 14] user system
     if {![string is integer -strict $user] || ![string is integer -strict $system]} {
         Fail CPU "cannot read the children's CPU time from /proc/self/stat"
@@ -106,8 +78,7 @@ proc lumtas::runner::ChildrenCpu {} {
     return [expr {double($user + $system) / $ticks}]
 }
 
-# The run's .spiceinit: written with one thread when there is none. One without a
-# `set num_threads` line, or with one of another count, is an error.
+# .spiceinit of one thread
 proc lumtas::runner::OneThread {dir} {
     set path [file join $dir .spiceinit]
     if {![file exists $path]} {
@@ -125,8 +96,6 @@ proc lumtas::runner::OneThread {dir} {
     }
 }
 
-# Starts one run: `ngspice -b DECK` in its folder, its output into a pipe that Readable copies
-# to run.log.
 proc lumtas::runner::Start {run} {
     variable flight
     global env
@@ -168,9 +137,8 @@ proc lumtas::runner::Start {run} {
     fileevent $channel readable [list [namespace current]::Readable $channel]
 }
 
-# The event handler of a run's pipe: copies its output to run.log; at its end, closes the pipe,
-# checks the exit status and adds the run's outcome to `ended`. Never raises: an error of its
-# own (a log that cannot be written, /proc unreadable) becomes the run's error.
+# Readable must never raise, because an error in a file event handler goes to bgerror and the
+# wait in outcomes would never end. Its own failures become the run's error.
 proc lumtas::runner::Readable {channel} {
     variable flight
     variable ended
@@ -190,6 +158,9 @@ proc lumtas::runner::Readable {channel} {
     if {[catch {close $out} message]} {
         lappend problems "cannot write $log: $message"
     }
+    # CPU time is read just before and after the blocking close, which reaps this one ngspice and
+    # nothing else. Runs that end together are then each charged their own time. Read over the
+    # whole run, the figure would take in every other run reaped meanwhile.
     fconfigure $channel -blocking 1
     if {[catch {ChildrenCpu} before]} {
         lappend problems $before
@@ -213,16 +184,12 @@ proc lumtas::runner::Readable {channel} {
         dict set outcome cpu $cpu
         dict set outcome wall [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
     }
-    # Several runs may end before the waiting loop wakes: it takes them all.
+    # Several runs may end before the wait wakes, so outcomes are queued.
     lappend ended [dict get $entry name] $outcome
 }
 
-# --- All runs ---
+# All runs
 
-# Runs each of RUNS, at most JOBS at once. Returns a dict name -> {dir log cpu wall} for a run
-# that ended well, {dir log error} for one that did not (the error starts "run NAME: "), in the
-# runs' order. Bad arguments (JOBS, a run without name, dir or deck, two runs of one name) are
-# an error before anything runs.
 proc lumtas::runner::outcomes {runs jobs} {
     variable flight
     variable ended
@@ -274,8 +241,6 @@ proc lumtas::runner::outcomes {runs jobs} {
     return $ordered
 }
 
-# outcomes, when every run ended well; else an error of one line a failed run, in the runs'
-# order.
 proc lumtas::runner::run_all {runs jobs} {
     set results [outcomes $runs $jobs]
     set failed {}

@@ -1,30 +1,10 @@
-# spec.tcl: reads a LUMTAS specification file into a dict of SI values.
-#
-# A specification is a Tcl dict written as lines of `key value`, with `#` comment lines and
-# blank lines. Each logical line (physical lines joined while `info complete` says the text is
-# incomplete) has its words formed by a safe interpreter in which every command is hidden: a
-# `[exec ...]` in a file fails as an unknown command and runs nothing. Each key has its line.
-#
-#   lumtas::spec::read PATH  ->  dict: kind, then each key of that kind in SI units
-#
-# Any wrong input is an error `PATH:LINE: key 'KEY': WHAT` (a missing key, which has no line:
-# `PATH: key 'KEY': missing`) with the error code {LUMTAS SPEC WHAT PATH LINE KEY}, WHAT one of
-# FILE SYNTAX ODD SPLIT KIND UNKNOWN REPEATED MISSING NUMBER UNIT RANGE ORDER.
-#
-# Values take SPICE scale suffixes, case-insensitive: f p n u m k meg g t; the key's unit may
-# follow (640ps, 19.6uA, 1pF, 0.7V, 5megHz). A dimensional value carries a suffix or its unit.
-# M is milli as in SPICE: 5MHz reads as 5 mHz. Exceptions: `code` is a bare integer,
-# `sigma_gain` a fraction (0.03 or 3%), `area` is written in um2 (40000um2) and held in m2,
-# temperatures are written and held in C.
+# Specification reader
 
 package require Tcl 8.6
 package provide lumtas::spec 0.1
 
 namespace eval lumtas::spec {
-    # kind -> key -> {unit min max}, limits in SI (area in m2, temperatures in C). The ranges
-    # are the specification's: VDD 3.0 to 3.6 V, -40 to 125 C.
-    #   unit: s F V A Hz (SPICE suffix and unit), code (bare integer), fraction (bare or %),
-    #   um2 (written in um2, held in m2), C (degrees Celsius, no suffix).
+    # kind -> key -> {unit min max}, limits in SI
     variable schema {
         opoint {
             C          {F        10e-15  100e-12}
@@ -48,15 +28,14 @@ namespace eval lumtas::spec {
             ibias      {A        1e-6    100e-6}
         }
     }
-    # Pairs of keys held in order, low <= high, where both are in a kind.
+    # low high pairs
     variable ordered {vdd_min vdd_max temp_min temp_max}
-    # SPICE scale suffixes: decimal exponent. `meg` is tried before `m`.
+    # suffix -> exponent, with meg tried before m
     variable scales {meg 6 f -15 p -12 n -9 u -6 m -3 k 3 g 9 t 12}
-    # Words of each call of the safe interpreter's only command, for the line being read.
+    # words of the line being read
     variable calls {}
 }
 
-# The specification in PATH as a dict of SI values; an error on any wrong input.
 proc lumtas::spec::read {path} {
     variable schema
     set entries [Entries $path [Text $path]]
@@ -90,7 +69,6 @@ proc lumtas::spec::read {path} {
     return [Sorted $values $keys]
 }
 
-# The values in schema order, kind first.
 proc lumtas::spec::Sorted {values keys} {
     set sorted [dict create kind [dict get $values kind]]
     foreach key [dict keys $keys] {
@@ -99,7 +77,8 @@ proc lumtas::spec::Sorted {values keys} {
     return $sorted
 }
 
-# Raises the specification error: `PATH:LINE: key 'KEY': TEXT`.
+# Errors
+
 proc lumtas::spec::Fail {what path line key text} {
     set place $path
     if {$line ne ""} {
@@ -111,12 +90,13 @@ proc lumtas::spec::Fail {what path line key text} {
     return -code error -errorcode [list LUMTAS SPEC $what $path $line $key] "$place: $text"
 }
 
-# Raises an error about a value alone; `read` adds file, line and key.
+# a value's error, placed by read
 proc lumtas::spec::Bad {what text} {
     return -code error -errorcode [list LUMTAS SPEC $what] $text
 }
 
-# The text of the file at PATH.
+# Lines and words
+
 proc lumtas::spec::Text {path} {
     if {![file exists $path]} {
         Fail FILE $path {} {} "cannot be read: no such file"
@@ -136,8 +116,7 @@ proc lumtas::spec::Text {path} {
     }
 }
 
-# The logical lines of TEXT as {line text}: comment and blank lines left out, physical lines
-# joined while the text is incomplete (open brace, bracket or quote, or a final backslash).
+# {first line, text} of each logical line
 proc lumtas::spec::Lines {path text} {
     set lines {}
     set buffer ""
@@ -166,18 +145,18 @@ proc lumtas::spec::Lines {path text} {
     return $lines
 }
 
-# True when TEXT ends in a backslash that joins the next line.
 proc lumtas::spec::Continued {text} {
     expr {[regexp {(\\+)$} $text -> slashes] && [string length $slashes] % 2 == 1}
 }
 
-# The first word of a line as written, to name the key of a line whose words cannot be formed.
+# key as written, for a line whose words cannot be formed
 proc lumtas::spec::RawKey {text} {
     regexp {^\s*([^\s;]*)} $text -> key
     return $key
 }
 
-# A safe interpreter with every command hidden but `lumtas_words`, which records its words.
+# Words are formed by a safe interpreter with every command hidden but lumtas_words, so a
+# `[exec ...]` in a specification fails as an unknown command and runs nothing.
 proc lumtas::spec::Interp {} {
     set interp [interp create -safe]
     set commands [interp eval $interp {info commands}]
@@ -198,8 +177,6 @@ proc lumtas::spec::Collect {args} {
     return
 }
 
-# The words of each logical line, formed by the safe interpreter, as {line rawkey words error}:
-# error is empty, or why the words could not be formed.
 proc lumtas::spec::Formed {path text} {
     variable calls
     set formed {}
@@ -224,7 +201,7 @@ proc lumtas::spec::Formed {path text} {
     return $formed
 }
 
-# The entries of the file as {line key value}, one key and its value a line.
+# {line key value} entries
 proc lumtas::spec::Entries {path text} {
     set formed [Formed $path $text]
     set entries {}
@@ -258,8 +235,7 @@ proc lumtas::spec::Entries {path text} {
     return $entries
 }
 
-# True when KEY, alone on its line, is a key and the NEXT logical line holds one word that is
-# not a key: the value was split from its key.
+# a key alone on its line, followed by a line of one word that is not a key
 proc lumtas::spec::Split {key next} {
     variable schema
     set known [list kind]
@@ -271,7 +247,8 @@ proc lumtas::spec::Split {key next} {
           && [llength $words] == 1 && [lindex $words 0] ni $known}
 }
 
-# The kind of the file, from its first `kind` line.
+# Kind and order
+
 proc lumtas::spec::Kind {path entries} {
     variable schema
     foreach entry $entries {
@@ -285,7 +262,6 @@ proc lumtas::spec::Kind {path entries} {
     Fail MISSING $path {} kind "missing (kind is one of: [dict keys $schema])"
 }
 
-# Each ordered pair low <= high, where the kind has both keys.
 proc lumtas::spec::Ordered {path keys values seen} {
     variable ordered
     foreach {low high} $ordered {
@@ -300,7 +276,8 @@ proc lumtas::spec::Ordered {path keys values seen} {
     }
 }
 
-# The SI value of TEXT for a key of UNIT within MIN and MAX.
+# Values
+
 proc lumtas::spec::Value {text unit min max} {
     set parts [Number $text]
     switch -- $unit {
@@ -319,7 +296,7 @@ proc lumtas::spec::Value {text unit min max} {
     return $value
 }
 
-# TEXT split as {text sign mantissa exponent rest}: a decimal number, then letters (or %).
+# {text sign mantissa exponent rest}
 proc lumtas::spec::Number {text} {
     if {![regexp {^([-+]?)([0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE]([-+]?[0-9]+))?((?:[A-Za-z%][A-Za-z0-9]*)?)$} \
             $text -> sign mantissa exponent rest]} {
@@ -331,7 +308,6 @@ proc lumtas::spec::Number {text} {
     list $text $sign $mantissa $exponent $rest
 }
 
-# A code: a bare decimal integer.
 proc lumtas::spec::Code {text} {
     if {![regexp {^([-+]?)0*([0-9]+)$} $text -> sign digits]} {
         Bad NUMBER "'$text' is not an integer (a code is written bare, e.g. 16)"
@@ -339,7 +315,6 @@ proc lumtas::spec::Code {text} {
     expr {"$sign$digits" + 0}
 }
 
-# A fraction, bare (0.03) or in percent (3%): {value hint}.
 proc lumtas::spec::Fraction {parts} {
     lassign $parts text sign mantissa exponent rest
     if {$rest eq "%"} {
@@ -350,7 +325,7 @@ proc lumtas::spec::Fraction {parts} {
     list [Decimal $sign $mantissa $exponent] {}
 }
 
-# A value in um2 (held in m2) or in C, with no scale suffix: {value hint}.
+# um2 or C, no scale suffix
 proc lumtas::spec::Plain {parts unit} {
     lassign $parts text sign mantissa exponent rest
     if {$rest eq ""} {
@@ -365,8 +340,7 @@ proc lumtas::spec::Plain {parts unit} {
     list [Decimal $sign $mantissa $exponent] {}
 }
 
-# A value with a SPICE scale suffix, its unit, or both: {value hint}. The hint, for an M,
-# says that SPICE reads it as milli.
+# M reads as milli, as in SPICE, so the hint of a value with M says so.
 proc lumtas::spec::Scaled {parts unit} {
     lassign $parts text sign mantissa exponent rest
     lassign [Scale $rest] suffix scale written
@@ -384,7 +358,6 @@ proc lumtas::spec::Scaled {parts unit} {
     list [Decimal $sign $mantissa [expr {$exponent + $scale}]] $hint
 }
 
-# The scale suffix at the start of REST: {suffix as written, exponent, what follows}.
 proc lumtas::spec::Scale {rest} {
     variable scales
     foreach {suffix exponent} $scales {
@@ -396,7 +369,8 @@ proc lumtas::spec::Scale {rest} {
     return [list {} 0 $rest]
 }
 
-# The double nearest SIGN MANTISSA e EXPONENT, read from its decimal form.
+# The value is read from its decimal form, not as mantissa times 10**exponent, to get the
+# nearest double.
 proc lumtas::spec::Decimal {sign mantissa exponent} {
     set value [expr {double("${sign}${mantissa}e$exponent")}]
     if {abs($value) == Inf} {
@@ -405,7 +379,8 @@ proc lumtas::spec::Decimal {sign mantissa exponent} {
     return $value
 }
 
-# VALUE as read, plain, with its unit (area shown in um2).
+# Printing
+
 proc lumtas::spec::Read {value unit} {
     switch -- $unit {
         code     {return $value}
@@ -415,7 +390,7 @@ proc lumtas::spec::Read {value unit} {
     }
 }
 
-# VALUE with an SI prefix and its unit, for a limit: 10 ps, 1 kHz, 3.6 V.
+# with an SI prefix, e.g. 10 ps
 proc lumtas::spec::Figure {value unit} {
     if {$unit in {code fraction um2 C} || $value == 0} {
         return [Read $value $unit]

@@ -3,7 +3,8 @@
 Use case 1 sizes the cascoded mirrors from gm/ID tables swept in ngspice per corner and
 temperature (architecture, section 5, modules `gmid` and `mismatch`; section 8; finding DR6).
 `make gmid` writes them under build/gmid/; CI runs it before anything that sizes. The figures
-below come from the run in runs/2026-12-21-gmid.md.
+below come from the run report "gm/ID tables and mismatch fits, 2026-12-21". The commands, the
+table formats and the lookup rules are described in "The LUMTAS tool".
 
 ## Tables: `lumtas gmid`
 
@@ -15,16 +16,13 @@ below come from the run in runs/2026-12-21-gmid.md.
 | lengths | 0.5, 0.8, 1, 2, 4 um |
 | VGS sweep | 0 to 3.6 V by 10 mV at \|VDS\| = 1.65 V |
 | VDS sweeps | 25 mV to 3.6 V by 25 mV at \|VGS\| = 1, 1.5, 2, 2.5, 3 V |
-| columns | ID/W (A/m), gm/ID (1/V), gds/ID (1/V), vdsat (V), cgg/W (F/m), vth (V); magnitudes for the PMOS |
+| columns | ID/W, gm/ID, gds/ID, vdsat, cgg/W, vth; magnitudes for the PMOS |
 | runs | one ngspice run a device and corner (10 in all), each looping temperature (`option temp`) and L (`alterparam`, `reset`) inside `.control`; one run folder and one thread a run; up to `--jobs` runs side by side |
 
-Lookups (`lumtas::gmid::at_gmid`, `at_vgs`) interpolate along the VGS sweep at a temperature and
-an L that the table holds (ID/W geometrically, the rest linearly) and refuse anything else: a
-temperature or L not in the table, a gm/ID above the branch's peak or below its end, or a VGS
-outside the sweep is an error naming the value and the table's span. gm/ID is taken on its
-strong-inversion branch, above the last peak of the sweep: in weak inversion it is not
-monotonic at every corner (nfet, -40 C, L = 4 um: 43.8 /V at VGS = 0, then 22 /V, then a second
-peak of 23.6 /V near 0.85 V).
+The lookups (`lumtas::gmid::at_gmid`, `at_vgs`) take gm/ID on its strong-inversion branch, above
+the last peak of the sweep, because in weak inversion it is not monotonic at every corner. For
+example, the nfet at -40 C and L = 4 um gives 43.8 /V at VGS = 0, then 22 /V, then a second peak
+of 23.6 /V near 0.85 V.
 
 ![gm/ID against ID/W, nfet_g5v0d10v5](gmid_nfet.png)
 
