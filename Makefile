@@ -1,16 +1,13 @@
-# LUMTAS: the main job and its tests.
-#   make          build what exists, sign off every configuration, say what is not built yet
-#   make test     unit tests, then every signoff configuration, then signoff/pending
-# Every tool runs from the repository's root; everything made goes under build/.
+# LUMTAS: the main job and its tests
 
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells layout gmid gmid-plots signoff test test-opoint unit pending clean
+.PHONY: all cells layout gmid gmid-plots size signoff test test-opoint unit pending clean
 
-all: gmid cells layout
+all: gmid size cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
 
 # gm/ID tables (2 devices x 5 corners, each one ngspice run looping 3 temperatures and 5 L) and
@@ -19,6 +16,11 @@ all: gmid cells layout
 gmid:
 	tclsh bin/lumtas gmid
 	tclsh bin/lumtas mismatch
+
+# Sizes of the code-16 core from the tables: designs/tda_g16/sizes.tcl (committed; tests/size.test
+# holds it equal to a fresh run).
+size: gmid
+	tclsh bin/lumtas size specs/tda_g16.tcl
 
 # The plots of doc/gmid.md, from the tables: doc/gmid_nfet.png and doc/gmid_pfet.png.
 gmid-plots: gmid

@@ -7,8 +7,9 @@ closed only by the test or run it names, and a locked row of ``signoff/pending``
 until that row passes. Plan steps below are those of the architecture, section 10.
 
 The review rates DR15 to DR19 itself, and the severities of DR1 to DR14 were assigned by the
-project from their failing cases (high where the case breaks the gain, the range or an output
-outright, medium where it costs margin, low where it concerns only records or budgets).
+project from their failing cases (high where the case breaks the gain, the range, an output or
+another limit of the specification outright, CI time included, medium where it costs margin,
+low where it concerns only records or internal budgets).
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +56,11 @@ outright, medium where it costs margin, low where it concerns only records or bu
        corner). The window is measured by charge since DR15.
      - Locked rows ``tda:spec:toff_in_place*`` and ``delay:spec:toff*``, and range(64) in the
        codes bench at every corner. Open: the delay element is not built (step 7), and the codes
-       bench comes with step 11.
-
-       .. size: fill in
+       bench comes with step 11. The tool's side is built: ``lumtas size`` places V_Href C / I_u
+       between the two rules (55.70 to 68.50 ns for tda_g16, range(64) 0.277 ns at the low
+       corner, ``runs/2026-12-21-size.md``), and ``tests/size.test`` (``size-rate-inside``,
+       ``size-rate-past``, ``size-range-inside``, ``size-range-past``, ``size-code-64``) holds
+       specifications on either side of each rule.
    * - DR4 Capacitance between X01 and X02
      - In the ideal core at C = 0.5 pF and code 16, 50 fF between the nodes gives G = 14.55
        (-9.1 %, measured), since G = code C / (C + C_c). One interleaved array would run each node
@@ -84,7 +87,7 @@ outright, medium where it costs margin, low where it concerns only records or bu
        the first time point, 27 to 30 ms a time point). The locked tables fix about 140 runs, 400
        to 550 CPU-minutes against 150 budgeted and 240 available on two cores in 120 min. Table
        sweeps with one ngspice start each (120 to 440 starts at 4.5 s) alone pass their 5 min.
-     - low
+     - high
      - D2 (one cascode and one switch a source, merged fingers, shorted dummies), the budget held
        by instance count (architecture, section 8), the project's own merged extraction if the
        measured cost demands it, table sweeps looping inside one ngspice run a device and corner,
@@ -134,10 +137,10 @@ outright, medium where it costs margin, low where it concerns only records or bu
        locked stretch row. The tool predicts the offset from the mismatch of I_B02 and C, and
        I_B02 may be drawn larger than a unit to lower it.
      - Locked row ``tda:spec:offset_mismatch*``. Open: the mc bench has no simultaneous-edge pair
-       yet (step 10). The tool's prediction is open: not built yet (step 4, the first sizing by
-       the tool).
-
-       .. size: fill in
+       yet (step 10). The tool predicts the offset from I_B02, I_hi and C: 55.5 ps of sigma at the
+       input for tda_g16, nearly all from the one-unit I_B02 (``runs/2026-12-21-size.md``), and
+       ``tests/size.test`` ``size-offset-ideal`` checks each term, with its sign, against the
+       ideal core with one side 1 % off.
    * - DR11 Series switches kick VBP
      - At turn-on an off source's finger drains fall from near VDD and about 2 fC a unit leaves
        VBP, which carries 512 gates on a 10 uA diode. Measured after the reading (tt, 27 C, 3.3 V,
@@ -205,8 +208,6 @@ outright, medium where it costs margin, low where it concerns only records or bu
        CPU-minutes with one whole-block run at 25 CPU-s, and names its levers.
      - The cost a device on the step-4 test cell, and the first whole-block run timed and written
        in ``runs/``. Open: not built yet (steps 4 and 10).
-
-       .. size: fill in
    * - DR17 Both steering switches off at mid-rail
      - With charge on for D AND PH and dump for D AND NOT PH, both PMOS switches are off while
        both gates are above about 0.4 V, and K charges at about 1.3 V/ns. Measured with 1.14 ns
@@ -215,10 +216,12 @@ outright, medium where it costs margin, low where it concerns only records or bu
      - medium
      - Make-before-break drive (D2), and the headroom rule of the architecture, section 4,
        written with K rather than V_Href.
-     - K's peak in the step-4 bench at ss, -40 C, 3.0 V with the real drivers, with the wide
-       group-3 switches at code 64. Open: not built yet (step 4).
-
-       .. size: fill in
+     - K's peak in the step-4 bench at the slow PMOS corner, -40 C, 3.0 V with the real drivers,
+       with the wide group-3 switches at code 64. Open: not built yet (step 4). The rule is built:
+       ``lumtas size`` checks VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V at every
+       corner and temperature, with K from the sized switches. The tables put the slow PMOS at
+       ``sf``, not ``ss``, so K is highest at sf, -40 C (1.45 V for tda_g16); the tool takes the
+       worst point from the tables (``tests/size.test`` ``size-margins-order``).
    * - DR18 Supply figures disagreed
      - The budget said 165 uA after the sizing rules had moved to about 320 uA. Above about
        code 35 the supply passes 500 uA (about 640 uA at code 48), which binds no row, since the
@@ -226,10 +229,10 @@ outright, medium where it costs margin, low where it concerns only records or bu
      - low
      - The budget now reads 320 uA, the tool predicts the supply per code and the datasheet
        prints it.
-     - Code 16 by the locked row ``tda:spec:supply_current*``. The supply per code is open: not
-       built yet (step 11).
-
-       .. size: fill in
+     - Code 16 by the locked row ``tda:spec:supply_current*``. The tool predicts the supply per
+       code (300 uA at code 16, within 500 uA up to code 36, ``runs/2026-12-21-size.md``), held
+       by ``tests/size.test`` ``size-supply-hand``, ``size-supply-highest`` and
+       ``size-g16-supply``. The datasheet's table is open: not built yet (step 11).
    * - DR19 A code change still kicks VBP
      - A source entering the code swings from off into saturation as in DR11. From code 16 to 64
        (96 units over both sides) about 280 fC lands on 10.5 pF, about 27 mV, which takes about

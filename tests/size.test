@@ -8,6 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lumtas::size
 source [file join $root benches size checks.tcl]
+source [file join $root benches ideal core.tcl]
 
 set gmid [file join $root build gmid]
 set scratch [file join $root build tests size]
@@ -365,6 +366,26 @@ test size-node-capacitance {the device capacitance on X in ngspice: within 20 % 
     set ::node $C
     near $C [dict get [base] predictions C_par] 0.2
 } -result ok
+
+# The ideal core at the sized point, dt = 1 ns, with side 2's I_lo, C or I_hi 1 % high: each moves
+# dt_out by its offset term times 0.01 (I_lo: -(X - G t_off), C: X, I_hi: -G t_off).
+test size-offset-ideal {a 1 % error of I_lo, C or I_hi on one side moves dt_out as predicted, with its sign} -body {
+    set s [dict get [base] sizes]
+    set X [expr {[dict get $s V_Href] * [dict get $s C] / [dict get $s I_u]}]
+    set point [list C [dict get $s C] V_Href [dict get $s V_Href] t_off [dict get $s t_off] \
+        I_B01 0 I_B02 [dict get $s I_u] I_B03 [expr {16 * [dict get $s I_u]}] td [dict get $s t_d] dt 1e-9]
+    set top [file join $scratch ideal]
+    set run [lumtas::idealcore::run $point $top]
+    set nominal [expr {[dict get $run t4] - [dict get $run t3]}]
+    set terms [lumtas::predict::offset_terms $X 16 [dict get $s t_off]]
+    set out {}
+    foreach {param key} {lo2 lo c2 C hi2 hi} {
+        set run [lumtas::idealcore::run [concat $point [list $param 1.01]] $top]
+        set shift [expr {[dict get $run t4] - [dict get $run t3] - $nominal}]
+        lappend out $key [near $shift [expr {0.01 * [dict get $terms $key]}] 0.03]
+    }
+    set out
+} -result {lo ok C ok hi ok}
 
 test size-ratios-garbled {a ratio log with a sample short of a current fails} -body {
     lumtas::sizecheck::ratios "ratio begin 2\nsample\ni(vhi) = 1e-5\ni(vlo) = 1e-6\nsample\ni(vhi) = 1e-5\nratio end" log 2

@@ -16,6 +16,10 @@
 * Edges are 1 fs wide and centred on their instant, so a switched current carries the
 * charge of an ideal step.
 .param tedge=1f
+* side 2's I_lo, I_hi and C over side 1's, for the offset from mismatch
+.param lo2=1
+.param hi2=1
+.param c2=1
 
 .param I_hi={I_B01+I_B03}
 .param I_lo={I_B02}
@@ -37,7 +41,7 @@ BPH02 PH02 0 V=V(IN02)*(1-V(DONE))
 
 * the nodes
 C01 X01 0 {C}
-C02 X02 0 {C}
+C02 X02 0 {C*c2}
 CC X01 X02 {Cc}
 
 * hold switches
@@ -49,9 +53,9 @@ SHOLD02 X02 0 SH02 0 swhold
 
 * charging currents, I_hi while PH and released, I_lo from DONE to FIRED
 BHI01 0 X01 I=I_hi*V(PH01)*(1-V(HOLD01))
-BHI02 0 X02 I=I_hi*V(PH02)*(1-V(HOLD02))
+BHI02 0 X02 I=I_hi*hi2*V(PH02)*(1-V(HOLD02))
 BLO01 0 X01 I=I_lo*V(DONE)*(1-V(FIRED01))
-BLO02 0 X02 I=I_lo*V(DONE)*(1-V(FIRED02))
+BLO02 0 X02 I=I_lo*lo2*V(DONE)*(1-V(FIRED02))
 
 * Each comparator fires 10 uV above V_Href, 0.5 ps at I_B02's slope on 1 pF, so the crossing
 * is measured on the node itself at full slope. FIM holds the latch for 10 ps, longer than any

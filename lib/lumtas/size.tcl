@@ -693,31 +693,50 @@ proc lumtas::size::Fig {value unit} {
 proc lumtas::size::report {result path} {
     set s [dict get $result sizes]
     set p [dict get $result predictions]
-    set um {value {format "%.2f um" [expr {$value * 1e6}]}}
     set lines [list "Sizing of $path"]
     lappend lines "" "Rules (value against limit, at the point that set it):"
     foreach record [dict get $result records] {
         lassign $record name what value limit unit where
         lappend lines [format "  %-15s %-12s %-12s %s; %s" $name [Fig $value $unit] [Fig $limit $unit] $what $where]
     }
-    lappend lines "" "Sizes:"
-    foreach {what text} [list \
-        "unit current I_u" [format "%.3g uA (IBIAS / %d)" [expr {[dict get $s I_u] * 1e6}] [dict get $s bias_ratio]] \
-        "t_off, t_d" [format "%.2f ns, %.1f ns (delay element and settling targets)" [expr {[dict get $s t_off] * 1e9}] [expr {[dict get $s t_d] * 1e9}]] \
-        "V_Href" [format "%.3f VDD = %.3f V at %.2f V" [dict get $s V_Href_ratio] [dict get $s V_Href] [expr {[dict get $s V_Href] / [dict get $s V_Href_ratio]}]] \
-        "C (node total)" [format "%.1f fF; MiM %.1f fF as 4 units of %.2f um square" [expr {[dict get $s C] * 1e15}] [expr {[dict get $s C_mim] * 1e15}] [expr {[dict get $s mim_side] * 1e6}]] \
-        "unit finger" [format "W %.2f um, L %g um, pfet_g5v0d10v5, gm/ID %.2f /V at tt 27 C" [expr {[dict get $s unit_W] * 1e6}] [expr {[dict get $s unit_L] * 1e6}] [dict get $p gm_id]] \
-        "cascode" [format "W %.2f um a unit (m = units), L %g um, gm/ID %g /V at tt 27 C" [expr {[dict get $s cascode_W] * 1e6}] [expr {[dict get $s cascode_L] * 1e6}] [lumtas::size::rule cascode_gm_id]] \
-        "steering pair" [format "charge and dump W %.2f um a unit, L %g um; dump node %s; K up to %.3f V (%s)" [expr {[dict get $s switch_W] * 1e6}] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump] [dict get $p K_max] [dict get $p K_max_where]] \
-        "bias cell" [format "VBP diode %d unit fingers; VBPC stack W %.2f um L %g um over a cascode unit; NMOS diode and sink W %.2f um L %g um; %.1f uA" [dict get $s bias_diode_units] [expr {[dict get $s vbpc_W] * 1e6}] [expr {[dict get $s vbpc_L] * 1e6}] [expr {[dict get $s nbias_W] * 1e6}] [expr {[dict get $s nbias_L] * 1e6}] [expr {[dict get $p bias_current] * 1e6}]] \
-        "hold switch" [format "nfet_g5v0d10v5 W %.2f um L %g um" [expr {[dict get $s hold_W] * 1e6}] [expr {[dict get $s hold_L] * 1e6}]]] {
-        lappend lines [format "  %-18s %s" $what $text]
+    set r [dict get $result records]
+    set at {name {
+        upvar r r
+        foreach record $r {
+            if {[lindex $record 0] eq $name} {return [lindex $record 5]}
+        }
+    }}
+    set um {value {format %.2f [expr {$value * 1e6}]}}
+    set rows [list \
+        "I_u" [format "%.3g uA = IBIAS / %d" [expr {[dict get $s I_u] * 1e6}] [dict get $s bias_ratio]] \
+            "supply rule at code [dict get $s code]" \
+        "t_off, t_d" [format "%.2f ns, %.1f ns" [expr {[dict get $s t_off] * 1e9}] [expr {[dict get $s t_d] * 1e9}]] \
+            "targets: the window, and settling to 0.2 % (step 4 measures it)" \
+        "V_Href C / I_u" [format "%.2f ns" [expr {[dict get $s V_Href] * [dict get $s C] / [dict get $s I_u] * 1e9}]] \
+            [format "window rules, middle of %.2f to %.2f ns" [expr {[dict get $p X_min] * 1e9}] [expr {[dict get $p X_max] * 1e9}]] \
+        "V_Href" [format "%.3f VDD, %.3f V at %.2f V" [dict get $s V_Href_ratio] [dict get $s V_Href] [expr {[dict get $s V_Href] / [dict get $s V_Href_ratio]}]] \
+            "reference rule at [apply $at reference]" \
+        "C" [format "%.1f fF, MiM %.1f fF in 4 units of %.2f um" [expr {[dict get $s C] * 1e15}] [expr {[dict get $s C_mim] * 1e15}] [apply $um [dict get $s mim_side]]] \
+            "V_Href C / I_u and V_Href; MiM is C less the device share" \
+        "unit finger" [format "W %s um, L %g um" [apply $um [dict get $s unit_W]] [expr {[dict get $s unit_L] * 1e6}]] \
+            [format "L: sigma rule at tt 27 C (gm/ID %.2f /V); W: narrowest that closes the headroom (%s, %s)" [dict get $p gm_id] [apply $at source_margin] [apply $at cascode_margin]] \
+        "cascode" [format "W %s um a unit (m = units), L %g um" [apply $um [dict get $s cascode_W]] [expr {[dict get $s cascode_L] * 1e6}]] \
+            "gm/ID [lumtas::size::rule cascode_gm_id] /V at tt 27 C" \
+        "steering pair" [format "W %s um a unit, L %g um, dump to %s" [apply $um [dict get $s switch_W]] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump]] \
+            [format "least area with the device share of C within %.0f %%; K up to %.3f V (%s)" [expr {100 * [lumtas::size::rule share_target]}] [dict get $p K_max] [dict get $p K_max_where]] \
+        "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [expr {[dict get $p bias_current] * 1e6}]] \
+            "stack balances the source and cascode margins; NMOS at gm/ID [lumtas::size::rule nbias_gm_id] /V, tt 27 C" \
+        "hold switch" [format "nfet_g5v0d10v5 W %s um, L %g um" [apply $um [dict get $s hold_W]] [expr {[dict get $s hold_L] * 1e6}]] \
+            "hold rule at [apply $at hold]"]
+    lappend lines "" "Sizes (value; the rule or table point that set it):"
+    foreach {what value why} $rows {
+        lappend lines [format "  %-15s %s; %s" $what $value $why]
     }
     set switches {}
     dict for {name units} [dict get $s sources] {
         lappend switches "$name $units/[format %.2f [expr {[dict get $s switches $name] * 1e6}]]"
     }
-    lappend lines [format "  %-18s %s" "sources (units/switch W um)" [join $switches {, }]]
+    lappend lines [format "  %-15s %s" "sources" "units/switch W (um): [join $switches {, }]"]
     lappend lines "" "Predictions:"
     lappend lines [format "  %-26s %.2f %% (one unit %.2f %%)" "sigma(G)/G" [expr {100 * [dict get $p sigma_gain]}] [expr {100 * [dict get $p sigma_unit]}]]
     lappend lines [format "  %-26s %.1f ps (I_B02 alone %.1f ps; C %.3f %% a node); comparators and delay lines not included" "offset, 1 sigma, input" [expr {[dict get $p offset] * 1e12}] [expr {[dict get $p offset_lo_only] * 1e12}] [expr {100 * [dict get $p sigma_c]}]]

@@ -14,16 +14,18 @@ finding here.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
+| `make` | the main job: sweeps the tables, sizes the code-16 core, netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
 Today `make` builds and signs off the thick-oxide gates only; `bin/lumtas opoint` reproduces the
-published operating point; `make gmid` sweeps the gm/ID and mismatch tables. Not built yet, and
-listed row by row in `signoff/pending`: the amplifier `lt_tda`, its encoder `lt_encoder`, the
-delay element `lt_delay`, the sizing, the schematic and bench writer, the arrays and MiM
-capacitors, the gain prediction and the datasheet.
+published operating point; `make gmid` sweeps the gm/ID and mismatch tables; `make size` sizes the
+core's sources, bias and hold switch. Not built yet, and listed row by row in `signoff/pending`:
+the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the drawn sources
+and bias, the schematic and bench writer, the arrays and MiM capacitors, the gain prediction and
+the datasheet.
 
-Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make gmid-plots`,
+Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make size`
+(designs/tda_g16/sizes.tcl), `make gmid-plots`,
 `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into build/gds),
 `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
@@ -63,6 +65,17 @@ ngspice run a device and corner, looping -40, 27 and 125 C and L of 0.5, 0.8, 1,
 and `bin/lumtas mismatch` (a fixed-seed pair Monte Carlo at tt_mm, Pelgrom fits of A_VT and
 A_beta). The runs go side by side, one thread each (`LUMTAS_JOBS` or `--jobs` sets how many).
 Tables, lookups, plots and the fitted figures: `doc/gmid.md`.
+
+## Sizing the core
+
+`bin/lumtas size specs/tda_g16.tcl` (`make size`) sizes the unit current, V_Href, C, the unit
+finger, each source's cascode and steering pair, the bias cell and the hold switch from the
+tables, checks every rule at every corner and temperature, prints each size beside the rule and
+table point that set it with its predictions (sigma(G)/G, offset, supply per code, device
+capacitance on the node, area), and writes `designs/tda_g16/sizes.tcl`. A rule that cannot be
+met stops it with the rule and the amount it misses by. At code 16 it gives I_u = 5 uA, V_Href =
+0.2 VDD, C = 0.47 pF and a unit finger of W 1.97 um, L 4 um, with sigma(G)/G predicted at 1.14 %.
+Rules, sizes, predictions and their second simulations: `doc/sizing.md`.
 
 ## Tools it runs on
 
