@@ -151,10 +151,12 @@ low where it concerns only records or internal budgets).
      - D2 steering. The code's sources conduct all the time, into a dump node near VSS while
        their node is not charging, and sources outside the code stay off. Measured under
        0.005 % at both codes, for 2 (code + 1) I_u of supply with I_u lowered to about 5 uA.
-     - The kick on the real bias and the full 512-gate load, both sides at code 64. Open: not
-       built yet (step 4).
-
-       .. size: fill in
+     - The kick on the real bias and the full 512-gate load, both sides at code 64. Open: the
+       drawn cells and their bench are not built yet (step 4), held by ``lumtas:vbp_kick``. A
+       flat-deck study of the sized devices at tt stands in (``runs/2026-12-21-kick.md``): series
+       switches move VBP 12.5 mV at code 16 and 53 mV at code 64, I_hi 3.0 % and 12.8 % high in
+       the window, within a factor of 2 of the review's figures. Steering moves VBP under
+       0.04 mV and leaves I_hi within 0.0004 % (the solver's floor at reltol 1e-6).
    * - DR12 Gain and range rows pass a bent transfer curve
      - Both comparators share VHREF at about 70 kohm, so the first to fire kicks it by about
        12 mV and delays the second crossing. Outputs at 0.1 and 1.0 ns become about 2.1 and
@@ -220,7 +222,7 @@ low where it concerns only records or internal budgets).
        with the wide group-3 switches at code 64. Open: not built yet (step 4). The rule is built:
        ``lumtas size`` checks VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V at every
        corner and temperature, with K from the sized switches. The tables put the slow PMOS at
-       ``sf``, not ``ss``, so K is highest at sf, -40 C (1.45 V for tda_g16); the tool takes the
+       ``sf``, not ``ss``, so K is highest at sf, -40 C (1.48 V for tda_g16); the tool takes the
        worst point from the tables (``tests/size.test`` ``size-margins-order``).
    * - DR18 Supply figures disagreed
      - The budget said 165 uA after the sizing rules had moved to about 320 uA. Above about
@@ -240,7 +242,10 @@ low where it concerns only records or internal budgets).
        codes bench, which sets the code per run, cannot see it.
      - low
      - One bench case changes the code in mid-stream, and the datasheet gives the settling time.
-     - Open: not built yet (step 11, with the codes bench and the datasheet).
+     - Open: not built yet (step 11, with the codes bench and the datasheet). The flat-deck kick
+       study of the sized devices (``runs/2026-12-21-kick.md``) puts VBP's time constant at about
+       470 ns, not 260 ns, so by hand the step from code 16 to 64 moves VBP about 40 mV and needs
+       about 1.8 us to settle to 0.2 %.
 
 The held node and C_c (DR4)
 ---------------------------

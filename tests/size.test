@@ -361,7 +361,7 @@ test size-node-capacitance {the device capacitance on X in ngspice: within 20 % 
     }
     set dir [file join $scratch node]
     set deck [lumtas::sizecheck::node_deck $switches [dict get $s switch_L] [dict get $s hold_W] \
-        [dict get $s hold_L] 3.3 1.3 1e-6 [dict get $s V_Href]]
+        [dict get $s hold_L] 3.3 [dict get [base] predictions K_tt] 1e-6 [dict get $s V_Href]]
     set C [lumtas::sizecheck::node_capacitance [lumtas::sizecheck::run $dir node.sp $deck] $dir 1e-6 [dict get $s V_Href]]
     set ::node $C
     near $C [dict get [base] predictions C_par] 0.2

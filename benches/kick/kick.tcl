@@ -4,6 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require lumtas::files
 package require lumtas::runner
 package require lumtas::meas
+source [file join [file dirname [file dirname [file normalize [info script]]]] size checks.tcl]
 
 namespace eval lumtas::kick {
     variable here [file dirname [file normalize [info script]]]
@@ -18,18 +19,6 @@ namespace eval lumtas::kick {
     variable side_units 256
 }
 
-proc lumtas::kick::models {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    return $path
-}
-
 proc lumtas::kick::sizes {path} {
     set reader [interp create]
     try {
@@ -40,22 +29,18 @@ proc lumtas::kick::sizes {path} {
     }
 }
 
-proc lumtas::kick::Um {value} {
-    format %.6g [expr {$value * 1e6}]
-}
-
 proc lumtas::kick::Ns {value} {
     format %.6gn [expr {$value * 1e9}]
 }
 
 # Diffusions as the kit's xschem symbols draw them for one finger, 0.29 um beyond the gate.
 proc lumtas::kick::Mos {name d g s b model W L {m 1}} {
-    set w [Um $W]
+    set w [lumtas::sizecheck::Um $W]
     set area [format %.6g [expr {$w * 0.29}]]
     set perimeter [format %.6g [expr {2 * ($w + 0.29)}]]
     set squares [format %.6g [expr {0.29 / $w}]]
     format "%s %s %s %s %s %s L=%s W=%s nf=1 ad=%s as=%s pd=%s ps=%s nrd=%s nrs=%s mult=%d m=%d" \
-        $name $d $g $s $b $model [Um $L] $w $area $area $perimeter $perimeter $squares $squares $m $m
+        $name $d $g $s $b $model [lumtas::sizecheck::Um $L] $w $area $area $perimeter $perimeter $squares $squares $m $m
 }
 
 proc lumtas::kick::fill {name map} {
@@ -151,7 +136,7 @@ proc lumtas::kick::deck {sizes mode code t_stop switch_bulk reltol} {
     set t_window [expr {$t_edge + $t_d}]
     set t_later [expr {$t_window + $t_late}]
     set text [fill kick.sp [list \
-        @MODELS@ [models] \
+        @MODELS@ [lumtas::sizecheck::models] \
         @PFET@ $pfet \
         @RELTOL@ $reltol \
         @IBIAS@ [format %g $ibias] \

@@ -126,14 +126,14 @@ proc lumtas::sizecheck::spread {values} {
     list $mean [expr {sqrt($sum / ($n - 1)) / $mean}]
 }
 
-# The node deck: the charge switch drains of a side and the hold switch on X, all off, and a
-# current I charging X from 0 to vtop.
+# The node deck: the charge switch drains of a side (wells on K) and the hold switch on X, all off,
+# and a current I charging X from 0 to vtop.
 proc lumtas::sizecheck::node_deck {switches switch_L hold_W hold_L vdd vk current vtop} {
     set lines {}
     set extension 0.29
     foreach {name W} $switches {
         set w [Um $W]
-        lappend lines [format "XS%s x vdd k vdd sky130_fd_pr__pfet_g5v0d10v5 L=%s W=%s nf=1 ad=%.6g pd=%.6g as=%.6g ps=%.6g" \
+        lappend lines [format "XS%s x vdd k k sky130_fd_pr__pfet_g5v0d10v5 L=%s W=%s nf=1 ad=%.6g pd=%.6g as=%.6g ps=%.6g" \
             $name [Um $switch_L] $w [expr {$w * $extension}] [expr {2 * ($w + $extension)}] \
             [expr {$w * $extension}] [expr {2 * ($w + $extension)}]]
     }

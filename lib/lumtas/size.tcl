@@ -389,7 +389,8 @@ proc lumtas::size::sources {} {
 }
 
 # What a switch width sets on the node: V_Href from the charge switch's K - vdsat at its worst
-# point, C, the hold switch, and the device parasitics on X (mean over 0 to V_Href, tt).
+# point, C, the hold switch, and the device parasitics on X (mean over 0 to V_Href, tt; the
+# switch drains sit in wells on K).
 proc lumtas::size::node {tables points spec window I_u w_sw} {
     set vdd_min [dict get $spec vdd_min]
     set vdd_max [dict get $spec vdd_max]
@@ -417,17 +418,18 @@ proc lumtas::size::node {tables points spec window I_u w_sw} {
     lassign [worst $ron max] ron_where ron_value
     set W_hold [Snap [expr {$ron_value * $C / ([rule hold_share] * [rule t_off])}]]
 
+    set K [dict get [at_current $tables pfet tt 27 [rule switch_L] [expr {$I_u / $w_sw}]] vgs]
     set switches {}
     set par_switch 0.0
     dict for {name units} [sources] {
         set W [Snap [expr {max([rule width_min], $units * $w_sw)}]]
         dict set switches $name $W
-        set par_switch [expr {$par_switch + [lumtas::predict::drain pfet $W [expr {$nominal - $V_Href}] $nominal]}]
+        set par_switch [expr {$par_switch + [lumtas::predict::drain pfet $W [expr {$K - $V_Href}] $K]}]
     }
     set par_hold [lumtas::predict::drain nfet $W_hold 0 $V_Href]
     set C_par [expr {$par_switch + $par_hold}]
     dict create ratio $ratio V_Href $V_Href C $C room $room_value room_where $room_where \
-        K_max $k_value K_max_where $k_where W_hold $W_hold ron $ron_value ron_where $ron_where \
+        K_max $k_value K_max_where $k_where K_tt $K W_hold $W_hold ron $ron_value ron_where $ron_where \
         vgs_hold $vgs_used hold_tau [expr {$ron_value / $W_hold * $C}] switches $switches \
         par_switch $par_switch par_hold $par_hold C_par $C_par share [expr {$C_par / $C}]
 }
@@ -612,13 +614,15 @@ proc lumtas::size::size {spec tables} {
     set offset [lumtas::predict::offset_sigma $X $code [rule t_off] $sigma_unit $sigma_c $sigma_hi]
     set offset_lo_only [lumtas::predict::offset_sigma $X $code [rule t_off] $sigma_unit 0 0]
 
+    # The tables tie bulk to source, so the switch wells go on K: with them on VDD, K sits about
+    # 0.33 V higher at tt and the cascode margin is gone (runs/2026-12-21-kick.md).
     set sizes [dict create \
         code $code I_u $I_u ibias $ibias bias_ratio [dict get $unit ratio] \
         t_off [rule t_off] t_d [rule t_d] V_Href_ratio $ratio V_Href $V_Href C $C C_mim $C_mim \
         mim_units 4 mim_side $mim_side \
         unit_W $W_s unit_L $L_s \
         cascode_W $w_c cascode_L [rule cascode_L] \
-        switch_W $w_sw switch_L [rule switch_L] \
+        switch_W $w_sw switch_L [rule switch_L] switch_well K \
         bias_diode_units [dict get $unit ratio] \
         vbpc_W [dict get $stack W_b1] vbpc_L [rule bias_L] \
         nbias_W $W_nbias nbias_L [rule nbias_L] \
@@ -632,7 +636,7 @@ proc lumtas::size::size {spec tables} {
         C_par [dict get $node C_par] par_switch [dict get $node par_switch] par_hold [dict get $node par_hold] share $share \
         arrays [dict get $area_parts arrays] steering [dict get $area_parts steering] mim_area [dict get $area_parts mim] \
         others $others area $area budget_arrays [dict get $budgets arrays] budget_mim [dict get $budgets mim] \
-        K_max [dict get $node K_max] K_max_where [dict get $node K_max_where] \
+        K_max [dict get $node K_max] K_max_where [dict get $node K_max_where] K_tt [dict get $node K_tt] \
         range_code [dict get $window range_code] range_top [dict get $window range_top] \
         t_msus [dict get $window t_msus] X_min [dict get $window X_min] X_max [dict get $window X_max]]
     dict create sizes $sizes records $records predictions $predictions spec $spec
@@ -652,7 +656,7 @@ proc lumtas::size::sizes_text {result command} {
     set groups {
         "unit and window" {code I_u ibias bias_ratio t_off t_d V_Href_ratio V_Href C C_mim mim_units mim_side}
         "unit finger" {unit_W unit_L}
-        "cascode and steering pair, per unit" {cascode_W cascode_L switch_W switch_L}
+        "cascode and steering pair, per unit" {cascode_W cascode_L switch_W switch_L switch_well}
         "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L}
         "hold switch and dump node" {hold_W hold_L dump}
     }
@@ -722,7 +726,7 @@ proc lumtas::size::report {result path} {
             [format "L: sigma rule at tt 27 C (gm/ID %.2f /V); W: narrowest that closes the headroom (%s, %s)" [dict get $p gm_id] [apply $at source_margin] [apply $at cascode_margin]] \
         "cascode" [format "W %s um a unit (m = units), L %g um" [apply $um [dict get $s cascode_W]] [expr {[dict get $s cascode_L] * 1e6}]] \
             "gm/ID [lumtas::size::rule cascode_gm_id] /V at tt 27 C" \
-        "steering pair" [format "W %s um a unit, L %g um, dump to %s" [apply $um [dict get $s switch_W]] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump]] \
+        "steering pair" [format "W %s um a unit, L %g um, dump to %s, N-well on %s" [apply $um [dict get $s switch_W]] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump] [dict get $s switch_well]] \
             [format "least area with the device share of C within %.0f %%; K up to %.3f V (%s)" [expr {100 * [lumtas::size::rule share_target]}] [dict get $p K_max] [dict get $p K_max_where]] \
         "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [expr {[dict get $p bias_current] * 1e6}]] \
             "stack balances the source and cascode margins; NMOS at gm/ID [lumtas::size::rule nbias_gm_id] /V, tt 27 C" \

@@ -74,7 +74,7 @@ tables, checks every rule at every corner and temperature, prints each size besi
 table point that set it with its predictions (sigma(G)/G, offset, supply per code, device
 capacitance on the node, area), and writes `designs/tda_g16/sizes.tcl`. A rule that cannot be
 met stops it with the rule and the amount it misses by. At code 16 it gives I_u = 5 uA, V_Href =
-0.2 VDD, C = 0.47 pF and a unit finger of W 1.97 um, L 4 um, with sigma(G)/G predicted at 1.14 %.
+0.2 VDD, C = 0.47 pF and a unit finger of W 2.17 um, L 4 um, with sigma(G)/G predicted at 1.15 %.
 Rules, sizes, predictions and their second simulations: `doc/sizing.md`.
 
 ## Tools it runs on

@@ -17,12 +17,12 @@ commit's `make gmid` (runs/2026-12-21-size.md).
 |---|---|---|---|
 | supply | I_u | IBIAS over the smallest whole m for which 2 (code + 1) I_u, the bias cell (IBIAS + 2 I_u) and the other blocks' allowances stay within 80 % of the supply limit | m = 2, I_u = 5 uA, 300 uA against 400 uA |
 | window | V_Href C / I_u | range(code) >= the specified range and range(64) >= 0.2 ns with C -15 %, V_Href at VDD_min, t_off +25 % and the hold's R_on C; t_d + t_MSUS(code) + range + stage 1 within 90 % of the high half with C +15 %, V_Href at VDD_max and t_off -25 %; the middle of the band | 55.70 to 68.50 ns, 62.10 ns |
-| sigma_gain | unit L | the shortest table length at which sigma(G)/G at tt, 27 C is at most two thirds of the limit | L = 4 um: 1.14 % against 2.00 % |
-| headroom | unit W, switch width, VBPC stack | at every point, VSG(b1) - vdsat(source) >= 0.1 V and VDD_min - K - VSG(b1) - vdsat(cascode) >= 0.1 V, which together are the plan's VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V | W 1.97 um; margins 3 mV over their 0.1 V at fs 125 C and sf -40 C |
+| sigma_gain | unit L | the shortest table length at which sigma(G)/G at tt, 27 C is at most two thirds of the limit | L = 4 um: 1.15 % against 2.00 % |
+| headroom | unit W, switch width, VBPC stack | at every point, VSG(b1) - vdsat(source) >= 0.1 V and VDD_min - K - VSG(b1) - vdsat(cascode) >= 0.1 V, which together are the plan's VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V | W 2.17 um; margins 2 mV over their 0.1 V at fs 125 C and sf -40 C |
 | reference | V_Href / VDD | V_Href at VDD_max stays under K - vdsat of the charge switch at its worst point, on a 0.005 ladder step | 0.200 VDD (0.660 V at 3.3 V), fs 125 C |
 | hold | hold switch | R_on C at most 10 % of t_off at the worst point, VGS = VDD_min | W 43.3 um, fs 125 C |
-| parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.2 % |
-| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 30,800 um2 against 40,000 |
+| parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.6 % |
+| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 31,314 um2 against 40,000 |
 
 t_off (0.35 ns) and t_d (2 ns) are targets rather than results: t_off is the window the delay
 element and the switch control must deliver (within 25 %), and t_d is the settling time that the
@@ -34,8 +34,8 @@ How the three widths are chosen: for each switch width a unit (0.42 um up in 0.0
 tool finds the narrowest unit finger that closes the headroom, with the VBPC stack placed so the
 source and cascode margins are equal. Wider switches lower K, which lets the unit finger shrink,
 but they add drain capacitance to X. Of the widths whose device share of C stays within 25 %, the
-one with the least area of arrays and steering wins. For tda_g16 that is 0.72 um a unit, against
-1.97 um of unit width; the narrowest switch (0.42 um) would need a 3.1 um unit and 3,700 um2 more
+one with the least area of arrays and steering wins. For tda_g16 that is 0.62 um a unit, against
+2.17 um of unit width; the narrowest switch (0.42 um) would need a 3.1 um unit and 3,100 um2 more
 of arrays.
 
 ## The circuit it sizes
@@ -49,14 +49,19 @@ a source is steered.
 
 | device | size (tda_g16) |
 |---|---|
-| unit finger | pfet_g5v0d10v5 W 1.97 um, L 4 um |
+| unit finger | pfet_g5v0d10v5 W 2.17 um, L 4 um |
 | cascode unit | pfet_g5v0d10v5 W 2.57 um, L 0.5 um (gm/ID 10 /V at tt, 27 C) |
-| charge and dump switch | pfet_g5v0d10v5 W 0.72 um a unit (0.42 um least), L 0.5 um |
+| charge and dump switch | pfet_g5v0d10v5 W 0.62 um a unit (0.42 um least), L 0.5 um, N-well on K |
 | VBP diode | 2 unit fingers, carrying IBIAS (10 uA) from the pin |
-| VBPC stack | diode b1 (W 12.12 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD |
+| VBPC stack | diode b1 (W 18.72 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD |
 | NMOS diode and sink | nfet_g5v0d10v5 W 3.72 um, L 2 um (gm/ID 8 /V), fed by one unit finger |
 | hold switch | nfet_g5v0d10v5 W 43.3 um, L 0.5 um |
-| node | C = 470.5 fF in all, of which 356.5 fF is MiM (four cap_mim_m3_1 units of 6.53 um) |
+| node | C = 470.5 fF in all, of which 354.9 fF is MiM (four cap_mim_m3_1 units of 6.51 um) |
+
+The steering pair of each source sits in an N-well of its own, tied to K. The tables are swept
+with bulk and source tied, and the flat-deck kick study (runs/2026-12-21-kick.md) found K 0.33 V
+higher at tt with the wells on VDD, which would take the whole cascode margin at sf, -40 C. The
+cascodes keep their wells on VDD, and the VBPC stack below takes care of their body effect.
 
 The VBPC stack sets the unit finger's VSD to VSG(b1). Its lower device is a copy of a cascode unit
 at the cascode's current and with the same source-to-bulk voltage, so the cascode's body effect,
@@ -69,24 +74,24 @@ whether that trade is worth making.
 ## What the tables showed
 
 - The thick-oxide PMOS is slowest at `sf`, not `ss`, in the kit's combined library: its threshold
-  at -40 C is 1.23 V at sf against 1.19 V at ss (L = 2 um). K is highest at sf, -40 C (1.45 V), and
+  at -40 C is 1.23 V at sf against 1.19 V at ss (L = 2 um). K is highest at sf, -40 C (1.48 V), and
   the tool takes the worst point from the tables rather than from the corner's name.
 - The plan's first V_Href of about 1.0 V (0.3 VDD) does not keep the charge switch saturated: at fs,
-  125 C, K - vdsat is only 0.72 V, so V_Href at 3.6 V may not pass 0.2 VDD. With V_Href at 0.66 V,
+  125 C, K - vdsat is only 0.73 V, so V_Href at 3.6 V may not pass 0.2 VDD. With V_Href at 0.66 V,
   C grows to about 0.47 pF for the same V_Href C / I_u.
 - sigma(G)/G hardly depends on the unit's width in strong inversion (the gm/ID gained by a wider
-  device cancels the area), but falls as 1/L: 5 % at L = 1 um, 2.4 % at 2 um and 1.14 % at 4 um.
+  device cancels the area), but falls as 1/L: 5 % at L = 1 um, 2.4 % at 2 um and 1.15 % at 4 um.
   Only L = 4 um meets the two-thirds target.
 
 ## Predictions
 
 | prediction | tda_g16 | compared with |
 |---|---|---|
-| sigma(G)/G at code 16 | 1.14 % | 40-draw Monte Carlo of 16 sized fingers against one at tt_mm (tests/size.test `size-mc-ratio`): 1.22 % |
+| sigma(G)/G at code 16 | 1.15 % | 40-draw Monte Carlo of 16 sized fingers against one at tt_mm (tests/size.test `size-mc-ratio`): 1.22 % |
 | offset, 1 sigma, input-referred | 55.5 ps (I_B02 alone 55.4 ps) | the ideal core with I_B02 and C of one side off by 1 % (tests/size.test `size-offset-ideal`) |
 | supply at code 16 | 300 uA; over 500 uA from code 37 | hand calculation (tests/size.test `size-supply-hand`, `size-g16-supply`) |
-| device capacitance on X | 114.0 fF (24.2 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 117.9 fF |
-| area | 30,800 um2: arrays 11,040, steering 2,670, MiM 1,090, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
+| device capacitance on X | 115.5 fF (24.6 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 119.1 fF |
+| area | 31,314 um2: arrays 11,691, steering 2,537, MiM 1,086, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
 
 sigma(G)/G adds the threshold and beta terms in phase, as the mismatch fits found (rho = -1 at
 tt_mm), and uses the fit over all lengths. The 40-draw estimate scatters by about 11 % a sigma.
@@ -102,11 +107,13 @@ the figure yet.
 
 The device capacitance is the mean over the node's swing from 0 to V_Href at tt, from the kit's
 junction and overlap parameters, with drains 0.29 um long as the kit's schematic symbols assume.
+The switch drains are reverse biased by K - V_X (their wells sit on K, 1.30 V at tt), so they
+weigh more than they would in wells on VDD.
 The comparator's input and the wiring are not counted yet.
 
 The areas are estimates until the arrays are drawn: a unit cell of L + 0.8 um by W + 1.2 um, a
 ring of dummies, a 2 um guard ring, and MiM units 2 um apart in a cross-quad with half-width dummy
-units. The arrays come out 10 % over the plan's 10,000 um2 budget.
+units. The arrays come out 17 % over the plan's 10,000 um2 budget.
 
 ## What is not modelled
 
@@ -114,7 +121,12 @@ units. The arrays come out 10 % over the plan's 10,000 um2 budget.
   wide (43 um); the charge its overlap moves onto X when it opens is common to both nodes but
   lengthens t_MSUS. The settling bench of step 4 measures the charge beyond I t after release.
 - The kick of a code change on VBP (DR19), the settling of a newly steered source, and K's peak at
-  a steering edge with real drivers (DR17): step 4 measures them on the extracted cells.
-- Narrow-width effects: the tables are swept at W = 10 um, while the unit finger is 1.97 um and
+  a steering edge with real drivers (DR17): step 4 measures them on the extracted cells. The
+  flat-deck study of the sized devices (runs/2026-12-21-kick.md, tt only, ideal gate drive) shows
+  what to expect. Steered sources move VBP by under 0.04 mV at code 64, while series switches
+  would move it 53 mV and leave I_hi 12.8 % high. VBP recovers with a time constant of about
+  470 ns (the 10 uA diode's 22.75 uS on 10.6 pF), not the 260 ns of the review, so a code change
+  from 16 to 64 should take nearer 1.8 us than 1 us to settle to 0.2 %.
+- Narrow-width effects: the tables are swept at W = 10 um, while the unit finger is 2.17 um and
   the switches down to 0.42 um. The Monte Carlo of the sized fingers and the ratio bench of step 4
   run the real sizes.
