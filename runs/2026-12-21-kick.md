@@ -9,6 +9,8 @@ at VDD while off) and steering (the code's sources conduct into a dump at VSS un
 charges). This is a study outside signoff.
 
 - Sizes: `designs/tda_g16/sizes.tcl` at commit ca6b149 (`git log -1 --format=%h -- designs/tda_g16/sizes.tcl`).
+  The sizes have moved since (820c51b: steering-pair wells on K, unit finger W 2.17 um, switch
+  0.62 um a unit), partly because of this study; it has not been run again on them.
 - ngspice 45, SKY130A combined models at tt, 27 C, VDD 3.3 V, `.options method=gear`, one thread a
   run and two runs at a time. Waveforms stay under `build/kick/`.
 - `benches/kick/kick.tcl` writes one deck a run from `benches/kick/kick.sp` into

@@ -1,6 +1,6 @@
 # First sizing of the code-16 core, 2026-12-21
 
-- Commit: the one that adds this report (lib/lumtas/size.tcl, lib/lumtas/predict.tcl), on the
+- Commit: 820c51b (lib/lumtas/size.tcl, lib/lumtas/predict.tcl), on the
   tables of `make gmid` run at 249a2eb (build/gmid/stamp.txt: ngspice-45, the kit's combined
   library).
 - Command: `tclsh bin/lumtas size specs/tda_g16.tcl`, which wrote designs/tda_g16/sizes.tcl.
