@@ -1,14 +1,4 @@
-# opoint.test: `lumtas opoint` and `lumtas help`, run as a user runs them.
-#
-# Use case 2: the TDA paper's operating point (C = 1 pF, V_Href = 0.7 V, t_off = 640 ps,
-# I_B01 = 94 uA, I_B02 = 19.6 uA, I_B03 = 227.3 uA). By hand (architecture, section 2):
-#   G         = (94 + 227.3)/19.6                       = 16.39
-#   dt_IN,max = 0.7 pC/321.3 uA - 0.64 ns               = 1.539 ns
-#   t_MSUS    = (0.7 pC - 301.7 uA x 0.64 ns)/19.6 uA   = 25.87 ns
-#   t_MIN     = 2 t_MSUS                                 = 51.7 ns
-#   f_MAX     = 1/t_MIN                                  = 19.3 MHz
-# The paper prints 1575 ps for the limit (section 3). The report shows it beside the limit at
-# that point only.
+# Tests of lumtas opoint and lumtas help, run as a user runs them (hand figures: README)
 
 package require tcltest 2.5
 namespace import ::tcltest::*
