@@ -34,6 +34,6 @@ The gain at dt = 1.57 ns misses the 1 % the issue asks for: 1.57 ns lies past eq
 
 With the hold switch of D3, C_c's first-order effect on the gain cancels: G = code C (C + 2 C_c) /
 (C + C_c)^2 (-0.23 % at 50 fF and 1 pF; -0.83 % at 50 fF and 0.5 pF), against C/(C + C_c) for a
-floating lagging node (-4.8 % and -9.1 %). See docs/review.md, DR4.
+floating lagging node (-4.8 % and -9.1 %). See doc/design_review.rst, DR4.
 
 Time: the seven ideal-core runs take about 7 s; the whole `make test-opoint` about 8 s.
