@@ -4,6 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require lumtas::files
 package require lumtas::runner
 package require lumtas::meas
+package require lumtas::mismatch::stats
 
 namespace eval lumtas::sizecheck {
     variable here [file dirname [file normalize [info script]]]
@@ -112,18 +113,10 @@ proc lumtas::sizecheck::ratios {text path samples} {
     return $ratios
 }
 
-# sigma/mean of a list (sample sigma).
+# {mean sigma/mean} of a list (sample sigma).
 proc lumtas::sizecheck::spread {values} {
-    set n [llength $values]
-    if {$n < 2} {
-        error "spread of $n values"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
-    set sum 0.0
-    foreach v $values {
-        set sum [expr {$sum + ($v - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($sum / ($n - 1)) / $mean}]
+    set mean [lumtas::mismatch::mean $values]
+    list $mean [expr {[lumtas::mismatch::sigma_of $values] / $mean}]
 }
 
 # The node deck: the charge switch drains of a side (wells on K) and the hold switch on X, all off,
