@@ -35,6 +35,8 @@ layout:
 	@mkdir -p build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/gates.tcl </dev/null > build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/mbb.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log
 
 signoff: cells layout
