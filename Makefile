@@ -3,9 +3,12 @@
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
+# The steered source (doc/source.md): lt_mbb drawn by hand (xschem/source/), the rest written
+# by `make schematic` into designs/tda_g16/.
+SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells layout gmid gmid-plots size signoff test test-opoint unit pending clean
+.PHONY: all cells schematic layout gmid gmid-plots size signoff test test-opoint unit pending clean
 
 all: gmid size cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
@@ -26,9 +29,14 @@ size: gmid
 gmid-plots: gmid
 	gnuplot doc/gmid.gp
 
-# xschem netlists of the hand-drawn schematics, as subcircuits, into build/cells/.
+# The xschem schematics and symbols of the steered source's cells from the sizes:
+# designs/tda_g16/*.sch and *.sym (committed; tests/schematic.test holds them equal to a fresh run).
+schematic:
+	tclsh bin/lumtas schematic designs/tda_g16/sizes.tcl
+
+# xschem netlists of the gates and the steered source's cells, as subcircuits, into build/cells/.
 cells:
-	@bash xschem/netlist.sh build/cells $(GATES)
+	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE)
 
 # Magic Tcl layouts of the gates on the row template: build/mag/*.mag and build/gds/*.gds.
 layout:

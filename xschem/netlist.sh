@@ -4,7 +4,8 @@
 # Usage (from any folder; paths below are relative to the repo root):
 #   xschem/netlist.sh [--lvs] OUTDIR CELL...
 #
-# For each CELL, the schematic xschem/*/CELL.sch (or xschem/CELL.sch) is netlisted
+# For each CELL, the schematic xschem/*/CELL.sch (or xschem/CELL.sch), or designs/*/CELL.sch
+# (written by `lumtas schematic`), is netlisted
 # to OUTDIR/CELL.spice as
 #   .subckt CELL <ports> ... .ends
 # The port order is the pin order of the cell's symbol CELL.sym beside the schematic:
@@ -73,10 +74,11 @@ fail() {
 
 status=0
 for cell in "$@"; do
-  # Find the cell's schematic: xschem/CELL.sch or xschem/<folder>/CELL.sch, exactly one.
-  sch=$(find xschem -maxdepth 2 -name "$cell.sch" -type f | sort)
+  # Find the cell's schematic: xschem/CELL.sch, xschem/<folder>/CELL.sch or
+  # designs/<design>/CELL.sch, exactly one.
+  sch=$(find xschem designs -maxdepth 2 -name "$cell.sch" -type f | sort)
   if [ -z "$sch" ]; then
-    fail "$cell" "no schematic xschem/*/$cell.sch"; continue
+    fail "$cell" "no schematic xschem/*/$cell.sch or designs/*/$cell.sch"; continue
   fi
   if [ "$(printf '%s\n' "$sch" | wc -l)" -ne 1 ]; then
     fail "$cell" "more than one schematic: $(echo $sch)"; continue

@@ -4,6 +4,7 @@ package require lumtas::opoint
 package require lumtas::gmid
 package require lumtas::mismatch
 package require lumtas::size
+package require lumtas::schematic
 package provide lumtas 0.1
 
 namespace eval lumtas {
@@ -17,6 +18,8 @@ namespace eval lumtas {
                   "fixed-seed pair Monte Carlo at tt_mm; fit A_VT and A_beta into mismatch.csv"}
         size     {"SPEC [--tables DIR] [--out FILE]"
                   "size the core's sources, bias and hold; write designs/NAME/sizes.tcl"}
+        schematic {SIZES
+                  "write the xschem .sch and .sym of the steered-source cells beside SIZES"}
         help     {"" "list the subcommands"}
     }
 }
@@ -52,6 +55,9 @@ proc lumtas::main {argv} {
             }
             size {
                 set status [lumtas::size::main $args]
+            }
+            schematic {
+                set status [lumtas::schematic::main $args]
             }
             help - -h - --help {
                 puts [help]

@@ -1,0 +1,492 @@
+# lumtas::schematic: xschem schematics and symbols of the steered-source cells (doc/source.md)
+# from a sizes file
+
+package require Tcl 8.6
+package require lumtas::files
+package provide lumtas::schematic 0.1
+
+namespace eval lumtas::schematic {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable version {xschem version=3.4.7 file_version=1.2}
+    variable pfet sky130_fd_pr/pfet_g5v0d10v5.sym
+    variable nfet sky130_fd_pr/nfet_g5v0d10v5.sym
+    variable mim sky130_fd_pr/cap_mim_m3_1.sym
+    variable mbb source/lt_mbb.sym
+    # Ports of each cell in doc/source.md's order, with their direction (lt_src: every lt_src_N).
+    variable ports {
+        lt_bias  {VBP out VBPC out VDD inout VSS inout}
+        lt_src   {D in PH in X out VBP in VBPC in VDD inout VSS inout}
+        lt_hold  {X inout HOLD in VSS inout}
+        lt_cnode {XC inout VSS inout}
+        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D6 in D9 in
+                  VBP out VBPC out VDD inout VSS inout}
+    }
+    # Keys of the sizes file: lengths in m, unit counts, nets.
+    variable lengths {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L vbpc_W vbpc_L
+                      nbias_W nbias_L mim_side}
+    variable counts {bias_diode_units mim_units}
+    # The sources lt_side draws: B02 and D0 (lt_src_N of their units), D6, D9 and the other
+    # side's D9.
+    variable drawn {B02 D0 D6 D9}
+    # Placement: grid pitch beyond a symbol's pins (room for the labels), in xschem units.
+    variable margin_x 280
+    variable margin_y 160
+    variable port_pitch 40
+}
+
+proc lumtas::schematic::Fail {what text} {
+    return -code error -errorcode [list LUMTAS SCHEMATIC $what] $text
+}
+
+# Sizes
+
+# The dict `sizes` set by a sizes file, read in a safe interpreter.
+proc lumtas::schematic::read_sizes {path} {
+    set text [lumtas::files::read $path "sizes file"]
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            Fail SIZES "$path: $message"
+        }
+        if {[catch {$reader eval {set sizes}} sizes]} {
+            Fail SIZES "$path: sets no dict `sizes`"
+        }
+    } finally {
+        interp delete $reader
+    }
+    if {[catch {dict size $sizes}]} {
+        Fail SIZES "$path: `sizes` is not a dict"
+    }
+    return $sizes
+}
+
+proc lumtas::schematic::Key {sizes key} {
+    if {![dict exists $sizes $key]} {
+        Fail KEY "sizes: no key $key"
+    }
+    dict get $sizes $key
+}
+
+# A length in m: a number between 10 nm and 1 mm (a value in um would fail here).
+proc lumtas::schematic::Length {what value} {
+    if {![string is double -strict $value] || !($value >= 1e-8 && $value <= 1e-3)} {
+        Fail VALUE "sizes: $what is '$value', not a length in m (10 nm to 1 mm)"
+    }
+    return $value
+}
+
+proc lumtas::schematic::Count {what value} {
+    if {![string is entier -strict $value] || $value < 1} {
+        Fail VALUE "sizes: $what is '$value', not a count of 1 or more"
+    }
+    return $value
+}
+
+proc lumtas::schematic::Pairs {key value} {
+    if {[catch {llength $value} n] || $n % 2 || !$n} {
+        Fail VALUE "sizes: $key is '$value', not a list of name value pairs"
+    }
+    set pairs {}
+    foreach {name item} $value {
+        if {[dict exists $pairs $name]} {
+            Fail VALUE "sizes: $key names $name twice"
+        }
+        dict set pairs $name $item
+    }
+    return $pairs
+}
+
+# The sizes the cells draw, each checked: lengths in m, counts, the units and switch width
+# of each source, the switch bulk and the dump node.
+proc lumtas::schematic::check {sizes} {
+    variable lengths
+    variable counts
+    variable drawn
+    set checked {}
+    foreach key $lengths {
+        dict set checked $key [Length $key [Key $sizes $key]]
+    }
+    foreach key $counts {
+        dict set checked $key [Count $key [Key $sizes $key]]
+    }
+    set well [Key $sizes switch_well]
+    if {$well ni {K VDD}} {
+        Fail VALUE "sizes: switch_well is '$well', not K or VDD"
+    }
+    dict set checked switch_well $well
+    set dump [Key $sizes dump]
+    if {$dump ne "VSS"} {
+        Fail VALUE "sizes: dump is '$dump'; the cells draw the dump switch's drain on VSS only"
+    }
+    set sources [Pairs sources [Key $sizes sources]]
+    set switches [Pairs switches [Key $sizes switches]]
+    dict for {name units} $sources {
+        Count "sources $name" $units
+        if {![dict exists $switches $name]} {
+            Fail KEY "sizes: switches has no width for source $name"
+        }
+        Length "switches $name" [dict get $switches $name]
+    }
+    foreach name $drawn {
+        if {![dict exists $sources $name]} {
+            Fail KEY "sizes: sources has no $name"
+        }
+    }
+    dict set checked sources $sources
+    dict set checked switches $switches
+    # lt_src_N's switch: the width of the sources with N units, one width (N = 1: B02's).
+    set widths {}
+    dict for {name units} $sources {
+        set width [dict get $switches $name]
+        if {$units == [dict get $sources B02]} {
+            if {$name eq "B02"} {dict set widths $units $width}
+            continue
+        }
+        if {[dict exists $widths $units] && $width != [dict get $widths $units]} {
+            Fail VALUE "sizes: switches gives sources of $units units two widths ($width for $name, [dict get $widths $units] before it)"
+        }
+        dict set widths $units $width
+    }
+    dict set checked widths $widths
+    return $checked
+}
+
+# Values in um as the gate schematics write them.
+proc lumtas::schematic::Um {value} {
+    format %.6g [expr {$value * 1e6}]
+}
+
+# Instances
+
+proc lumtas::schematic::Mos {name kind W L mult conns} {
+    variable pfet
+    variable nfet
+    set symbol [expr {$kind eq "pfet" ? $pfet : $nfet}]
+    set attrs [join [list \
+        name=$name W=[Um $W] L=[Um $L] nf=1 mult=$mult \
+        {ad="'int((nf+1)/2) * W/nf * 0.29'"} \
+        {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
+        {as="'int((nf+2)/2) * W/nf * 0.29'"} \
+        {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
+        {nrd="'0.29 / W'" nrs="'0.29 / W'"} \
+        {sa=0 sb=0 sd=0} \
+        model=${kind}_g5v0d10v5 spiceprefix=X] \n]
+    dict create name $name symbol $symbol attrs $attrs\n conns $conns
+}
+
+proc lumtas::schematic::Cell {name symbol conns} {
+    dict create name $name symbol $symbol attrs name=$name conns $conns
+}
+
+# The cells as dicts: ports, text (a note on the drawing) and instances, each instance a dict
+# of name, symbol (as xschem references it), attrs and conns (symbol pin -> net).
+# design: the folder of the sizes file, under which lt_side finds the other cells.
+proc lumtas::schematic::cells {sizes design} {
+    variable ports
+    variable mim
+    variable mbb
+    set s [check $sizes]
+    dict with s {}
+    set cells {}
+
+    dict set cells lt_bias [dict create ports [dict get $ports lt_bias] text \
+        "lt_bias: VBP and VBPC of the steered sources.
+mvbp: the VBP diode, $bias_diode_units unit fingers. mmirror: one unit finger into NB.
+mndiode, msink: NMOS mirror, the sink draws VBPC down. mb1: diode from VDD to B.
+mvbpc: the VBPC diode, one cascode unit on B." instances [list \
+        [Mos mvbp pfet $unit_W $unit_L $bias_diode_units {D VBP G VBP S VDD B VDD}] \
+        [Mos mmirror pfet $unit_W $unit_L 1 {D NB G VBP S VDD B VDD}] \
+        [Mos mndiode nfet $nbias_W $nbias_L 1 {D NB G NB S VSS B VSS}] \
+        [Mos msink nfet $nbias_W $nbias_L 1 {D VBPC G NB S VSS B VSS}] \
+        [Mos mb1 pfet $vbpc_W $vbpc_L 1 {D B G B S VDD B VDD}] \
+        [Mos mvbpc pfet $cascode_W $cascode_L 1 {D VBPC G VBPC S B B VDD}]]]
+
+    foreach units [lsort -integer -unique [lmap name {B02 D0 D6 D9} {dict get $sources $name}]] {
+        dict set cells lt_src_$units [dict create ports [dict get $ports lt_src] text \
+            "lt_src_$units: steered source of $units units.
+munit: $units unit fingers on S. mcasc: $units cascode units, S to K.
+mcharge (gate GC) steers K to X, mdump (gate GD) to VSS; both wells on $switch_well.
+xmbb drives GC and GD from D and PH, make before break." instances [list \
+            [Mos munit pfet $unit_W $unit_L $units {D S G VBP S VDD B VDD}] \
+            [Mos mcasc pfet $cascode_W $cascode_L $units {D K G VBPC S S B VDD}] \
+            [Mos mcharge pfet [dict get $widths $units] $switch_L 1 [list D X G GC S K B $switch_well]] \
+            [Mos mdump pfet [dict get $widths $units] $switch_L 1 [list D VSS G GD S K B $switch_well]] \
+            [Cell xmbb $mbb {D D PH PH GC GC GD GD VDD VDD VSS VSS}]]]
+    }
+
+    dict set cells lt_hold [dict create ports [dict get $ports lt_hold] text \
+        "lt_hold: the hold switch on the node X." instances [list \
+        [Mos mhold nfet $hold_W $hold_L 1 {D X G HOLD S VSS B VSS}]]]
+
+    set cap [dict create name cmim symbol $mim conns {c0 XC c1 VSS} attrs \
+        "name=cmim model=cap_mim_m3_1 W=[Um $mim_side] L=[Um $mim_side] MF=$mim_units spiceprefix=X"]
+    dict set cells lt_cnode [dict create ports [dict get $ports lt_cnode] text \
+        "lt_cnode: the node's capacitor, $mim_units MiM units.
+c0, the top plate (first on the device line), on XC; c1, the bottom plate, on VSS." \
+        instances [list $cap]]
+
+    # The block's fingers and cascodes that lt_side does not steer: both sides' units less
+    # those of its five sources.
+    set total [expr {2 * [tcl::mathop::+ {*}[dict values $sources]]}]
+    set steered [expr {[dict get $sources B02] + [dict get $sources D0] + [dict get $sources D6]
+                       + 2 * [dict get $sources D9]}]
+    set load [expr {$total - $steered}]
+    if {$load < 1} {
+        Fail VALUE "sizes: sources leave lt_side no load ($total units in all, $steered steered)"
+    }
+    set src [lmap name {B02 D0 D6 D9} {
+        string cat $design/lt_src_[dict get $sources $name].sym
+    }]
+    lassign $src b02 d0 d6 d9
+    set bias {VBP VBP VBPC VBPC VDD VDD VSS VSS}
+    dict set cells lt_side [dict create ports [dict get $ports lt_side] text \
+        "lt_side: one side of the block on the real bias and VBP load.
+xb02: I_B02 (D on VDD, PH = PB). xs0, xs6, xs9: D0, D6, D9 on PH1 to X.
+xt9: the other side's D9 on PH2 to X2. xhold on X, xcap on XC.
+mload, mcasc: the block's other $load fingers and cascodes ($total - $steered), all on VDD." \
+        instances [list \
+        [Cell xbias $design/lt_bias.sym $bias] \
+        [Cell xb02 $b02 [list D VDD PH PB X X {*}$bias]] \
+        [Cell xs0 $d0 [list D D0 PH PH1 X X {*}$bias]] \
+        [Cell xs6 $d6 [list D D6 PH PH1 X X {*}$bias]] \
+        [Cell xs9 $d9 [list D D9 PH PH1 X X {*}$bias]] \
+        [Cell xt9 $d9 [list D D9 PH PH2 X X2 {*}$bias]] \
+        [Cell xhold $design/lt_hold.sym {X X HOLD HOLD VSS VSS}] \
+        [Cell xcap $design/lt_cnode.sym {XC XC VSS VSS}] \
+        [Mos mload pfet $unit_W $unit_L $load {D VDD G VBP S VDD B VDD}] \
+        [Mos mcasc pfet $cascode_W $cascode_L $load {D VDD G VBPC S VDD B VDD}]]]
+    return $cells
+}
+
+# Symbols
+
+# The pins of a symbol file, in its order: name -> {x y}, the centre of each B 5 box.
+proc lumtas::schematic::pins {path} {
+    set pins {}
+    foreach line [split [lumtas::files::read $path symbol] \n] {
+        if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$} $line -> x1 y1 x2 y2 attrs]} continue
+        if {![regexp {(?:^|\s)name=(\S+)} $attrs -> name]} {
+            Fail SYMBOL "$path: a pin without a name: $line"
+        }
+        if {[dict exists $pins $name]} {
+            Fail SYMBOL "$path: pin $name twice"
+        }
+        dict set pins $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    if {![dict size $pins]} {
+        Fail SYMBOL "$path: no pins (B 5 boxes)"
+    }
+    return $pins
+}
+
+# The file of a symbol as xschem references it (sky130_fd_pr/pfet_g5v0d10v5.sym), from the
+# first folder of the library that holds it.
+proc lumtas::schematic::find_symbol {symbol library} {
+    foreach dir $library {
+        set path [file join $dir $symbol]
+        if {[file isfile $path]} {
+            return $path
+        }
+    }
+    set note [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? "" : " (PDK_ROOT is not set: no kit symbols)"}]
+    Fail SYMBOL "symbol $symbol is in none of [join $library {, }]$note"
+}
+
+proc lumtas::schematic::Header {command} {
+    variable version
+    return "v {$version * Generated by `$command` (lib/lumtas/schematic.tcl); do not edit.\n}"
+}
+
+proc lumtas::schematic::N {value} {
+    set text [format %.4f $value]
+    regsub {\.?0+$} $text {} text
+    expr {$text eq "-0" ? "0" : $text}
+}
+
+# The symbol of a cell: inputs on the left, outputs and inouts on the right, VDD on top and
+# VSS below; pins (B 5 boxes) in port order, which sets the netlist's port order.
+proc lumtas::schematic::symbol_text {ports command} {
+    set left {}
+    set right {}
+    foreach {name dir} $ports {
+        if {$name in {VDD VSS}} continue
+        lappend [expr {$dir eq "in" ? "left" : "right"}] $name
+    }
+    set n [expr {max([llength $left], [llength $right], 1)}]
+    set top [expr {-20 * ($n - 1)}]
+    set hh [expr {20 * ($n - 1) + 40}]
+    set hw 100
+    set at {}
+    foreach side {left right} x [list [expr {-$hw - 20}] [expr {$hw + 20}]] {
+        set y $top
+        foreach name [set $side] {
+            dict set at $name [list $x $y]
+            incr y 40
+        }
+    }
+    dict set at VDD [list 0 [expr {-$hh - 20}]]
+    dict set at VSS [list 0 [expr {$hh + 20}]]
+    set lines [list [Header $command] "G {}" "K \{type=subcircuit" \
+        {format="@name @pinlist @symname"} {template="name=x1"} "\}" "V {}" "S {}" "E {}"]
+    lappend lines "L 4 -$hw -$hh $hw -$hh {}" "L 4 $hw -$hh $hw $hh {}" \
+        "L 4 $hw $hh -$hw $hh {}" "L 4 -$hw $hh -$hw -$hh {}"
+    set texts {}
+    set boxes {}
+    foreach {name dir} $ports {
+        lassign [dict get $at $name] x y
+        lappend boxes "B 5 [N [expr {$x - 2.5}]] [N [expr {$y - 2.5}]] [N [expr {$x + 2.5}]] [N [expr {$y + 2.5}]] {name=$name dir=$dir}"
+        if {$name eq "VDD"} {
+            lappend lines "L 4 0 [expr {$y}] 0 -$hh {}"
+            lappend texts "T {$name} 0 [expr {-$hh + 3}] 0 0 0.2 0.2 {hcenter=true}"
+        } elseif {$name eq "VSS"} {
+            lappend lines "L 4 0 $hh 0 [expr {$y}] {}"
+            lappend texts "T {$name} 0 [expr {$hh - 15}] 0 0 0.2 0.2 {hcenter=true}"
+        } elseif {$x < 0} {
+            lappend lines "L 4 $x $y -$hw $y {}"
+            lappend texts "T {$name} [expr {-$hw + 5}] [expr {$y - 6}] 0 0 0.2 0.2 {}"
+        } else {
+            lappend lines "L 4 $hw $y $x $y {}"
+            lappend texts "T {$name} [expr {$hw - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}"
+        }
+    }
+    lappend texts "T {@symname} [expr {$hw + 5}] [expr {$hh + 5}] 0 0 0.25 0.25 {}" \
+        "T {@name} [expr {$hw + 5}] [expr {-$hh - 20}] 0 0 0.25 0.25 {}"
+    return [join [concat $lines $boxes $texts] \n]\n
+}
+
+# Schematics
+
+# The schematic of a cell: its instances on a grid, a lab_pin (its own pin at 0 0) on each
+# instance pin where the symbol file puts it, and the ports ipin/opin/iopin in a column at
+# the left, numbered in port order.
+proc lumtas::schematic::schematic_text {cell desc library command} {
+    variable margin_x
+    variable margin_y
+    variable port_pitch
+    set instances [dict get $desc instances]
+    # Each instance's pins, its nets checked against them.
+    set placed {}
+    set width 0
+    set height 0
+    foreach instance $instances {
+        set symbol [dict get $instance symbol]
+        set path [find_symbol $symbol $library]
+        set pins [pins $path]
+        set conns [dict get $instance conns]
+        dict for {pin net} $conns {
+            if {![dict exists $pins $pin]} {
+                Fail SYMBOL "$cell: symbol $symbol ($path) has no pin $pin for instance [dict get $instance name] (pins: [dict keys $pins])"
+            }
+        }
+        dict for {pin xy} $pins {
+            if {![dict exists $conns $pin]} {
+                Fail SYMBOL "$cell: pin $pin of symbol $symbol ($path) has no net in instance [dict get $instance name]"
+            }
+        }
+        set xs [lmap xy [dict values $pins] {lindex $xy 0}]
+        set ys [lmap xy [dict values $pins] {lindex $xy 1}]
+        set width [expr {max($width, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+        set height [expr {max($height, [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys])}]
+        lappend placed [dict replace $instance pins $pins]
+    }
+    set dx [expr {40 * int(ceil(($width + $margin_x) / 40.0))}]
+    set dy [expr {40 * int(ceil(($height + $margin_y) / 40.0))}]
+    set columns [expr {int(ceil(sqrt([llength $placed])))}]
+
+    set text [string trim [dict get $desc text]]
+    set lines [list [Header $command] "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set nlines [llength [split $text \n]]
+    lappend lines "T {$text} [expr {-$dx}] [expr {-$dy / 2 - 30 * $nlines - 40}] 0 0 0.4 0.4 {}"
+    set labels {}
+    set label 0
+    set i 0
+    foreach instance $placed {
+        set x [expr {($i % $columns) * $dx}]
+        set y [expr {($i / $columns) * $dy}]
+        incr i
+        lappend lines "C {[dict get $instance symbol]} $x $y 0 0 {[dict get $instance attrs]}"
+        dict for {pin xy} [dict get $instance pins] {
+            lassign $xy px py
+            set flip [expr {$px > 0 ? 1 : 0}]
+            lappend labels "C {lab_pin.sym} [N [expr {$x + $px}]] [N [expr {$y + $py}]] 0 $flip {name=l[incr label] sig_type=std_logic lab=[dict get $instance conns $pin]}"
+        }
+    }
+    set number 0
+    set kinds {in ipin.sym out opin.sym inout iopin.sym}
+    foreach {port dir} [dict get $desc ports] {
+        set y [expr {$number * $port_pitch}]
+        incr number
+        lappend labels "C {[dict get $kinds $dir]} [expr {-$dx}] $y 0 0 {name=p$number lab=$port sim_pinnumber=$number}"
+    }
+    return [join [concat $lines $labels] \n]\n
+}
+
+# Writing
+
+# The library of symbols: the given folders, then the repo's designs/ and xschem/ and the
+# kit's xschem folder (PDK_ROOT).
+proc lumtas::schematic::library {{first {}}} {
+    variable root
+    set library [concat $first [list [file join $root xschem] [file join $root designs]]]
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        lappend library [file join $::env(PDK_ROOT) sky130A libs.tech xschem]
+    }
+    return $library
+}
+
+# Writes the .sym and .sch of every cell of a sizes file into OUT (default: the sizes file's
+# folder). Options: -out DIR, -library {DIR...} (folders searched first for symbols). The
+# cells' symbols are written first, then the schematics, which read them; nothing is written
+# unless the sizes pass their checks. Returns the paths written.
+proc lumtas::schematic::write {path args} {
+    variable root
+    variable ports
+    set out [file dirname [file normalize $path]]
+    set first {}
+    foreach {option value} $args {
+        switch -- $option {
+            -out {set out [file normalize $value]}
+            -library {set first $value}
+            default {error "unknown option $option: -out or -library"}
+        }
+    }
+    if {[llength $args] % 2} {
+        error "options: -out DIR -library {DIR...}"
+    }
+    set sizes [read_sizes $path]
+    set design [file tail $out]
+    set cells [cells $sizes $design]
+    # The generated cells are found as DESIGN/CELL.sym in OUT's parent, before any other copy.
+    set library [library [concat [list [file dirname $out]] $first]]
+    set shown [string map [list $root/ ""] [file normalize $path]]
+    set command "lumtas schematic $shown"
+    file mkdir $out
+    set written {}
+    dict for {cell desc} $cells {
+        set file [file join $out $cell.sym]
+        lumtas::files::write $file [symbol_text [dict get $desc ports] $command]
+        lappend written $file
+    }
+    set texts {}
+    dict for {cell desc} $cells {
+        dict set texts $cell [schematic_text $cell $desc $library $command]
+    }
+    dict for {cell text} $texts {
+        set file [file join $out $cell.sch]
+        lumtas::files::write $file $text
+        lappend written $file
+    }
+    return $written
+}
+
+proc lumtas::schematic::main {argv} {
+    variable root
+    if {[llength $argv] != 1} {
+        error "usage: lumtas schematic SIZES"
+    }
+    foreach file [write [lindex $argv 0]] {
+        puts "wrote [string map [list $root/ ""] $file]"
+    }
+    return 0
+}

@@ -1,0 +1,395 @@
+# Tests of lumtas schematic: the steered source's schematics, their netlists and the writer's checks
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require lumtas::files
+package require lumtas::schematic
+
+set design [file join $root designs tda_g16]
+set sizes_file [file join $design sizes.tcl]
+
+# A scratch folder beside the system's temporary files.
+close [file tempfile probe]
+set scratch [file join [file dirname $probe] lumtas_schematic_[pid]]
+file delete $probe
+file delete -force $scratch
+file mkdir $scratch
+
+# The sizes, read here on their own (not by the writer's reader).
+proc sizes {} {
+    set reader [interp create]
+    try {
+        $reader eval [list source $::sizes_file]
+        return [$reader eval {set sizes}]
+    } finally {
+        interp delete $reader
+    }
+}
+
+# The rows of a table of doc/source.md whose header starts with the given cells, as lists of
+# trimmed fields.
+proc doc_rows {header} {
+    set rows {}
+    set inside 0
+    foreach line [split [lumtas::files::read [file join $::root doc source.md]] \n] {
+        set fields [lmap field [split [string trim [string trim $line] |] |] {string trim $field}]
+        if {!$inside} {
+            set inside [expr {[string match |* $line] && [lrange $fields 0 [llength $header]-1] eq $header}]
+            continue
+        }
+        if {![string match |* $line]} break
+        if {[string match ---* [lindex $fields 0]]} continue
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# The port order of each cell as doc/source.md's Cells table gives it; lt_src_N expanded.
+proc doc_ports {} {
+    set ports {}
+    foreach row [doc_rows {cell ports}] {
+        lassign $row cell list
+        if {[regexp {^(\S+)_N \(N = ([0-9, ]+)\)$} $cell -> base counts]} {
+            foreach n [split [string map {" " ""} $counts] ,] {
+                dict set ports ${base}_$n $list
+            }
+        } else {
+            dict set ports $cell $list
+        }
+    }
+    return $ports
+}
+
+# The cells' netlists, made once by xschem/netlist.sh into the scratch folder. A missing tool
+# (xschem, PDK_ROOT) makes every test that needs them fail.
+proc netlists {} {
+    global netlisted
+    if {![info exists netlisted]} {
+        set out [file join $::scratch cells]
+        set netlisted [catch {
+            exec bash [file join $::root xschem netlist.sh] $out {*}[dict keys [doc_ports]] 2>@1
+        } message]
+        if {$netlisted} {
+            set netlisted [list error $message]
+        } else {
+            set netlisted [list ok $out]
+        }
+    }
+    lassign $netlisted status value
+    if {$status ne "ok"} {
+        error "xschem/netlist.sh failed: $value"
+    }
+    return $value
+}
+
+# The first .subckt of a netlist: {ports {...} devices {name {nodes model params}}}, its
+# continuation lines joined; params is the text after the model.
+proc subckt {cell} {
+    set lines {}
+    foreach line [split [lumtas::files::read [file join [netlists] $cell.spice]] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set devices {}
+    foreach line $lines {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            return [dict create ports [string trim $ports] devices $devices]
+        }
+        if {![regexp {^[Xx]} $line]} continue
+        # The device's nodes and model come before its first name=value.
+        if {![regexp {^(\S+)\s+([^=]*?)\s*((?:\S+=.*)?)$} $line -> name words params]} {
+            error "$cell: cannot read '$line'"
+        }
+        set nodes [lrange $words 0 end-1]
+        set model [lindex $words end]
+        dict set devices $name [list $nodes $model $params]
+    }
+    error "$cell: no .subckt $cell ... .ends"
+}
+
+# The value of NAME= in a device's parameters, or "" when it has none.
+proc param {params name} {
+    if {[regexp "(?:^|\\s)$name=(\\S+)" $params -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc same {a b} {
+    expr {[string is double -strict $a] && [string is double -strict $b]
+          && abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}
+}
+
+# What each cell's devices must be, from the sizes and doc/source.md: name -> {nodes model W L
+# mult} for devices (W, L in um), name -> {nodes cell} for subcells.
+proc expected {} {
+    set s [sizes]
+    foreach key {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L vbpc_W vbpc_L
+                 nbias_W nbias_L mim_side bias_diode_units mim_units} {
+        set $key [dict get $s $key]
+    }
+    set p sky130_fd_pr__pfet_g5v0d10v5
+    set n sky130_fd_pr__nfet_g5v0d10v5
+    set sources [dict get $s sources]
+    set switches [dict get $s switches]
+    set cells {}
+    dict set cells lt_bias [dict create \
+        Xmvbp    [list {VBP VBP VDD VDD} $p $unit_W $unit_L $bias_diode_units] \
+        Xmmirror [list {NB VBP VDD VDD} $p $unit_W $unit_L 1] \
+        Xmndiode [list {NB NB VSS VSS} $n $nbias_W $nbias_L 1] \
+        Xmsink   [list {VBPC NB VSS VSS} $n $nbias_W $nbias_L 1] \
+        Xmb1     [list {B B VDD VDD} $p $vbpc_W $vbpc_L 1] \
+        Xmvbpc   [list {VBPC VBPC B VDD} $p $cascode_W $cascode_L 1]]
+    foreach units {1 16 64} {
+        # The switch: the width of the source with N units, B02's for N = 1.
+        if {$units == 1} {
+            set switch [dict get $switches B02]
+        } else {
+            foreach {name count} $sources {
+                if {$count == $units} {
+                    set switch [dict get $switches $name]
+                    break
+                }
+            }
+        }
+        dict set cells lt_src_$units [dict create \
+            Xmunit   [list {S VBP VDD VDD} $p $unit_W $unit_L $units] \
+            Xmcasc   [list {K VBPC S VDD} $p $cascode_W $cascode_L $units] \
+            Xmcharge [list {X GC K K} $p $switch $switch_L 1] \
+            Xmdump   [list {VSS GD K K} $p $switch $switch_L 1] \
+            xmbb     [list {D PH GC GD VDD VSS} lt_mbb]]
+    }
+    dict set cells lt_hold [dict create Xmhold [list {X HOLD VSS VSS} $n $hold_W $hold_L 1]]
+    dict set cells lt_cnode [dict create \
+        Xcmim [list {XC VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
+    # The rest of the block: both sides' units less lt_side's five sources.
+    set all 0
+    foreach {name count} $sources {incr all $count}
+    set load [expr {2 * $all - [dict get $sources B02] - [dict get $sources D0]
+                    - [dict get $sources D6] - 2 * [dict get $sources D9]}]
+    set bias {VBP VBPC VDD VSS}
+    dict set cells lt_side [dict create \
+        xbias [list $bias lt_bias] \
+        xb02  [list [list VDD PB X {*}$bias] lt_src_1] \
+        xs0   [list [list D0 PH1 X {*}$bias] lt_src_1] \
+        xs6   [list [list D6 PH1 X {*}$bias] lt_src_16] \
+        xs9   [list [list D9 PH1 X {*}$bias] lt_src_64] \
+        xt9   [list [list D9 PH2 X2 {*}$bias] lt_src_64] \
+        xhold [list {X HOLD VSS} lt_hold] \
+        xcap  [list {XC VSS} lt_cnode] \
+        Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L $load] \
+        Xmcasc [list {VDD VBPC VDD VDD} $p $cascode_W $cascode_L $load]]
+    # lt_mbb from its table in doc/source.md: gate inputs A (B), output Y.
+    set mbb {}
+    foreach row [doc_rows {instance gate inputs output}] {
+        lassign $row name gate inputs output
+        dict set mbb $name [list [list {*}[split [string map {" " ""} $inputs] ,] $output VDD VSS] $gate]
+    }
+    dict set cells lt_mbb $mbb
+    return $cells
+}
+
+# Differences between a cell's netlist and what it must be, one line each; {} when none.
+proc differences {cell} {
+    set want [dict get [expected] $cell]
+    set have [dict get [subckt $cell] devices]
+    set lines {}
+    foreach name [lsort [dict keys $want]] {
+        if {![dict exists $have $name]} {
+            lappend lines "$name: missing"
+        }
+    }
+    foreach name [lsort [dict keys $have]] {
+        if {![dict exists $want $name]} {
+            lappend lines "$name: not in the doc"
+            continue
+        }
+        lassign [dict get $have $name] nodes model params
+        set expect [dict get $want $name]
+        if {$nodes ne [lindex $expect 0] || $model ne [lindex $expect 1]} {
+            lappend lines "$name: $nodes $model, not [lrange $expect 0 1]"
+        }
+        if {[llength $expect] == 2} continue
+        lassign $expect - - W L mult
+        set checks [list W [expr {$W * 1e6}] L [expr {$L * 1e6}] m $mult]
+        lappend checks {*}[expr {[string match *cap_mim* $model] ? "MF $mult" : "mult $mult"}]
+        foreach {key value} $checks {
+            if {![same [param $params $key] $value]} {
+                lappend lines "$name: $key=[param $params $key], not $value"
+            }
+        }
+    }
+    return $lines
+}
+
+# A copy of the sizes with each KEY's line changed to VALUE, or taken out if VALUE is "-".
+proc sizes_with {args} {
+    set text [lumtas::files::read $::sizes_file]
+    foreach {key value} $args {
+        set line [expr {$value eq "-" ? "" : "dict set sizes $key [list $value]"}]
+        if {![regsub -line "^dict set sizes $key .*$" $text $line text]} {
+            error "no line for $key"
+        }
+    }
+    set dir [file join $::scratch sizes[incr ::copies] tda_g16]
+    file mkdir $dir
+    lumtas::files::write [file join $dir sizes.tcl] $text
+    return [file join $dir sizes.tcl]
+}
+
+# The writer's error on a sizes file (into a scratch folder), or "wrote" when it writes; and
+# whether it left any file behind.
+proc writes {path args} {
+    set out [file join $::scratch out[incr ::outs] tda_g16]
+    if {[catch {lumtas::schematic::write $path -out $out {*}$args} message]} {
+        set left [llength [glob -nocomplain -directory $out *.sch]]
+        return [list $message schematics $left]
+    }
+    return wrote
+}
+
+# A library folder holding SYMBOL (as xschem references it) without the pin PIN.
+proc without_pin {symbol pin} {
+    set source [lumtas::schematic::find_symbol $symbol [lumtas::schematic::library]]
+    set text [lumtas::files::read $source]
+    if {![regsub -line "^B 5 \[^\n\]*\[ \x7b\]name=$pin \[^\n\]*\n" $text {} text]} {
+        error "$source: no pin $pin"
+    }
+    set dir [file join $::scratch library[incr ::libraries]]
+    file mkdir [file join $dir [file dirname $symbol]]
+    lumtas::files::write [file join $dir $symbol] $text
+    return $dir
+}
+
+# The committed schematics
+
+test schematic-committed {designs/tda_g16/*.sch and *.sym equal a fresh run of the writer} -body {
+    set out [file join $scratch fresh tda_g16]
+    set written [lumtas::schematic::write $sizes_file -out $out]
+    set fresh [lsort [lmap file $written {file tail $file}]]
+    set committed [lsort [lmap file [glob -directory $design *.sch *.sym] {file tail $file}]]
+    set changed {}
+    foreach name $fresh {
+        set path [file join $design $name]
+        if {![file exists $path]
+            || [lumtas::files::read $path] ne [lumtas::files::read [file join $out $name]]} {
+            lappend changed $name
+        }
+    }
+    list [expr {$fresh eq $committed ? "same files" : "fresh $fresh, committed $committed"}] $changed
+} -result {{same files} {}}
+
+test schematic-first-line {every written file's first line says who wrote it} -body {
+    set lines {}
+    foreach path [lsort [glob -directory $design *.sch *.sym]] {
+        set first [lindex [split [lumtas::files::read $path] \n] 0]
+        if {![string match "*Generated by `lumtas schematic designs/tda_g16/sizes.tcl`*do not edit*" $first]} {
+            lappend lines "[file tail $path]: $first"
+        }
+    }
+    join $lines \n
+} -result {}
+
+test schematic-cli {bin/lumtas schematic writes the 7 cells beside the sizes} -body {
+    set copy [sizes_with]
+    set output [exec tclsh [file join $root bin lumtas] schematic $copy]
+    list [llength [regexp -all -inline -line {^wrote } $output]] \
+        [llength [glob -directory [file dirname $copy] *.sch]] \
+        [llength [glob -directory [file dirname $copy] *.sym]]
+} -result {14 7 7}
+
+# The netlists
+
+test schematic-doc-cells {doc/source.md tables 8 cells, each netlisted} -body {
+    dict keys [doc_ports]
+} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side}
+
+test schematic-ports {each netlist's .subckt has the doc's port order} -body {
+    set lines {}
+    dict for {cell ports} [doc_ports] {
+        set have [dict get [subckt $cell] ports]
+        if {$have ne $ports} {
+            lappend lines "$cell: $have, not $ports"
+        }
+    }
+    join $lines \n
+} -result {}
+
+foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side} {
+    test schematic-devices-$cell "$cell's devices: nets, and W, L and mult equal to the sizes" -body {
+        join [differences $cell] \n
+    } -result {}
+}
+
+test schematic-load {lt_side's load is the rest of 2 x 256 units: 366} -body {
+    lassign [dict get [subckt lt_side] devices Xmload] - - params
+    param $params mult
+} -result 366
+
+test schematic-mim-top {the MiM's top plate (c0, first on the device line) is XC} -body {
+    set symbol [lumtas::schematic::find_symbol sky130_fd_pr/cap_mim_m3_1.sym [lumtas::schematic::library]]
+    list [dict keys [lumtas::schematic::pins $symbol]] \
+        [lindex [dict get [subckt lt_cnode] devices Xcmim] 0]
+} -result {{c0 c1} {XC VSS}}
+
+# The writer's checks
+
+test schematic-missing-key {a sizes file without a key: the writer names it and writes no schematic} -body {
+    lmap key {unit_W cascode_L switch_L hold_W nbias_L mim_side bias_diode_units mim_units
+              switch_well sources switches} {
+        lassign [writes [sizes_with $key -]] message - left
+        expr {[string match "*$key*" $message] && $left == 0 ? "ok" : "$key: $message ($left written)"}
+    }
+} -result {ok ok ok ok ok ok ok ok ok ok ok}
+
+test schematic-garbled {a garbled value: the writer names its key} -body {
+    lmap {key value} {unit_L 4e-06x cascode_W {} unit_W 2.17 mim_units 4.5 bias_diode_units 0
+                      hold_L -5e-07 switch_well Q dump VDD} {
+        lassign [writes [sizes_with $key $value]] message - left
+        expr {[string match "*$key*" $message] && $left == 0 ? "ok" : "$key '$value': $message"}
+    }
+} -result {ok ok ok ok ok ok ok ok}
+
+test schematic-garbled-source {a garbled source: the writer names it} -body {
+    set switches [dict replace [dict get [sizes] switches] D6 9.92e-6q]
+    lindex [writes [sizes_with switches $switches]] 0
+} -match glob -result {*switches D6*}
+
+test schematic-missing-source {a source lt_side draws, taken out of sources: the writer names it} -body {
+    set sources [dict remove [dict get [sizes] sources] D9]
+    lindex [writes [sizes_with sources $sources]] 0
+} -match glob -result {*sources*D9*}
+
+test schematic-switch-widths {sources of the same units with two switch widths} -body {
+    set switches [dict replace [dict get [sizes] switches] D7 1e-5]
+    lindex [writes [sizes_with switches $switches]] 0
+} -match glob -result {*switches*16 units*}
+
+test schematic-mbb-pin-missing {lt_mbb.sym without its pin PH: the writer names the pin} -body {
+    writes $sizes_file -library [without_pin source/lt_mbb.sym PH]
+} -match glob -result {*source/lt_mbb.sym*no pin PH*schematics 0}
+
+test schematic-kit-pin-missing {the kit's pfet symbol without its body: the writer names the pin} -body {
+    writes $sizes_file -library [without_pin sky130_fd_pr/pfet_g5v0d10v5.sym B]
+} -match glob -result {*pfet_g5v0d10v5.sym*pin B*schematics 0}
+
+test schematic-symbol-missing {a symbol found nowhere} -body {
+    lumtas::schematic::find_symbol source/lt_none.sym [lumtas::schematic::library]
+} -returnCodes error -match glob -result {symbol source/lt_none.sym is in none of *}
+
+file delete -force $scratch
+cleanupTests
