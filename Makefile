@@ -6,7 +6,7 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 # The steered source (doc/source.md): lt_mbb drawn by hand (xschem/source/), the rest written
 # by `make schematic` into designs/tda_g16/.
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
-CONFIGS  := signoff/cells.toml signoff/delay.toml signoff/tda.toml
+CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells schematic layout gmid gmid-plots size signoff test test-opoint unit pending clean
 
@@ -44,6 +44,8 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/gates.tcl </dev/null > build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/mbb.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/source.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log
 

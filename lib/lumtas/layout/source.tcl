@@ -1,0 +1,844 @@
+# Steered source, bias, hold and node capacitor of the core, drawn from the sizes (Magic Tcl).
+
+set lumtas_source_quiet [info exists ::lumtas_no_main]
+set ::lumtas_no_main 1
+source [file join [file dirname [info script]] mbb.tcl]
+if {!$lumtas_source_quiet} {
+    unset ::lumtas_no_main
+}
+unset lumtas_source_quiet
+
+namespace eval lumtas::layout {
+    # Source/drain region between gates, and the end regions, um
+    variable sd 0.30
+    # Vias not cut yet: painting metal over a contact replaces it, so cuts go in last.
+    variable cuts {}
+    # Port stubs of each drawn cell: cell -> name -> {layer x y}
+    variable ports [dict create]
+    # Left-edge track pitch for the parent's met3 lines
+    variable track 1.2
+}
+
+proc lumtas::layout::snap {value} {
+    expr {round($value / 0.005) * 0.005}
+}
+
+proc lumtas::layout::um {value} {
+    expr {round($value * 1e6 / 0.005) * 0.005}
+}
+
+# Terminal k's centre of a device whose diffusion starts at x0.
+proc lumtas::layout::term_x {x0 l k} {
+    variable sd
+    expr {$x0 + 0.145 + $k * ($l + $sd)}
+}
+
+# A multi-finger MOS along x. kind p or n; terms is one net a terminal; sides gives, for each gate
+# column, b or t: the side of the diffusion where its poly meets its bar. Every terminal gets a met1
+# strip over the diffusion; each bar a met1 strip. Returns the geometry the caller routes from.
+# Cut centres as row.tcl's cut_centres gives them, about a middle snapped to the grid.
+proc lumtas::layout::centres {lo hi m {pitch 0.34}} {
+    set out {}
+    set mid [snap [expr {($lo + $hi) / 2.0}]]
+    foreach c [cut_centres $lo $hi $m $pitch] {
+        lappend out [expr {$c - ($lo + $hi) / 2.0 + $mid}]
+    }
+    return $out
+}
+
+proc lumtas::layout::mos {kind x0 y0 w l terms sides} {
+    variable sd
+    set nf [expr {[llength $terms] - 1}]
+    if {[llength $sides] != $nf} {
+        error "mos: [llength $sides] gate sides for $nf gates"
+    }
+    set diff [expr {$kind eq "p" ? "mvpdiff" : "mvndiff"}]
+    set dc [expr {$kind eq "p" ? "mvpdc" : "mvndc"}]
+    set x2 [expr {[term_x $x0 $l $nf] + 0.145}]
+    set y1 [expr {$y0 + $w}]
+    rect $diff $x0 $y0 $x2 $y1
+
+    # gates and bars
+    set hl [expr {$l / 2.0}]
+    set bar_b [list [expr {$y0 - 0.80}] [expr {$y0 - 0.40}]]
+    set bar_t [list [expr {$y1 + 0.40}] [expr {$y1 + 0.80}]]
+    set columns [dict create b {} t {}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set g [expr {[term_x $x0 $l $k] + 0.15 + $hl}]
+        set side [lindex $sides $k]
+        dict lappend columns $side $g
+        if {$side eq "b"} {
+            rect poly [expr {$g - $hl}] [lindex $bar_b 0] [expr {$g + $hl}] [expr {$y1 + 0.13}]
+        } else {
+            rect poly [expr {$g - $hl}] [expr {$y0 - 0.13}] [expr {$g + $hl}] [lindex $bar_t 1]
+        }
+    }
+    set geometry [dict create x1 $x0 x2 $x2 y0 $y0 y1 $y1 terms {}]
+    foreach side {b t} bar [list $bar_b $bar_t] {
+        set gs [dict get $columns $side]
+        if {![llength $gs]} {
+            continue
+        }
+        lassign $bar lo hi
+        set yc [expr {($lo + $hi) / 2.0}]
+        set xa [expr {[lindex $gs 0] - $hl}]
+        set xb [expr {[lindex $gs end] + $hl}]
+        rect poly $xa $lo $xb $hi
+        set ca [expr {[lindex $gs 0] - 0.165}]
+        set cb [expr {[lindex $gs end] + 0.165}]
+        rect locali $ca [expr {$yc - 0.165}] $cb [expr {$yc + 0.165}]
+        rect metal1 $ca [expr {$yc - 0.165}] $cb [expr {$yc + 0.165}]
+        foreach g $gs {
+            defer polycont $g $yc
+            defer mcon $g $yc
+        }
+        dict set geometry bar_$side [list $ca $yc $cb]
+    }
+
+    # terminals
+    set ys [centres $y0 $y1 0.06]
+    set lo [expr {[lindex $ys 0] - 0.165}]
+    set hi [expr {[lindex $ys end] + 0.165}]
+    set ms [centres $lo $hi 0.0 0.36]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [term_x $x0 $l $k]
+        if {[lindex $terms $k] eq "-"} {
+            continue
+        }
+        foreach y $ys {
+            defer $dc $x $y
+        }
+        rect locali [expr {$x - 0.085}] $lo [expr {$x + 0.085}] $hi
+        foreach y $ms {
+            defer mcon $x $y
+        }
+        rect metal1 [expr {$x - 0.115}] [expr {$lo - 0.06}] [expr {$x + 0.115}] [expr {$hi + 0.06}]
+        dict lappend geometry terms [lindex $terms $k] $x
+    }
+    dict set geometry strip [list [expr {$lo - 0.06}] [expr {$hi + 0.06}]]
+    return $geometry
+}
+
+# via1 with its landing pads; the cut is painted by finish_cuts.
+proc lumtas::layout::via1_at {x y {m1 v} {m2 h}} {
+    variable cuts
+    set x [snap $x]
+    set y [snap $y]
+    via1_pads $x $y $m1 $m2
+    lappend cuts via1 $x $y
+}
+
+# via2 (met2 to met3) and via3 (met3 to met4) with pads.
+proc lumtas::layout::via2_at {x y} {
+    variable cuts
+    set x [snap $x]
+    set y [snap $y]
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    lappend cuts via2 $x $y
+}
+proc lumtas::layout::via3_at {x y} {
+    variable cuts
+    set x [snap $x]
+    set y [snap $y]
+    rect metal3 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+    rect metal4 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+    lappend cuts via3 $x $y
+}
+
+# A 0.17 um contact, painted with the vias at the end.
+proc lumtas::layout::defer {type x y} {
+    variable cuts
+    lappend cuts $type $x $y
+}
+
+proc lumtas::layout::finish_cuts {} {
+    variable cuts
+    foreach {type x y} $cuts {
+        set x [snap $x]
+        set y [snap $y]
+        switch $type {
+            via1 - via2 - via3 {}
+            default { cut $type [snap $x] [snap $y]; continue }
+        }
+        switch $type {
+            via1 { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+            via2 { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+            via3 { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
+        }
+    }
+    set cuts {}
+}
+
+proc lumtas::layout::m3_wire {x1 y1 x2 y2} {
+    set h 0.15
+    rect metal3 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Each terminal of a net on its met2 bus at y; the bus runs from x1 to x2.
+proc lumtas::layout::bus {geometry net y x1 x2} {
+    set any 0
+    foreach {n x} [dict get $geometry terms] {
+        if {$n eq $net} {
+            via1_at $x $y
+            set any 1
+        }
+    }
+    if {!$any} {
+        error "bus: no terminal of $net"
+    }
+    m2_wire $x1 $y $x2 $y
+}
+
+# Bus heights over a device's diffusion, n of them, centred.
+proc lumtas::layout::bus_ys {geometry n} {
+    set mid [expr {([dict get $geometry y0] + [dict get $geometry y1]) / 2.0}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [snap [expr {$mid + ($i - ($n - 1) / 2.0) * 0.5}]]
+    }
+    return $out
+}
+
+# Terminals of a net strapped to the device's bar on the given side (diodes).
+proc lumtas::layout::to_bar {geometry net side} {
+    lassign [dict get $geometry bar_$side] xa yc xb
+    lassign [dict get $geometry strip] lo hi
+    foreach {n x} [dict get $geometry terms] {
+        if {$n eq $net} {
+            rect metal1 [expr {min($xa, $x - 0.115)}] [expr {$yc - 0.165}] [expr {max($xb, $x + 0.115)}] [expr {$yc + 0.165}]
+            if {$side eq "b"} {
+                rect metal1 [expr {$x - 0.115}] [expr {$yc - 0.165}] [expr {$x + 0.115}] $lo
+            } else {
+                rect metal1 [expr {$x - 0.115}] $hi [expr {$x + 0.115}] [expr {$yc + 0.165}]
+            }
+        }
+    }
+}
+
+# A well tap column (n: N-well tap, p: substrate tap) from y1 to y2 at x, with its met1 strip.
+proc lumtas::layout::tap_column {kind x y1 y2} {
+    set sd [expr {$kind eq "n" ? "mvnsd" : "mvpsd"}]
+    set sc [expr {$kind eq "n" ? "mvnsc" : "mvpsc"}]
+    rect $sd [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+    set ys [centres $y1 $y2 0.12]
+    foreach y $ys {
+        defer $sc $x $y
+    }
+    set lo [expr {[lindex $ys 0] - 0.165}]
+    set hi [expr {[lindex $ys end] + 0.165}]
+    rect locali [expr {$x - 0.085}] $lo [expr {$x + 0.085}] $hi
+    foreach y [centres $lo $hi 0.0 0.36] {
+        defer mcon $x $y
+    }
+    rect metal1 [expr {$x - 0.115}] [expr {$lo - 0.06}] [expr {$x + 0.115}] [expr {$hi + 0.06}]
+    list [expr {$lo - 0.06}] [expr {$hi + 0.06}]
+}
+
+# A port: label on metal at (x, y), made a port in the given order, remembered for the parent.
+proc lumtas::layout::port_at {cell name layer x y index} {
+    variable ports
+    box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
+        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
+    label $name c $layer
+    port make $index
+    dict set ports $cell $name [list $layer $x $y]
+}
+
+# A stub from a point out to the cell's left edge at x = 0, on met2, ending in the port.
+proc lumtas::layout::left_port {cell name x y index} {
+    m2_wire 0.13 $y $x $y
+    port_at $cell $name metal2 0.2 $y $index
+}
+
+proc lumtas::layout::sizes {} {
+    global lumtas_sizes
+    return $lumtas_sizes
+}
+proc lumtas::layout::size_um {key} {
+    um [dict get [sizes] $key]
+}
+
+# Fingers a device is drawn in, at most max_w um each.
+proc lumtas::layout::fingers {w max_w} {
+    set n [expr {int(ceil($w / $max_w - 1e-9))}]
+    list $n [expr {round($w / $n / 0.005) * 0.005}]
+}
+
+# Alternating terminals a b a b ... of nf fingers.
+proc lumtas::layout::alternate {a b nf} {
+    set out {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend out [expr {$k % 2 ? $b : $a}]
+    }
+    return $out
+}
+
+proc lumtas::layout::repeat {value n} {
+    lrepeat $n $value
+}
+
+# lt_hold: the hold NMOS, drain X, gate HOLD.
+proc lumtas::layout::lt_hold {} {
+    new_cell lt_hold
+    lassign [fingers [size_um hold_W] 6.0] nf w
+    set l [size_um hold_L]
+    set x0 2.0
+    set y0 1.5
+    set g [mos n $x0 $y0 $w $l [alternate VSS X $nf] [repeat b $nf]]
+    lassign [bus_ys $g 2] yx yvss
+    set xt [expr {[dict get $g x2] + 0.55}]
+    bus $g X $yx 0.13 [dict get $g x2]
+    bus $g VSS $yvss [dict get $g x1] $xt
+    tap_column p $xt $y0 [expr {$y0 + $w}]
+    via1_at $xt $yvss
+    lassign [dict get $g bar_b] xa yc xb
+    via1_at [expr {$xa + 0.16}] $yc v h
+    m2_wire 0.13 $yc [expr {$xa + 0.16}] $yc
+    m2_wire 0.13 $yvss [dict get $g x1] $yvss
+    port_at lt_hold X metal2 0.2 $yx 1
+    port_at lt_hold HOLD metal2 0.2 $yc 2
+    port_at lt_hold VSS metal2 0.2 $yvss 3
+    finish_cuts
+}
+
+# Stack of PMOS rows: the rows' diffusion y, from y0 up, each w tall with its bar below.
+proc lumtas::layout::row_pitch {w} {
+    expr {$w + 2.0}
+}
+
+# A horizontal well tap under a row's gate bar, centred at y; its met1 is returned as x1 x2 y.
+proc lumtas::layout::tap_row {kind x1 x2 y} {
+    set sd [expr {$kind eq "n" ? "mvnsd" : "mvpsd"}]
+    set sc [expr {$kind eq "n" ? "mvnsc" : "mvpsc"}]
+    rect $sd $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    set xs [centres $x1 $x2 0.12]
+    foreach x $xs {
+        defer $sc $x $y
+    }
+    set lo [expr {[lindex $xs 0] - 0.165}]
+    set hi [expr {[lindex $xs end] + 0.165}]
+    rect locali $lo [expr {$y - 0.085}] $hi [expr {$y + 0.085}]
+    foreach x [centres $lo $hi 0.0 0.36] {
+        defer mcon $x $y
+    }
+    rect metal1 [expr {$lo - 0.06}] [expr {$y - 0.145}] [expr {$hi + 0.06}] [expr {$y + 0.145}]
+}
+
+# A PMOS row with an N-well tap under its bar, so no diffusion is far from a tap (LU.3).
+proc lumtas::layout::prow {x0 y0 w l terms sides} {
+    set g [mos p $x0 $y0 $w $l $terms $sides]
+    set yt [expr {$y0 - 1.35}]
+    tap_row n $x0 [dict get $g x2] $yt
+    dict set g tap_y $yt
+    return $g
+}
+
+# Taps of the rows joined to the tap column at xtap.
+proc lumtas::layout::join_taps {geometries xtap} {
+    foreach g $geometries {
+        if {[dict exists $g tap_y]} {
+            set y [dict get $g tap_y]
+            rect metal1 [dict get $g x1] [expr {$y - 0.145}] [expr {$xtap + 0.115}] [expr {$y + 0.145}]
+        }
+    }
+}
+
+# Right-hand met3 line for a net at x, joining bus ends at the given ys.
+proc lumtas::layout::right_line {x ys} {
+    foreach y $ys {
+        via2_at $x $y
+    }
+    m3_wire $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+}
+
+# N-well over a box, with the enclosure the thick-oxide rules want.
+proc lumtas::layout::well {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+
+# lt_bias: the VBP diode and its mirror finger, the VBPC stack, the NMOS diode and sink.
+proc lumtas::layout::lt_bias {} {
+    new_cell lt_bias
+    set uw [size_um unit_W]
+    set ul [size_um unit_L]
+    set x0 3.0
+
+    # NMOS diode and sink
+    set nw [size_um nbias_W]
+    set nl [size_um nbias_L]
+    set yn 1.5
+    set gn [mos n $x0 $yn $nw $nl {NB VSS VBPC} {b b}]
+    to_bar $gn NB b
+    lassign [bus_ys $gn 3] yn_nb yn_vss yn_c
+
+    # PMOS rows in one well
+    set ya [expr {$yn + $nw + 4.5}]
+    set ga [prow $x0 $ya $uw $ul {NB VDD VBP VDD} {b b b}]
+    to_bar $ga VBP b
+    lassign [bus_ys $ga 3] ya_nb ya_vdd ya_vbp
+    lassign [fingers [size_um vbpc_W] 5.0] nb1 wb1
+    set yb [expr {$ya + [row_pitch $uw]}]
+    set gb [prow $x0 $yb $wb1 [size_um vbpc_L] [alternate VDD B $nb1] [repeat b $nb1]]
+    to_bar $gb B b
+    lassign [bus_ys $gb 2] yb_vdd yb_b
+    set yc [expr {$yb + [row_pitch $wb1]}]
+    set gc [prow $x0 $yc [size_um cascode_W] [size_um cascode_L] {B VBPC} {b}]
+    to_bar $gc VBPC b
+    lassign [bus_ys $gc 2] yc_b yc_vbpc
+
+    set xr 0
+    foreach g [list $gn $ga $gb $gc] {
+        set xr [expr {max($xr, [dict get $g x2])}]
+    }
+    set xtap [expr {$xr + 0.8}]
+    set ytop [expr {$yc + [size_um cascode_W]}]
+    tap_column n $xtap [expr {$ya - 1.5}] $ytop
+    join_taps [list $ga $gb $gc] $xtap
+    well $x0 [expr {$ya - 1.6}] $xtap $ytop
+    tap_column p $xtap $yn [expr {$yn + $nw}]
+
+    # buses
+    set x_nb [expr {$xtap + 1.2}]
+    set x_b [expr {$xtap + 2.4}]
+    set x_c [expr {$xtap + 3.6}]
+    bus $gn NB $yn_nb $x0 $x_nb
+    bus $gn VSS $yn_vss 0.13 $xtap
+    via1_at $xtap $yn_vss
+    bus $gn VBPC $yn_c 0.13 $x_c
+    bus $ga NB $ya_nb $x0 $x_nb
+    bus $ga VDD $ya_vdd 0.13 $xtap
+    via1_at $xtap $ya_vdd
+    bus $ga VBP $ya_vbp 0.13 [dict get $ga x2]
+    bus $gb VDD $yb_vdd $x0 $xtap
+    via1_at $xtap $yb_vdd
+    bus $gb B $yb_b $x0 $x_b
+    bus $gc B $yc_b $x0 $x_b
+    bus $gc VBPC $yc_vbpc $x0 $x_c
+    right_line $x_nb [list $yn_nb $ya_nb]
+    right_line $x_b [list $yb_b $yc_b]
+    right_line $x_c [list $yn_c $yc_vbpc]
+
+    port_at lt_bias VBP metal2 0.2 $ya_vbp 1
+    port_at lt_bias VBPC metal2 0.2 $yn_c 2
+    port_at lt_bias VDD metal2 0.2 $ya_vdd 3
+    port_at lt_bias VSS metal2 0.2 $yn_vss 4
+    finish_cuts
+}
+
+# Charge and dump switches, each m fingers: X K VSS K X ... with GC gates below, GD above.
+proc lumtas::layout::switch_terms {m} {
+    set terms {}
+    set sides {}
+    for {set k 0} {$k <= 2 * $m} {incr k} {
+        lappend terms [lindex {X K VSS K} [expr {$k % 4}]]
+    }
+    for {set k 0} {$k < 2 * $m} {incr k} {
+        lappend sides [lindex {b t t b} [expr {$k % 4}]]
+    }
+    list $terms $sides
+}
+
+# lt_src_N: N unit fingers, the cascode, the steering pair in its own well on K, and lt_mbb.
+proc lumtas::layout::lt_src {units} {
+    set cell lt_src_$units
+    new_cell $cell
+    set uw [size_um unit_W]
+    set ul [size_um unit_L]
+    set cw [size_um cascode_W]
+    set cl [size_um cascode_L]
+
+    # driver
+    lassign [mbb_size] dw dh
+    box 0 0 0 0
+    getcell lt_mbb child 0 0 parent 0 0
+    identify xdrv
+    set pins [mbb_pins]
+
+    # unit rows
+    set per_row [expr {min($units, 16)}]
+    set rows [expr {$units / $per_row}]
+    set x0 3.0
+    set y [expr {$dh + 2.4}]
+    set unit_rows {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend unit_rows [prow $x0 $y $uw $ul [alternate VDD S $per_row] [repeat b $per_row]]
+        set y [expr {$y + [row_pitch $uw]}]
+    }
+    set gc [prow $x0 $y $cw $cl [alternate S K $units] [repeat b $units]]
+    set ytop [expr {$y + $cw}]
+
+    # switches, in a well of their own
+    lassign [fingers [um [dict get [dict get [sizes] switches] [switch_name $units]]] 5.0] m ws
+    lassign [switch_terms $m] terms sides
+    set x_gc 33.5
+    set x_gd 34.7
+    set xs0 36.5
+    set ys0 [expr {$ytop + 4.2}]
+    set gs [mos p $xs0 $ys0 $ws [size_um switch_L] $terms $sides]
+
+    set xr 0
+    foreach g [concat $unit_rows [list $gc $gs]] {
+        set xr [expr {max($xr, [dict get $g x2])}]
+    }
+    set xtap [expr {$xr + 0.8}]
+    set x_s [expr {$xtap + 1.2}]
+    set x_k [expr {$xtap + 2.4}]
+    set x_vss [expr {$xtap + 3.6}]
+
+    # VDD well: units and cascode, tapped at the right, joined to the driver's rail
+    set yu0 [dict get [lindex $unit_rows 0] y0]
+    tap_column n $xtap [expr {$yu0 - 1.5}] $ytop
+    join_taps [concat $unit_rows [list $gc]] $xtap
+    rect nwell [expr {$x0 - 0.6}] [expr {$dh - 0.2}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
+    rect metal1 $dw [expr {$dh - [t rail]}] [expr {$xtap + 0.115}] $dh
+    rect metal1 [expr {$xtap - 0.115}] [expr {$dh - [t rail]}] [expr {$xtap + 0.115}] [expr {$yu0 + 0.5}]
+
+    # K well
+    set kx [expr {[dict get $gs x2] + 0.8}]
+    set kh [expr {max($ws, 1.2)}]
+    set ky [expr {$ys0 + $ws / 2.0 - $kh / 2.0}]
+    tap_column n $kx $ky [expr {$ky + $kh}]
+    rect nwell [expr {$xs0 - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] [expr {max($ys0 + $ws, $ky + $kh) + 0.6}]
+
+    # unit rows: VDD and S buses, VBP bars joined at the left
+    set s_ys {}
+    set bar_ys {}
+    foreach g $unit_rows {
+        lassign [bus_ys $g 2] yv ys
+        bus $g VDD $yv $x0 $xtap
+        via1_at $xtap $yv
+        bus $g S $ys $x0 $x_s
+        lappend s_ys $ys
+        lassign [dict get $g bar_b] xa yc xb
+        rect metal1 0.13 [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
+        lappend bar_ys $yc
+    }
+    if {[llength $bar_ys] > 1} {
+        rect metal1 0.4 [expr {[lindex $bar_ys 0] - 0.165}] 0.7 [expr {[lindex $bar_ys end] + 0.165}]
+    }
+
+    # cascode: S and K buses; VBPC bar out to the left
+    lassign [bus_ys $gc 2] ycs yck
+    bus $gc S $ycs $x0 $x_s
+    bus $gc K $yck $x0 $x_k
+    lappend s_ys $ycs
+    lassign [dict get $gc bar_b] xa ycb xb
+    rect metal1 0.13 [expr {$ycb - 0.165}] $xa [expr {$ycb + 0.165}]
+    right_line $x_s $s_ys
+
+    # switches: X out to the left, K to its tap and line, VSS to the driver's rail
+    if {$ws >= 1.5} {
+        lassign [bus_ys $gs 3] ysx ysk ysv
+        bus $gs X $ysx 0.13 [dict get $gs x2]
+        bus $gs K $ysk $xs0 $x_k
+        bus $gs VSS $ysv $xs0 $x_vss
+    } else {
+        # one finger each: X, K and VSS terminals in a line, so K leaves upwards
+        set ysx [expr {$ys0 + $ws / 2.0}]
+        set ysv $ysx
+        lassign [dict get $gs terms] - tx - tk - tv
+        via1_at $tx $ysx
+        m2_wire 0.13 $ysx $tx $ysx
+        via1_at $tv $ysv
+        m2_wire $tv $ysv $x_vss $ysv
+        via1_at $tk $ysx v v
+        set ysk [expr {$ys0 + $ws + 1.4}]
+        m2_wire $tk $ysx $tk $ysk
+        m2_wire $tk $ysk $x_k $ysk
+    }
+    if {$ysk > $ky + $kh} {
+        rect metal1 [expr {$kx - 0.115}] [expr {$ky + $kh - 0.1}] [expr {$kx + 0.115}] [expr {$ysk + 0.1}]
+    }
+    via1_at $kx $ysk
+    right_line $x_k [list $yck $ysk]
+    via2_at $x_vss $ysv
+    m3_wire $x_vss [t rail] $x_vss $ysv
+    rect metal1 $dw 0 [expr {$x_vss + 0.16}] [t rail]
+    via1_at $x_vss [expr {[t rail] / 2.0}] h h
+    via2_at $x_vss [expr {[t rail] / 2.0}]
+
+    # gates of the pair from the driver
+    lassign [dict get $gs bar_b] xa yb_gc xb
+    lassign [dict get $gs bar_t] xa yb_gd xb
+    rect metal1 [expr {$x_gc - 0.16}] [expr {$yb_gc - 0.165}] $xa [expr {$yb_gc + 0.165}]
+    rect metal1 [expr {$x_gd - 0.16}] [expr {$yb_gd - 0.165}] $xa [expr {$yb_gd + 0.165}]
+    foreach net {GC GD} x [list $x_gc $x_gd] ybar [list $yb_gc $yb_gd] {
+        lassign [dict get $pins $net] layer px py
+        m2_wire $px $py $x $py
+        via2_at $x $py
+        m3_wire $x $py $x $ybar
+        via2_at $x $ybar
+        via1_at $x $ybar h h
+    }
+
+    # ports
+    lassign [dict get $pins D] - dx dy
+    lassign [dict get $pins PH] - phx phy
+    port_at $cell D metal1 $dx $dy 1
+    port_at $cell PH metal1 $phx $phy 2
+    port_at $cell X metal2 0.2 $ysx 3
+    port_at $cell VBP metal1 0.2 [lindex $bar_ys 0] 4
+    port_at $cell VBPC metal1 0.2 $ycb 5
+    port_at $cell VDD metal1 0.2 [expr {$dh - [t rail] / 2.0}] 6
+    port_at $cell VSS metal1 0.2 [expr {[t rail] / 2.0}] 7
+    finish_cuts
+}
+
+proc lumtas::layout::switch_name {units} {
+    foreach {name n} [dict get [sizes] sources] {
+        if {$n == $units} {
+            return [expr {$units == 1 ? "B02" : $name}]
+        }
+    }
+    error "no source of $units units"
+}
+
+proc lumtas::layout::lt_src_1 {} { lt_src 1 }
+proc lumtas::layout::lt_src_16 {} { lt_src 16 }
+proc lumtas::layout::lt_src_64 {} { lt_src 64 }
+
+# lt_cnode: the node's MiM units in a square, top plates (met4) on XC, bottom plate (met3) on VSS.
+proc lumtas::layout::lt_cnode {} {
+    new_cell lt_cnode
+    set side [size_um mim_side]
+    set n [dict get [sizes] mim_units]
+    set cols [expr {int(ceil(sqrt($n)))}]
+    set pitch [expr {$side + 1.5}]
+    set x0 3.0
+    set y0 1.0
+    set rows [expr {int(ceil(double($n) / $cols))}]
+    set x2 [expr {$x0 + $cols * $pitch - 1.5}]
+    set y2 [expr {$y0 + $rows * $pitch - 1.5}]
+    rect metal3 0.0 [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + ($i % $cols) * $pitch}]
+        set y [expr {$y0 + ($i / $cols) * $pitch}]
+        rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
+        rect metal4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $side - 0.1}] [expr {$y + $side - 0.1}]
+        rect mimcc [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + $side - 0.6}] [expr {$y + $side - 0.6}]
+    }
+    set ym [expr {$y2 + 2.0}]
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [expr {$x0 + $c * $pitch + $side / 2.0}]
+        rect metal4 [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] [expr {$ym + 0.6}]
+    }
+    rect metal4 0.0 [expr {$ym - 0.6}] [expr {$x0 + ($cols - 1) * $pitch + $side / 2.0 + 1.0}] [expr {$ym + 0.6}]
+    port_at lt_cnode XC metal4 0.3 $ym 1
+    port_at lt_cnode VSS metal3 0.3 $y0 2
+    finish_cuts
+}
+
+# lt_load: the rest of the block's unit fingers and cascode units, off, on VBP and VBPC.
+proc lumtas::layout::lt_load {fingers} {
+    new_cell lt_load
+    set uw [size_um unit_W]
+    set ul [size_um unit_L]
+    set cw [size_um cascode_W]
+    set cl [size_um cascode_L]
+    set x0 3.0
+    set y 2.5
+    set geometries {}
+    foreach {w l per_row gate} [list $uw $ul 16 VBP $cw $cl 64 VBPC] {
+        set left $fingers
+        while {$left > 0} {
+            set nf [expr {min($left, $per_row)}]
+            set g [prow $x0 $y $w $l [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+            dict set g gate $gate
+            lappend geometries $g
+            set left [expr {$left - $nf}]
+            set y [expr {$y + [row_pitch $w]}]
+        }
+    }
+    set xr 0
+    foreach g $geometries {
+        set xr [expr {max($xr, [dict get $g x2])}]
+    }
+    set xtap [expr {$xr + 0.8}]
+    set y0 [dict get [lindex $geometries 0] y0]
+    set ytop [dict get [lindex $geometries end] y1]
+    tap_column n $xtap [expr {$y0 - 1.5}] $ytop
+    join_taps $geometries $xtap
+    rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 2.1}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
+    set bars [dict create VBP {} VBPC {}]
+    set vdd_ys {}
+    foreach g $geometries {
+        set yv [lindex [bus_ys $g 1] 0]
+        bus $g VDD $yv $x0 $xtap
+        via1_at $xtap $yv
+        lappend vdd_ys $yv
+        lassign [dict get $g bar_b] xa yc xb
+        rect metal1 0.13 [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
+        dict lappend bars [dict get $g gate] $yc
+    }
+    foreach gate {VBP VBPC} x {0.5 1.5} {
+        set ys [dict get $bars $gate]
+        rect metal1 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.165}]
+    }
+    m2_wire 0.13 [lindex $vdd_ys 0] $x0 [lindex $vdd_ys 0]
+    set yb [lindex [dict get $bars VBP] 0]
+    via1_at 0.5 $yb v h
+    m2_wire 0.13 $yb 0.5 $yb
+    port_at lt_load VBP metal2 0.2 $yb 1
+    port_at lt_load VBPC metal1 1.5 [lindex [dict get $bars VBPC] 0] 2
+    port_at lt_load VDD metal2 0.2 [lindex $vdd_ys 0] 3
+    finish_cuts
+}
+
+# Bounding box of a drawn cell, um.
+proc lumtas::layout::bbox {cell} {
+    load $cell
+    select top cell
+    set scale [expr {[cif scale out] * 1.0}]
+    lmap v [box values] {expr {$v * $scale}}
+}
+
+# lt_side: the test cell. Children in a column at x = 0; every net a met3 line at the left.
+proc lumtas::layout::lt_side {} {
+    variable ports
+    variable track
+    set parts {
+        xcap  lt_cnode  {XC XC VSS VSS}
+        xhold lt_hold   {X X HOLD HOLD VSS VSS}
+        xb02  lt_src_1  {D VDD PH PB X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xs0   lt_src_1  {D D0 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xs6   lt_src_16 {D D6 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xs9   lt_src_64 {D D9 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xt9   lt_src_64 {D D9 PH PH2 X X2 VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xbias lt_bias   {VBP VBP VBPC VBPC VDD VDD VSS VSS}
+        xload lt_load   {VBP VBP VBPC VBPC VDD VDD}
+    }
+    set order {VSS VDD VBP VBPC X XC X2 HOLD PH1 PH2 PB D0 D6 D9}
+    set top_order {X XC X2 HOLD PH1 PH2 PB D0 D6 D9 VBP VBPC VDD VSS}
+    set boxes [dict create]
+    foreach {inst cell map} $parts {
+        if {![dict exists $boxes $cell]} {
+            dict set boxes $cell [bbox $cell]
+        }
+    }
+
+    new_cell lt_side
+    set y 0.0
+    set reach [dict create]
+    foreach {inst cell map} $parts {
+        lassign [dict get $boxes $cell] bx1 by1 bx2 by2
+        set oy [snap [expr {$y - $by1}]]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent 0 [format %.3fum $oy]
+        identify $inst
+        foreach {pin net} $map {
+            lassign [dict get $ports $cell $pin] layer px py
+            set py [expr {$py + $oy}]
+            set x [expr {-1.5 - [lsearch $order $net] * $track}]
+            switch $layer {
+                metal1 {
+                    if {$px > 0.5} {
+                        via1_at $px $py v h
+                        m2_wire $x $py $px $py
+                    } else {
+                        m1_wire $x $py $px $py
+                        via1_at $x $py h h
+                    }
+                    via2_at $x $py
+                }
+                metal2 {
+                    m2_wire $x $py $px $py
+                    via2_at $x $py
+                }
+                metal3 {
+                    m3_wire $x $py $px $py
+                }
+                metal4 {
+                    rect metal4 $x [expr {$py - 0.3}] $px [expr {$py + 0.3}]
+                    via3_at $x $py
+                }
+            }
+            dict lappend reach $net $py
+        }
+        set y [expr {$oy + $by2 + 4.0}]
+    }
+    set ytop [expr {$y + 1.0}]
+    set index 0
+    foreach net $top_order {
+        set x [expr {-1.5 - [lsearch $order $net] * $track}]
+        set ys [dict get $reach $net]
+        m3_wire $x [tcl::mathfunc::min {*}$ys] $x $ytop
+        port_at lt_side $net metal3 $x $ytop [incr index]
+    }
+    finish_cuts
+}
+
+proc lumtas::layout::lt_load_side {} {
+    lt_load [side_load]
+}
+
+# Unit fingers of the block not in lt_side's five sources.
+proc lumtas::layout::side_load {} {
+    set total 0
+    foreach {name units} [dict get [sizes] sources] {
+        incr total $units
+    }
+    expr {2 * $total - (1 + 1 + 16 + 64 + 64)}
+}
+
+proc lumtas::layout::check_cell {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    set box [box values]
+    puts [format "%-12s drc %d" $cell $n]
+    if {$n > 0} {
+        puts [drc listall why]
+    }
+    return $n
+}
+
+proc lumtas::layout::write_cells {outdir cells} {
+    file mkdir [file join $outdir mag] [file join $outdir gds]
+    set bad 0
+    lt_mbb
+    foreach cell $cells {
+        $cell
+        if {$cell eq "lt_load_side"} {
+            set cell lt_load
+        }
+        incr bad [expr {[check_cell $cell] > 0}]
+    }
+    set here [pwd]
+    cd [file join $outdir mag]
+    foreach cell [cellname list allcells] {
+        if {$cell eq "(UNNAMED)"} continue
+        load $cell
+        save $cell
+    }
+    cd $here
+    foreach cell $cells {
+        if {$cell eq "lt_load_side"} continue
+        load $cell
+        gds write [file join $outdir gds $cell.gds]
+    }
+    return $bad
+}
+
+if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
+        && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
+    set lumtas_sizes [apply {{path} {
+        set reader [interp create -safe]
+        $reader invokehidden source $path
+        set value [$reader eval {set sizes}]
+        interp delete $reader
+        return $value
+    }} [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] designs tda_g16 sizes.tcl]]
+    set cells {lt_hold lt_bias lt_src_1 lt_src_16 lt_src_64 lt_cnode lt_load_side lt_side}
+    if {[info exists ::env(LUMTAS_CELLS)]} {
+        set cells $::env(LUMTAS_CELLS)
+    }
+    set bad [lumtas::layout::write_cells build $cells]
+    if {$bad} {
+        puts "layout: $bad cell(s) with Magic DRC errors; signoff's drc check will refuse them"
+    }
+    exit 0
+}
