@@ -1,0 +1,74 @@
+* lt_side kick: both code-64 sources steered from dump to node together
+
+.param t_edge=100p
+.param t0=5n
+.param t_d=2n
+.param t_fall=20n
+.param t_stop=30n
+.csparam t0={t0}
+.csparam t_stop={t_stop}
+.csparam t_win={t0+t_d}
+.csparam t_win_end={t0+t_d+1n}
+.csparam t_fall={t_fall}
+
+VDD vdd 0 {vdd}
+IBIAS vbp 0 10u
+
+* code 64 on both sides, B02 dumping
+* PH1 and PH2 carry their level after t0 as dc, so the op is the settled state while the
+* transient starts from the pulse's first value.
+VD0 d0 0 0
+VD6 d6 0 0
+VD9 d9 0 {vdd}
+VPB pb 0 0
+VHOLD hold 0 0
+VPH1 ph1 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} {t_fall-t0-t_edge} 1)
+VPH2 ph2 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} {t_fall-t0-t_edge} 1)
+
+* nodes held at 0 V, currents are I_hi
+VX x 0 0
+VX2 x2 0 0
+
+xdut x x x2 hold ph1 ph2 pb d0 d6 d9 vbp vbpc vdd 0 lt_side
+
+.control
+set num_threads=1
+set numdgt=8
+op
+let ihi_op = i(vx)
+set ihi_settled = "$&ihi_op"
+
+tran 10p $&t_stop 0 10p
+
+* VBP against its level at the edge
+meas tran vbp_t0 find v(vbp) at=$&t0
+meas tran vbp_max max v(vbp) from=$&t0 to=$&t_win_end
+meas tran vbp_min min v(vbp) from=$&t0 to=$&t_win_end
+let vbp_kick_mv = 1000 * max(abs(vbp_max - vbp_t0), abs(vbp_min - vbp_t0))
+
+* I_hi over the window after t_d
+* avg would stop at the first time point past the window, so the mean comes from the charge
+let charge = integ(i(vx))
+meas tran charge_start find charge at=$&t_win
+meas tran charge_end find charge at=$&t_win_end
+let ihi_window = (charge_end - charge_start) / (t_win_end - t_win)
+let ihi_err_pct = 100 * abs(ihi_window / $ihi_settled - 1)
+
+* settling, up to the falling edge
+let deviation = abs(i(vx) / $ihi_settled - 1)
+meas tran deviation_end find deviation at=$&t_fall
+meas tran t_out when deviation=0.002 cross=last from=$&t0 to=$&t_fall
+let settle_ns = 1e9 * (t_out - t0)
+
+* K over both edges
+meas tran k_peak_v max v(xdut.xs9.k) from=$&t0 to=$&t_stop
+
+print vbp_kick_mv ihi_err_pct
+if deviation_end < 0.002
+  print settle_ns
+else
+  echo "I_hi has not settled by the falling edge"
+end
+.endc
+
+.end
