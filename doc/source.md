@@ -26,20 +26,21 @@ lt_mbb turns a code bit D and a phase PH into the two switch gates (PMOS, low is
     GC = NAND(D, PH OR GD)        charge on for D AND PH
     GD = NAND(D, NOT PH OR GC)    dump on for D AND NOT PH
 
-Each output is fed back to the other half, so a switch turns off only after the other's gate
-has fallen: the pair makes before it breaks, and both are off while D is low. Each half is
-NOR2, INV, NAND2, INV, INV x4 (the last drives the switch), and one more inverter makes NOT PH:
+Each half takes the other's gate back from the inverter ahead of its last stage (c4 is NOT GC,
+d4 is NOT GD), so a switch turns off only three stages after the other's gate has started to
+fall: the pair makes before it breaks, and both are off while D is low. The loop is kept that
+short because K sags while both switches are fully on and overshoots when the second one lets go;
+the first draft, which fed back GC and GD themselves through a NOR2 and an inverter, sagged K by
+0.42 V and settled 0.2 ns later (runs/2026-12-21-source.md).
 
 | instance | gate | inputs | output |
 |---|---|---|---|
 | xi | lt_inv_1 | PH | PHN |
-| xc1 | lt_nor2_1 | PH, GD | c1 |
-| xc2 | lt_inv_1 | c1 | c2 |
+| xc2 | lt_nand2_1 | PHN, d4 | c2 |
 | xc3 | lt_nand2_1 | D, c2 | c3 |
 | xc4 | lt_inv_1 | c3 | c4 |
 | xc5 | lt_inv_4 | c4 | GC |
-| xd1 | lt_nor2_1 | PHN, GC | d1 |
-| xd2 | lt_inv_1 | d1 | d2 |
+| xd2 | lt_nand2_1 | PH, c4 | d2 |
 | xd3 | lt_nand2_1 | D, d2 | d3 |
 | xd4 | lt_inv_1 | d3 | d4 |
 | xd5 | lt_inv_4 | d4 | GD |
