@@ -4,71 +4,57 @@ K {}
 V {}
 S {}
 E {}
-T {lt_mbb: make-before-break driver of one steering pair, from the gate library.
-GC = NAND(D, PH OR GD): charge switch on (low) for D AND PH.
-GD = NAND(D, NOT PH OR GC): dump switch on (low) for D AND NOT PH.
-Each output feeds the other half, so a switch turns off only after the other's
-gate has fallen; both are off while D is low.
-Each half: NOR2, INV, NAND2, INV, INV x4 (drives the switch); xi makes NOT PH.
-Ports: D PH GC GD VDD VSS.} -360 -520 0 0 0.4 0.4 {}
-N 80 -200 160 -200 {lab=c1}
-N 320 -200 400 -200 {lab=c2}
-N 560 -220 640 -220 {lab=c3}
-N 800 -220 880 -220 {lab=c4}
-N -160 180 -80 180 {lab=PHN}
-N 80 200 160 200 {lab=d1}
-N 320 200 400 200 {lab=d2}
-N 560 180 640 180 {lab=d3}
-N 800 180 880 180 {lab=d4}
-C {gates/lt_nor2_1.sym} 0 -200 0 0 {name=xc1}
-C {gates/lt_inv_1.sym} 240 -200 0 0 {name=xc2}
-C {gates/lt_nand2_1.sym} 480 -220 0 0 {name=xc3}
-C {gates/lt_inv_1.sym} 720 -220 0 0 {name=xc4}
-C {gates/lt_inv_4.sym} 960 -220 0 0 {name=xc5}
-C {gates/lt_inv_1.sym} -240 180 0 0 {name=xi}
-C {gates/lt_nor2_1.sym} 0 200 0 0 {name=xd1}
-C {gates/lt_inv_1.sym} 240 200 0 0 {name=xd2}
-C {gates/lt_nand2_1.sym} 480 180 0 0 {name=xd3}
-C {gates/lt_inv_1.sym} 720 180 0 0 {name=xd4}
-C {gates/lt_inv_4.sym} 960 180 0 0 {name=xd5}
-C {ipin.sym} -80 -220 0 0 {name=p1 lab=PH sim_pinnumber=2}
-C {lab_pin.sym} -80 -180 0 0 {name=l1 sig_type=std_logic lab=GD}
-C {ipin.sym} 400 -240 0 0 {name=p2 lab=D sim_pinnumber=1}
-C {opin.sym} 1040 -220 0 0 {name=p3 lab=GC sim_pinnumber=3}
-C {lab_pin.sym} -320 180 0 0 {name=l2 sig_type=std_logic lab=PH}
-C {lab_pin.sym} -80 220 0 0 {name=l3 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 400 160 0 0 {name=l4 sig_type=std_logic lab=D}
-C {opin.sym} 1040 180 0 0 {name=p4 lab=GD sim_pinnumber=4}
-C {lab_pin.sym} 0 -280 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 -280 0 0 {name=l6 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 -300 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -300 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 960 -300 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 -120 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 -120 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 -140 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 -140 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 -140 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -240 100 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 120 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 120 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 100 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 960 100 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -240 260 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 280 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 260 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 260 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 -200 0 1 {name=l27 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 320 -200 0 1 {name=l28 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 560 -220 0 1 {name=l29 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 800 -220 0 1 {name=l30 sig_type=std_logic lab=c4}
-C {lab_pin.sym} -160 180 0 1 {name=l31 sig_type=std_logic lab=PHN}
-C {lab_pin.sym} 80 200 0 1 {name=l32 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 320 200 0 1 {name=l33 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 560 180 0 1 {name=l34 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 800 180 0 1 {name=l35 sig_type=std_logic lab=d4}
+T {lt_mbb: make-before-break driver of one steering pair.
+GC = NAND(D, PH OR GD), GD = NAND(D, NOT PH OR GC).
+Each half takes the other's gate back from c4 or d4, one stage ahead of the output.} -360 -520 0 0 0.4 0.4 {}
+N -160 -220 -80 -220 {lab=PHN}
+N 80 -200 160 -200 {lab=c2}
+N 320 -220 400 -220 {lab=c3}
+N 560 -220 640 -220 {lab=c4}
+N 80 200 160 200 {lab=d2}
+N 320 180 400 180 {lab=d3}
+N 560 180 640 180 {lab=d4}
+C {gates/lt_inv_1.sym} -240 -220 0 0 {name=xi}
+C {gates/lt_nand2_1.sym} 0 -200 0 0 {name=xc2}
+C {gates/lt_nand2_1.sym} 240 -220 0 0 {name=xc3}
+C {gates/lt_inv_1.sym} 480 -220 0 0 {name=xc4}
+C {gates/lt_inv_4.sym} 720 -220 0 0 {name=xc5}
+C {gates/lt_nand2_1.sym} 0 200 0 0 {name=xd2}
+C {gates/lt_nand2_1.sym} 240 180 0 0 {name=xd3}
+C {gates/lt_inv_1.sym} 480 180 0 0 {name=xd4}
+C {gates/lt_inv_4.sym} 720 180 0 0 {name=xd5}
+C {ipin.sym} 160 -240 0 0 {name=p1 lab=D sim_pinnumber=1}
+C {ipin.sym} -320 -220 0 0 {name=p2 lab=PH sim_pinnumber=2}
+C {opin.sym} 800 -220 0 0 {name=p3 lab=GC sim_pinnumber=3}
+C {opin.sym} 800 180 0 0 {name=p4 lab=GD sim_pinnumber=4}
 C {iopin.sym} -320 -380 0 0 {name=p5 lab=VDD sim_pinnumber=5}
 C {iopin.sym} -320 -340 0 0 {name=p6 lab=VSS sim_pinnumber=6}
+C {lab_pin.sym} -80 -180 0 0 {name=l1 sig_type=std_logic lab=d4}
+C {lab_pin.sym} -80 180 0 0 {name=l2 sig_type=std_logic lab=PH}
+C {lab_pin.sym} -80 220 0 0 {name=l3 sig_type=std_logic lab=c4}
+C {lab_pin.sym} 160 160 0 0 {name=l4 sig_type=std_logic lab=D}
+C {lab_pin.sym} -240 -300 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -240 -140 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 -280 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -120 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 -300 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 -140 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 -300 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 -140 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -300 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -140 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 120 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 280 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 100 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 260 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 100 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 260 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 100 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 260 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -160 -220 0 1 {name=l23 sig_type=std_logic lab=PHN}
+C {lab_pin.sym} 80 -200 0 1 {name=l24 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 320 -220 0 1 {name=l25 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 560 -220 0 1 {name=l26 sig_type=std_logic lab=c4}
+C {lab_pin.sym} 80 200 0 1 {name=l27 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 320 180 0 1 {name=l28 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 560 180 0 1 {name=l29 sig_type=std_logic lab=d4}

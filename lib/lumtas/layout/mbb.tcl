@@ -13,30 +13,40 @@ namespace eval lumtas::layout {
     # Row order, left to right: instance, gate, inputs, output.
     variable mbb_row {
         xi  lt_inv_1   {PH}       PHN
-        xc1 lt_nor2_1  {PH GD}    c1
-        xc2 lt_inv_1   {c1}       c2
+        xc2 lt_nand2_1 {PHN d4}   c2
         xc3 lt_nand2_1 {D c2}     c3
         xc4 lt_inv_1   {c3}       c4
         xc5 lt_inv_4   {c4}       GC
-        xd1 lt_nor2_1  {PHN GC}   d1
-        xd2 lt_inv_1   {d1}       d2
+        xd2 lt_nand2_1 {PH c4}    d2
         xd3 lt_nand2_1 {D d2}     d3
         xd4 lt_inv_1   {d3}       d4
         xd5 lt_inv_4   {d4}       GD
     }
 
-    # Routing tracks, um. PH runs at the height of lt_nor2_1's own A strap, which it joins.
+    # Routing tracks, um
     variable mbb_y [dict create \
+        low   0.95 \
         local 1.80 \
-        phn   0.95 \
         gd    1.50 \
         ph    4.60 \
         gc    5.40 \
         d     6.10]
+
+    # Nets on met1 alone: track, then the instance pins joined along it
+    variable mbb_m1_nets {
+        PHN local {xi Y xc2 A}
+        c2  local {xc2 Y xc3 B}
+        c3  local {xc3 Y xc4 A}
+        c4  local {xc4 Y xc5 A xd2 B}
+        d2  local {xd2 Y xd3 B}
+        d3  local {xd3 Y xd4 A}
+        d4  local {xd4 Y xd5 A}
+        d4  low   {xd4 Y xc2 B}
+    }
 }
 
 proc lumtas::layout::gate_columns {gate} {
-    return [dict get {lt_inv_1 1 lt_inv_4 4 lt_nand2_1 2 lt_nor2_1 4} $gate]
+    return [dict get {lt_inv_1 1 lt_inv_4 4 lt_nand2_1 2} $gate]
 }
 
 # Pin centres in the gate's own coordinates.
@@ -45,8 +55,7 @@ proc lumtas::layout::gate_pins {gate} {
     switch $gate {
         lt_inv_1   { return [list A [list [xg 0] $y] Y [list [xc 1] $y]] }
         lt_inv_4   { return [list A [list [xg 1] $y] Y [list [xc 2] [t y_hi]]] }
-        lt_nand2_1 -
-        lt_nor2_1  { return [list A [list [xg 0] $y] B [list [xg 1] $y] Y [list [xc 2] $y]] }
+        lt_nand2_1 { return [list A [list [xg 0] $y] B [list [xg 1] $y] Y [list [xc 2] $y]] }
     }
     error "gate_pins: unknown gate $gate"
 }
@@ -131,9 +140,10 @@ proc lumtas::layout::via1_cut {x y} {
 proc lumtas::layout::lt_mbb {} {
     variable mbb_row
     variable mbb_y
+    variable mbb_m1_nets
 
     # Gates
-    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1} {
+    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
         $gate
     }
     new_cell lt_mbb
@@ -151,58 +161,46 @@ proc lumtas::layout::lt_mbb {} {
 
     set vias {}
 
-    # Neighbour nets on met1 below the pins, each out of a gate's output into the next input
-    set yl [dict get $mbb_y local]
-    foreach {from to} {xc1 xc2 xc2 xc3 xc3 xc4 xc4 xc5 xd1 xd2 xd2 xd3 xd3 xd4 xd4 xd5} {
-        lassign [mbb_pin_at $from Y] x1 y1
-        set pin [lindex {A B} [lsearch [lindex [mbb_gate $to] 1] [lindex [mbb_gate $from] 2]]]
-        lassign [mbb_pin_at $to $pin] x2 y2
-        m1_wire $x1 $y1 $x1 $yl
-        m1_wire $x1 $yl $x2 $yl
-        m1_wire $x2 $yl $x2 $y2
+    # Local nets; a nand2's B pin is reached from below, because its own Y strap sits above it
+    foreach {net track pins} $mbb_m1_nets {
+        set y [dict get $mbb_y $track]
+        set xs {}
+        foreach {inst pin} $pins {
+            lassign [mbb_pin_at $inst $pin] x yp
+            m1_wire $x $yp $x $y
+            lappend xs $x
+        }
+        m1_wire [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
 
-    # PH: xi's input up to xc1's A strap, and out to the left edge
+    # PH: met1 from the left edge into xi, then met2 over to xd2
     set yph [dict get $mbb_y ph]
-    lassign [mbb_pin_at xi A] x y
-    m1_wire $x $y $x $yph
-    lassign [mbb_pin_at xc1 A] xa
-    m1_wire 0.115 $yph $xa $yph
+    lassign [mbb_pin_at xi A] x1 y1
+    lassign [mbb_pin_at xd2 A] x2 y2
+    m1_wire $x1 $y1 $x1 $yph
+    m1_wire 0.115 $yph $x1 $yph
+    m1_wire $x2 $y2 $x2 $yph
+    via1_pads $x1 $yph v h
+    via1_pads $x2 $yph v h
+    m2_wire $x1 $yph $x2 $yph
+    lappend vias $x1 $yph $x2 $yph
 
-    # PHN: down from xi to met2, along, and up into xd1's first A pin
-    set yn [dict get $mbb_y phn]
-    lassign [mbb_pin_at xi Y] x1 y1
-    lassign [mbb_pin_at xd1 A] x2 y2
-    m1_wire $x1 $y1 $x1 $yn
-    m1_wire $x2 $y2 $x2 $yn
-    m2_wire $x1 $yn $x2 $yn
-    via1_pads $x1 $yn v h
-    via1_pads $x2 $yn v h
-    lappend vias $x1 $yn $x2 $yn
-
-    # GD: from xd5's Y wire down to met2, along to xc1's B pin and out at the right edge.
-    # nor2's B pin is boxed in by its own A strap and Y wire, so it takes a via on the pin.
+    # GD: down from xd5's Y strap to met2 and out at the right edge
     set yd [dict get $mbb_y gd]
     lassign [mbb_pin_at xd5 Y] x1 y1
     set x1 [expr {$x1 + [t pitch]}]
-    lassign [mbb_pin_at xc1 B] x2 y2
     m1_wire $x1 $y1 $x1 $yd
     via1_pads $x1 $yd v h
-    via1_pads $x2 $y2 v v
-    m2_wire $x2 $y2 $x2 $yd
-    m2_wire $x2 $yd [expr {$w - 0.13}] $yd
-    lappend vias $x1 $yd $x2 $y2
+    m2_wire $x1 $yd [expr {$w - 0.13}] $yd
+    lappend vias $x1 $yd
 
-    # GC: up from xc5's Y wire to met2, along to xd1's B pin and out at the right edge
+    # GC: up from xc5's Y strap to met2, over the d half and out at the right edge
     set yc [dict get $mbb_y gc]
     lassign [mbb_pin_at xc5 Y] x1 y1
-    lassign [mbb_pin_at xd1 B] x2 y2
     m1_wire $x1 $y1 $x1 $yc
     via1_pads $x1 $yc v h
-    via1_pads $x2 $y2 v v
-    m2_wire $x2 $y2 $x2 $yc
     m2_wire $x1 $yc [expr {$w - 0.13}] $yc
-    lappend vias $x1 $yc $x2 $y2
+    lappend vias $x1 $yc
 
     # D: up from both nand2 A pins to met1 at the top, out at the left edge
     set ydd [dict get $mbb_y d]
@@ -243,7 +241,7 @@ proc lumtas::layout::write_mbb {outdir} {
     }
     set here [pwd]
     cd [file join $outdir mag]
-    foreach cell {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1 lt_mbb} {
+    foreach cell {lt_inv_1 lt_inv_4 lt_nand2_1 lt_mbb} {
         load $cell
         save $cell
     }
