@@ -8,7 +8,7 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells schematic layout gmid gmid-plots size signoff test test-opoint unit pending clean
+.PHONY: all cells schematic layout merged gmid gmid-plots size signoff test test-opoint unit pending clean
 
 all: gmid size cells layout
 	@bash tests/run.sh --no-unit $(CONFIGS)
@@ -48,6 +48,12 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/source.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log
+
+# Our own extraction of lt_side with its parallel fingers merged (m=N), which the source benches
+# simulate in about a sixth of the time of Magic's netlist: build/merged/lt_side.spice.
+merged:
+	signoff extract signoff/source.toml lt_side
+	tclsh bin/lumtas merge build/extracted/lt_side.spice build/merged/lt_side.spice
 
 signoff: cells layout
 	@for c in $(CONFIGS); do signoff run $$c | tail -1; done

@@ -5,6 +5,7 @@ package require lumtas::gmid
 package require lumtas::mismatch
 package require lumtas::size
 package require lumtas::schematic
+package require lumtas::merge
 package provide lumtas 0.1
 
 namespace eval lumtas {
@@ -20,6 +21,8 @@ namespace eval lumtas {
                   "size the core's sources, bias and hold; write designs/NAME/sizes.tcl"}
         schematic {SIZES
                   "write the xschem .sch and .sym of the steered-source cells beside SIZES"}
+        merge    {"IN OUT"
+                  "merge the parallel MOS fingers of the flat extracted netlist IN into OUT (m=N)"}
         help     {"" "list the subcommands"}
     }
 }
@@ -58,6 +61,9 @@ proc lumtas::main {argv} {
             }
             schematic {
                 set status [lumtas::schematic::main $args]
+            }
+            merge {
+                set status [lumtas::merge::main $args]
             }
             help - -h - --help {
                 puts [help]
