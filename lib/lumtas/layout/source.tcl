@@ -452,14 +452,29 @@ proc lumtas::layout::lt_src {units} {
     lassign [mbb_size] dw dh
     box 0 0 0 0
     getcell lt_mbb child 0 0 parent 0 0
-    identify xdrv
+    identify xmbb
     set pins [mbb_pins]
 
-    # unit rows
+    # steering pair beside the driver, in a well of its own, so its gates never cross the fingers
+    lassign [fingers [um [dict get [dict get [sizes] switches] [switch_name $units]]] 5.0] m ws
+    lassign [switch_terms $m] terms sides
+    set x_gc [expr {$dw + 1.0}]
+    set x_gd [expr {$dw + 2.2}]
+    set xs0 [expr {$dw + 3.6}]
+    set ys0 1.6
+    set gs [mos p $xs0 $ys0 $ws [size_um switch_L] $terms $sides]
+    set kx [expr {[dict get $gs x2] + 0.8}]
+    set kh [expr {max($ws, 1.2)}]
+    set ky [expr {$ys0 + $ws / 2.0 - $kh / 2.0}]
+    tap_column n $kx $ky [expr {$ky + $kh}]
+    set k_top [expr {max($ys0 + $ws, $ky + $kh) + 0.6}]
+    rect nwell [expr {$xs0 - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] $k_top
+
+    # unit rows and the cascode above, in the VDD well
     set per_row [expr {min($units, 16)}]
     set rows [expr {$units / $per_row}]
     set x0 3.0
-    set y [expr {$dh + 2.4}]
+    set y [expr {max($dh, $k_top + 0.8) + 2.0 + 1.6}]
     set unit_rows {}
     for {set r 0} {$r < $rows} {incr r} {
         lappend unit_rows [prow $x0 $y $uw $ul [alternate VDD S $per_row] [repeat b $per_row]]
@@ -468,45 +483,27 @@ proc lumtas::layout::lt_src {units} {
     set gc [prow $x0 $y $cw $cl [alternate S K $units] [repeat b $units]]
     set ytop [expr {$y + $cw}]
 
-    # switches, in a well of their own
-    lassign [fingers [um [dict get [dict get [sizes] switches] [switch_name $units]]] 5.0] m ws
-    lassign [switch_terms $m] terms sides
-    set x_gc 33.5
-    set x_gd 34.7
-    set xs0 36.5
-    set ys0 [expr {$ytop + 4.2}]
-    set gs [mos p $xs0 $ys0 $ws [size_um switch_L] $terms $sides]
-
-    set xr 0
-    foreach g [concat $unit_rows [list $gc $gs]] {
+    set xr [dict get $gs x2]
+    foreach g [concat $unit_rows [list $gc]] {
         set xr [expr {max($xr, [dict get $g x2])}]
     }
-    set xtap [expr {$xr + 0.8}]
+    set xtap [expr {max($xr, $kx) + 0.8}]
     set x_s [expr {$xtap + 1.2}]
     set x_k [expr {$xtap + 2.4}]
     set x_vss [expr {$xtap + 3.6}]
-
-    # VDD well: units and cascode, tapped at the right, joined to the driver's rail
     set yu0 [dict get [lindex $unit_rows 0] y0]
     tap_column n $xtap [expr {$yu0 - 1.5}] $ytop
     join_taps [concat $unit_rows [list $gc]] $xtap
-    rect nwell [expr {$x0 - 0.6}] [expr {$dh - 0.2}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
-    rect metal1 $dw [expr {$dh - [t rail]}] [expr {$xtap + 0.115}] $dh
-    rect metal1 [expr {$xtap - 0.115}] [expr {$dh - [t rail]}] [expr {$xtap + 0.115}] [expr {$yu0 + 0.5}]
+    rect nwell [expr {$x0 - 0.6}] [expr {$yu0 - 2.1}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
+    # joined to the driver's well, which is on VDD too, where the pair's well is far enough away
+    rect nwell [expr {$x0 - 0.6}] [expr {$dh - 0.5}] $dw [expr {$yu0 - 2.0}]
 
-    # K well
-    set kx [expr {[dict get $gs x2] + 0.8}]
-    set kh [expr {max($ws, 1.2)}]
-    set ky [expr {$ys0 + $ws / 2.0 - $kh / 2.0}]
-    tap_column n $kx $ky [expr {$ky + $kh}]
-    rect nwell [expr {$xs0 - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] [expr {max($ys0 + $ws, $ky + $kh) + 0.6}]
-
-    # unit rows: VDD and S buses, VBP bars joined at the left
+    # unit rows: VDD and S buses; VBP bars joined at the left
     set s_ys {}
     set bar_ys {}
     foreach g $unit_rows {
         lassign [bus_ys $g 2] yv ys
-        bus $g VDD $yv $x0 $xtap
+        bus $g VDD $yv 1.8 $xtap
         via1_at $xtap $yv
         bus $g S $ys $x0 $x_s
         lappend s_ys $ys
@@ -518,6 +515,14 @@ proc lumtas::layout::lt_src {units} {
         rect metal1 0.4 [expr {[lindex $bar_ys 0] - 0.165}] 0.7 [expr {[lindex $bar_ys end] + 0.165}]
     }
 
+    # VDD of the rows down to the driver's rail, on met3 across the node's wire
+    set yv0 [lindex [bus_ys [lindex $unit_rows 0] 2] 0]
+    set yrail [expr {$dh - [t rail] / 2.0}]
+    via2_at 1.8 $yv0
+    m3_wire 1.8 $yrail 1.8 $yv0
+    via1_at 1.8 $yrail h h
+    via2_at 1.8 $yrail
+
     # cascode: S and K buses; VBPC bar out to the left
     lassign [bus_ys $gc 2] ycs yck
     bus $gc S $ycs $x0 $x_s
@@ -527,42 +532,49 @@ proc lumtas::layout::lt_src {units} {
     rect metal1 0.13 [expr {$ycb - 0.165}] $xa [expr {$ycb + 0.165}]
     right_line $x_s $s_ys
 
-    # switches: X out to the left, K to its tap and line, VSS to the driver's rail
+    # steering pair: K up to the cascode, VSS down to the driver's rail, X up and out to the left
+    set x_out [expr {max($dh, $k_top) + 0.6}]
     if {$ws >= 1.5} {
         lassign [bus_ys $gs 3] ysx ysk ysv
-        bus $gs X $ysx 0.13 [dict get $gs x2]
+        bus $gs X $ysx [expr {$xs0 - 0.3}] [dict get $gs x2]
         bus $gs K $ysk $xs0 $x_k
         bus $gs VSS $ysv $xs0 $x_vss
+        set xx [expr {$xs0 - 0.3}]
     } else {
-        # one finger each: X, K and VSS terminals in a line, so K leaves upwards
+        # one finger each: X, K and VSS in a line, so K leaves upwards
         set ysx [expr {$ys0 + $ws / 2.0}]
         set ysv $ysx
         lassign [dict get $gs terms] - tx - tk - tv
         via1_at $tx $ysx
-        m2_wire 0.13 $ysx $tx $ysx
+        set xx [expr {$tx - 0.6}]
+        m2_wire $xx $ysx $tx $ysx
         via1_at $tv $ysv
         m2_wire $tv $ysv $x_vss $ysv
         via1_at $tk $ysx v v
-        set ysk [expr {$ys0 + $ws + 1.4}]
+        set ysk [expr {$k_top + 0.3}]
         m2_wire $tk $ysx $tk $ysk
         m2_wire $tk $ysk $x_k $ysk
-    }
-    if {$ysk > $ky + $kh} {
-        rect metal1 [expr {$kx - 0.115}] [expr {$ky + $kh - 0.1}] [expr {$kx + 0.115}] [expr {$ysk + 0.1}]
+        if {$ysk > $ky + $kh} {
+            rect metal1 [expr {$kx - 0.115}] [expr {$ky + $kh - 0.1}] [expr {$kx + 0.115}] [expr {$ysk + 0.1}]
+        }
     }
     via1_at $kx $ysk
     right_line $x_k [list $yck $ysk]
     via2_at $x_vss $ysv
-    m3_wire $x_vss [t rail] $x_vss $ysv
+    m3_wire $x_vss [expr {[t rail] / 2.0}] $x_vss $ysv
     rect metal1 $dw 0 [expr {$x_vss + 0.16}] [t rail]
     via1_at $x_vss [expr {[t rail] / 2.0}] h h
     via2_at $x_vss [expr {[t rail] / 2.0}]
+    via2_at $xx $ysx
+    m3_wire $xx $ysx $xx $x_out
+    via2_at $xx $x_out
+    m2_wire 0.13 $x_out $xx $x_out
 
     # gates of the pair from the driver
     lassign [dict get $gs bar_b] xa yb_gc xb
-    lassign [dict get $gs bar_t] xa yb_gd xb
+    lassign [dict get $gs bar_t] xa2 yb_gd xb2
     rect metal1 [expr {$x_gc - 0.16}] [expr {$yb_gc - 0.165}] $xa [expr {$yb_gc + 0.165}]
-    rect metal1 [expr {$x_gd - 0.16}] [expr {$yb_gd - 0.165}] $xa [expr {$yb_gd + 0.165}]
+    rect metal1 [expr {$x_gd - 0.16}] [expr {$yb_gd - 0.165}] $xa2 [expr {$yb_gd + 0.165}]
     foreach net {GC GD} x [list $x_gc $x_gd] ybar [list $yb_gc $yb_gd] {
         lassign [dict get $pins $net] layer px py
         m2_wire $px $py $x $py
@@ -572,17 +584,28 @@ proc lumtas::layout::lt_src {units} {
         via1_at $x $ybar h h
     }
 
+    # labels of the inner nets the benches probe
+    label_at K metal2 [expr {$x0 + 0.2}] $yck
+    label_at S metal2 [expr {$x0 + 0.2}] $ycs
+
     # ports
     lassign [dict get $pins D] - dx dy
     lassign [dict get $pins PH] - phx phy
     port_at $cell D metal1 $dx $dy 1
     port_at $cell PH metal1 $phx $phy 2
-    port_at $cell X metal2 0.2 $ysx 3
+    port_at $cell X metal2 0.2 $x_out 3
     port_at $cell VBP metal1 0.2 [lindex $bar_ys 0] 4
     port_at $cell VBPC metal1 0.2 $ycb 5
-    port_at $cell VDD metal1 0.2 [expr {$dh - [t rail] / 2.0}] 6
+    port_at $cell VDD metal1 0.2 $yrail 6
     port_at $cell VSS metal1 0.2 [expr {[t rail] / 2.0}] 7
     finish_cuts
+}
+
+# A label on a net that is not a port.
+proc lumtas::layout::label_at {name layer x y} {
+    box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
+        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
+    label $name c $layer
 }
 
 proc lumtas::layout::switch_name {units} {
