@@ -22,8 +22,6 @@ VX2 x2 0 0
 xdut x x x2 hold ph1 ph2 pb d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
-set num_threads=1
-set numdgt=8
 
 * I_B02 alone, the code's sources dumping
 dc vsweep 0 1 0.01

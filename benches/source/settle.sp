@@ -34,8 +34,6 @@ VX2 x2 0 0
 xdut x xc x2 hold ph1 ph2 pb d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
-set num_threads=1
-set numdgt=8
 tran 5p $&t_stop 0 5p
 
 * supply, settled before the edge
