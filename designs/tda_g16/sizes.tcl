@@ -8,13 +8,13 @@ dict set sizes I_u 5e-06
 dict set sizes ibias 1e-05
 dict set sizes bias_ratio 2
 dict set sizes t_off 3.5e-10
-dict set sizes t_d 2e-09
+dict set sizes t_d 3.5e-09
 dict set sizes V_Href_ratio 0.2
 dict set sizes V_Href 0.66
-dict set sizes C 4.70454e-13
-dict set sizes C_mim 3.5494e-13
+dict set sizes C 4.65925e-13
+dict set sizes C_mim 3.50658e-13
 dict set sizes mim_units 4
-dict set sizes mim_side 6.51e-06
+dict set sizes mim_side 6.47e-06
 
 # unit finger
 dict set sizes unit_W 2.17e-06
@@ -35,8 +35,9 @@ dict set sizes nbias_W 3.72e-06
 dict set sizes nbias_L 2e-06
 
 # hold switch and dump node
-dict set sizes hold_W 4.332e-05
+dict set sizes hold_W 4.292e-05
 dict set sizes hold_L 5e-07
+dict set sizes hold_dummy_W 1.292e-05
 dict set sizes dump VSS
 
 # units of each source of a side, and its switch width

@@ -13,17 +13,18 @@ namespace eval lumtas::schematic {
     variable nfet sky130_fd_pr/nfet_g5v0d10v5.sym
     variable mim sky130_fd_pr/cap_mim_m3_1.sym
     variable mbb source/lt_mbb.sym
+    variable inv4 gates/lt_inv_4.sym
     # Ports of each cell in doc/source.md's order, with their direction (lt_src: every lt_src_N).
     variable ports {
         lt_bias  {VBP out VBPC out VDD inout VSS inout}
         lt_src   {D in PH in X out VBP in VBPC in VDD inout VSS inout}
-        lt_hold  {X inout HOLD in VSS inout}
+        lt_hold  {X inout HOLD in VDD inout VSS inout}
         lt_cnode {XC inout VSS inout}
         lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D6 in D9 in
                   VBP out VBPC out VDD inout VSS inout}
     }
     # Keys of the sizes file: lengths in m, unit counts, nets.
-    variable lengths {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L vbpc_W vbpc_L
+    variable lengths {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
                       nbias_W nbias_L mim_side}
     variable counts {bias_diode_units mim_units}
     # The sources lt_side draws: B02 and D0 (lt_src_N of their units), D6, D9 and the other
@@ -186,6 +187,7 @@ proc lumtas::schematic::cells {sizes design} {
     variable ports
     variable mim
     variable mbb
+    variable inv4
     set s [check $sizes]
     dict with s {}
     set cells {}
@@ -216,8 +218,11 @@ xmbb drives GC and GD from D and PH, make before break." instances [list \
     }
 
     dict set cells lt_hold [dict create ports [dict get $ports lt_hold] text \
-        "lt_hold: the hold switch on the node X." instances [list \
-        [Mos mhold nfet $hold_W $hold_L 1 {D X G HOLD S VSS B VSS}]]]
+        "lt_hold: the hold switch on the node X.
+mdummy, both ends on X, takes back the charge mhold leaves on X at release; xinv drives it." instances [list \
+        [Mos mhold nfet $hold_W $hold_L 1 {D X G HOLD S VSS B VSS}] \
+        [Mos mdummy nfet $hold_dummy_W $hold_L 1 {D X G HOLDB S X B VSS}] \
+        [Cell xinv $inv4 {A HOLD Y HOLDB VDD VDD VSS VSS}]]]
 
     set cap [dict create name cmim symbol $mim conns {c0 XC c1 VSS} attrs \
         "name=cmim model=cap_mim_m3_1 W=[Um $mim_side] L=[Um $mim_side] MF=$mim_units spiceprefix=X"]
@@ -252,7 +257,7 @@ mload, mcasc: the block's other $load fingers and cascodes ($total - $steered), 
         [Cell xs6 $d6 [list D D6 PH PH1 X X {*}$bias]] \
         [Cell xs9 $d9 [list D D9 PH PH1 X X {*}$bias]] \
         [Cell xt9 $d9 [list D D9 PH PH2 X X2 {*}$bias]] \
-        [Cell xhold $design/lt_hold.sym {X X HOLD HOLD VSS VSS}] \
+        [Cell xhold $design/lt_hold.sym {X X HOLD HOLD VDD VDD VSS VSS}] \
         [Cell xcap $design/lt_cnode.sym {XC XC VSS VSS}] \
         [Mos mload pfet $unit_W $unit_L $load {D VDD G VBP S VDD B VDD}] \
         [Mos mcasc pfet $cascode_W $cascode_L $load {D VDD G VBPC S VDD B VDD}]]]

@@ -21,13 +21,14 @@ namespace eval lumtas::size {
         sigma_share     0.6667
         t_off           0.35e-9
         t_off_tolerance 0.25
-        t_d             2e-9
+        t_d             3.5e-9
         stage1          5e-9
         high_share      0.9
         c_tolerance     0.15
         top_code        64
         top_range       0.2e-9
         hold_share      0.1
+        hold_dummy      0.30
         margin_source   0.1
         margin_cascode  0.1
         cascode_L       0.5e-6
@@ -627,6 +628,7 @@ proc lumtas::size::size {spec tables} {
         vbpc_W [dict get $stack W_b1] vbpc_L [rule bias_L] \
         nbias_W $W_nbias nbias_L [rule nbias_L] \
         hold_W [dict get $node W_hold] hold_L [rule hold_L] \
+        hold_dummy_W [Snap [expr {[rule hold_dummy] * [dict get $node W_hold]}]] \
         dump VSS sources [sources] switches [dict get $node switches]]
     set predictions [dict create \
         sigma_gain $sigma sigma_unit $sigma_unit gm_id [dict get $op gm_id] \
@@ -658,7 +660,7 @@ proc lumtas::size::sizes_text {result command} {
         "unit finger" {unit_W unit_L}
         "cascode and steering pair, per unit" {cascode_W cascode_L switch_W switch_L switch_well}
         "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L}
-        "hold switch and dump node" {hold_W hold_L dump}
+        "hold switch and dump node" {hold_W hold_L hold_dummy_W dump}
     }
     dict for {label keys} $groups {
         lappend lines "# $label"
@@ -730,8 +732,8 @@ proc lumtas::size::report {result path} {
             [format "least area with the device share of C within %.0f %%; K up to %.3f V (%s)" [expr {100 * [lumtas::size::rule share_target]}] [dict get $p K_max] [dict get $p K_max_where]] \
         "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [expr {[dict get $p bias_current] * 1e6}]] \
             "stack balances the source and cascode margins; NMOS at gm/ID [lumtas::size::rule nbias_gm_id] /V, tt 27 C" \
-        "hold switch" [format "nfet_g5v0d10v5 W %s um, L %g um" [apply $um [dict get $s hold_W]] [expr {[dict get $s hold_L] * 1e6}]] \
-            "hold rule at [apply $at hold]"]
+        "hold switch" [format "nfet_g5v0d10v5 W %s um, L %g um, dummy W %s um" [apply $um [dict get $s hold_W]] [expr {[dict get $s hold_L] * 1e6}] [apply $um [dict get $s hold_dummy_W]]] \
+            "hold rule at [apply $at hold]; dummy [lumtas::size::rule hold_dummy] of W, as the source bench measured"]
     lappend lines "" "Sizes (value; the rule or table point that set it):"
     foreach {what value why} $rows {
         lappend lines [format "  %-15s %s; %s" $what $value $why]

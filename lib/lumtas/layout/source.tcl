@@ -278,27 +278,75 @@ proc lumtas::layout::repeat {value n} {
     lrepeat $n $value
 }
 
-# lt_hold: the hold NMOS, drain X, gate HOLD.
+# lt_hold: the hold NMOS, its dummy and the dummy's driver.
 proc lumtas::layout::lt_hold {} {
     new_cell lt_hold
-    lassign [fingers [size_um hold_W] 6.0] nf w
     set l [size_um hold_L]
-    set x0 2.0
+
+    # dummy's driver
+    box 0 0 0 0
+    getcell lt_inv_4 child 0 0 parent 0 0
+    identify xinv
+    set pins [gate_pins lt_inv_4]
+    lassign [dict get $pins A] ax ay
+    lassign [dict get $pins Y] yx yy
+
+    # hold switch
+    lassign [fingers [size_um hold_W] 6.0] nf w
+    set x0 6.0
     set y0 1.5
     set g [mos n $x0 $y0 $w $l [alternate VSS X $nf] [repeat b $nf]]
-    lassign [bus_ys $g 2] yx yvss
+    lassign [bus_ys $g 2] yx_bus yvss
     set xt [expr {[dict get $g x2] + 0.55}]
-    bus $g X $yx 0.13 [dict get $g x2]
-    bus $g VSS $yvss [dict get $g x1] $xt
     tap_column p $xt $y0 [expr {$y0 + $w}]
+
+    # dummy, both ends on X
+    lassign [fingers [size_um hold_dummy_W] 6.0] nd wd
+    set yd [expr {$y0 + $w + 2.0}]
+    set gd [mos n $x0 $yd $wd $l [repeat X [expr {$nd + 1}]] [repeat b $nd]]
+    set ydx [lindex [bus_ys $gd 1] 0]
+    tap_column p $xt $yd [expr {$yd + $wd}]
+    set x_x [expr {$xt + 1.2}]
+
+    # X: both buses, joined at the right
+    bus $g X $yx_bus 0.13 $x_x
+    bus $gd X $ydx $x0 $x_x
+    right_line $x_x [list $yx_bus $ydx]
+
+    # VSS: bus, taps and the driver's rail
+    bus $g VSS $yvss 0.13 $xt
     via1_at $xt $yvss
+    rect metal1 [expr {$xt - 0.115}] [expr {$y0 + $w - 0.6}] [expr {$xt + 0.115}] [expr {$yd + 0.6}]
+    set xr 3.5
+    set yr [expr {[t rail] / 2.0}]
+    via1_at $xr $yr h h
+    via2_at $xr $yr
+    m3_wire $xr $yr $xr $yvss
+    via2_at $xr $yvss
+
+    # HOLD: driver input and the switch's bar
     lassign [dict get $g bar_b] xa yc xb
-    via1_at [expr {$xa + 0.16}] $yc v h
-    m2_wire 0.13 $yc [expr {$xa + 0.16}] $yc
-    m2_wire 0.13 $yvss [dict get $g x1] $yvss
-    port_at lt_hold X metal2 0.2 $yx 1
-    port_at lt_hold HOLD metal2 0.2 $yc 2
-    port_at lt_hold VSS metal2 0.2 $yvss 3
+    set xh [expr {$x0 - 0.5}]
+    via1_at $ax $ay v h
+    m2_wire 0.13 $ay $xh $ay
+    m2_wire $xh $ay $xh $yc
+    rect metal1 [expr {$xh - 0.16}] [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
+    via1_at $xh $yc h v
+
+    # HOLDB: driver output up to the dummy's bar, on met3 over the node's bus
+    lassign [dict get $gd bar_b] xa2 yc2 xb2
+    via1_at $yx $yy v h
+    via2_at $yx $yy
+    m3_wire $yx $yy $yx $yc2
+    m3_wire $yx $yc2 $xh $yc2
+    via2_at $xh $yc2
+    via1_at $xh $yc2 h h
+    rect metal1 [expr {$xh - 0.16}] [expr {$yc2 - 0.165}] $xa2 [expr {$yc2 + 0.165}]
+
+    port_at lt_hold X metal2 0.2 $yx_bus 1
+    port_at lt_hold HOLD metal2 0.2 $ay 2
+    port_at lt_hold VDD metal1 0.2 [expr {[t height] - [t rail] / 2.0}] 3
+    port_at lt_hold VSS metal2 0.2 $yvss 4
     finish_cuts
 }
 
@@ -722,7 +770,7 @@ proc lumtas::layout::lt_side {} {
     variable track
     set parts {
         xcap  lt_cnode  {XC XC VSS VSS}
-        xhold lt_hold   {X X HOLD HOLD VSS VSS}
+        xhold lt_hold   {X X HOLD HOLD VDD VDD VSS VSS}
         xb02  lt_src_1  {D VDD PH PB X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
         xs0   lt_src_1  {D D0 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
         xs6   lt_src_16 {D D6 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
