@@ -10,7 +10,7 @@ CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/td
 
 .PHONY: all cells schematic layout merged gmid gmid-plots size signoff test test-opoint unit pending clean
 
-all: gmid size cells layout
+all: gmid size cells layout merged
 	@bash tests/run.sh --no-unit $(CONFIGS)
 
 # gm/ID tables (2 devices x 5 corners, each one ngspice run looping 3 temperatures and 5 L) and
@@ -51,11 +51,11 @@ layout:
 
 # Our own extraction of lt_side with its parallel fingers merged (m=N), which the source benches
 # simulate in about a sixth of the time of Magic's netlist: build/merged/lt_side.spice.
-merged:
-	signoff extract signoff/source.toml lt_side
+merged: cells layout
+	signoff extract benches/source/extract.toml lt_side
 	tclsh bin/lumtas merge build/extracted/lt_side.spice build/merged/lt_side.spice
 
-signoff: cells layout
+signoff: cells layout merged
 	@for c in $(CONFIGS); do signoff run $$c | tail -1; done
 
 unit:
@@ -69,7 +69,7 @@ test-opoint:
 pending:
 	@cat signoff/pending
 
-test: cells layout
+test: cells layout merged
 	@bash tests/run.sh $(CONFIGS)
 
 clean:

@@ -39,13 +39,13 @@ test merge-pair {two parallel fingers become one with m=2 and the mean areas} -b
     merged [deck \
         "X1 a g b VDD $pfet ad=0.3 pd=2 as=0.5 ps=3 w=2 l=0.5" \
         "X2 a g b VDD $pfet ad=0.1 pd=1 as=0 ps=0 w=2 l=0.5"]
-} -result [list "X1 a g b VDD $pfet ad=0.2 pd=1.5 as=0.25 ps=1.5 w=2 l=0.5 m=2"]
+} -result [list "X1 a g b VDD $pfet ad=0.2 pd=1.5 as=0.25 ps=1.5 w=2 l=0.5 mult=2 m=2"]
 
 test merge-swapped {a finger written from source to drain brings its as and ps to the drain} -body {
     merged [deck \
         "X1 a g b VDD $pfet ad=0.3 pd=2 as=0.5 ps=3 w=2 l=0.5" \
         "X2 b g a VDD $pfet ad=0.1 pd=1 as=0 ps=0 w=2 l=0.5"]
-} -result [list "X1 a g b VDD $pfet ad=0.15 pd=1 as=0.3 ps=2 w=2 l=0.5 m=2"]
+} -result [list "X1 a g b VDD $pfet ad=0.15 pd=1 as=0.3 ps=2 w=2 l=0.5 mult=2 m=2"]
 
 test merge-width-within {widths 0.9e-6 um apart are one size} -body {
     llength [merged [deck \
@@ -99,7 +99,7 @@ test merge-dummy {dummies on one net merge as the gate load they are} -body {
         "X1 VDD g VDD VDD $pfet ad=0.3855 pd=2.87 as=677.28003 ps=5.09406k w=2.57 l=0.5" \
         "X2 VDD g VDD VDD $pfet ad=0.3855 pd=2.87 as=0 ps=0 w=2.57 l=0.5" \
         "X3 VDD g VDD VDD $pfet ad=0.3855 pd=2.87 as=0 ps=0 w=2.57 l=0.5"]
-} -result [list "X1 VDD g VDD VDD $pfet ad=0.3855 pd=2.87 as=225.76001 ps=1698.02 w=2.57 l=0.5 m=3"]
+} -result [list "X1 VDD g VDD VDD $pfet ad=0.3855 pd=2.87 as=225.76001 ps=1698.02 w=2.57 l=0.5 mult=3 m=3"]
 
 # Numbers
 test merge-suffix {scale suffixes are read, and written plainly} -body {
@@ -133,7 +133,7 @@ test merge-kept {capacitors, resistors, a MIM, comments and continuations stay a
 test merge-continuation {a device's continuation line is read with it} -body {
     merged [deck "X1 a g b VDD $pfet ad=0.3 pd=2" "+ as=0.5 ps=3 w=2 l=0.5" \
         "X2 a g b VDD $pfet ad=0.1 pd=1 as=0 ps=0 w=2 l=0.5"]
-} -result [list "X1 a g b VDD $pfet ad=0.2 pd=1.5 as=0.25 ps=1.5 w=2 l=0.5 m=2"]
+} -result [list "X1 a g b VDD $pfet ad=0.2 pd=1.5 as=0.25 ps=1.5 w=2 l=0.5 mult=2 m=2"]
 
 test merge-counts {the counts of MOS lines before and after} -body {
     lrange [lumtas::merge::text [deck \

@@ -138,7 +138,7 @@ proc same {a b} {
 # mult} for devices (W, L in um), name -> {nodes cell} for subcells.
 proc expected {} {
     set s [sizes]
-    foreach key {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L vbpc_W vbpc_L
+    foreach key {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
                  nbias_W nbias_L mim_side bias_diode_units mim_units} {
         set $key [dict get $s $key]
     }
@@ -173,7 +173,10 @@ proc expected {} {
             Xmdump   [list {VSS GD K K} $p $switch $switch_L 1] \
             xmbb     [list {D PH GC GD VDD VSS} lt_mbb]]
     }
-    dict set cells lt_hold [dict create Xmhold [list {X HOLD VSS VSS} $n $hold_W $hold_L 1]]
+    dict set cells lt_hold [dict create \
+        Xmhold  [list {X HOLD VSS VSS} $n $hold_W $hold_L 1] \
+        Xmdummy [list {X HOLDB X VSS} $n $hold_dummy_W $hold_L 1] \
+        xinv    [list {HOLD HOLDB VDD VSS} lt_inv_4]]
     dict set cells lt_cnode [dict create \
         Xcmim [list {XC VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
     # The rest of the block: both sides' units less lt_side's five sources.
@@ -189,7 +192,7 @@ proc expected {} {
         xs6   [list [list D6 PH1 X {*}$bias] lt_src_16] \
         xs9   [list [list D9 PH1 X {*}$bias] lt_src_64] \
         xt9   [list [list D9 PH2 X2 {*}$bias] lt_src_64] \
-        xhold [list {X HOLD VSS} lt_hold] \
+        xhold [list {X HOLD VDD VSS} lt_hold] \
         xcap  [list {XC VSS} lt_cnode] \
         Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L $load] \
         Xmcasc [list {VDD VBPC VDD VDD} $p $cascode_W $cascode_L $load]]

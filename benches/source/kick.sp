@@ -2,9 +2,9 @@
 
 .param t_edge=100p
 .param t0=5n
-.param t_d=2n
-.param t_fall=20n
-.param t_stop=30n
+.param t_d=3.5n
+.param t_fall=12n
+.param t_stop=16n
 .csparam t0={t0}
 .csparam t_stop={t_stop}
 .csparam t_win={t0+t_d}
@@ -60,6 +60,8 @@ let settle_ns = 1e9 * (t_out - t0)
 
 * K over both edges
 meas tran k_peak_v max v(xdut.xs9.k) from=$&t0 to=$&t_stop
+let cascode_vsd = v(xdut.xs9.s) - v(xdut.xs9.k)
+meas tran k_headroom_v min cascode_vsd from=$&t0 to=$&t_stop
 
 print vbp_kick_mv ihi_err_pct
 if deviation_end < 0.002

@@ -2,7 +2,7 @@
 
 .param t_edge=100p
 .param t0=5n
-.param t_d=2n
+.param t_d=3.5n
 .param t_stop=10n
 .csparam t0={t0}
 .csparam t_stop={t_stop}

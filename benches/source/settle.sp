@@ -2,8 +2,8 @@
 
 .param t_edge=100p
 .param t0=5n
-.param t_d=2n
-.param t_stop=16n
+.param t_d=3.5n
+.param t_stop=18n
 .param i_code=80u
 .csparam t0={t0}
 .csparam t_stop={t_stop}

@@ -198,8 +198,10 @@ proc lumtas::merge::text {text source} {
             }
             lappend fields $name=[plain $number]
         }
+        # The kit's mismatch scales with its own mult, not with ngspice's m, so both are written,
+        # as xschem writes them for the kit's symbols.
         if {$count > 1} {
-            lappend fields m=$count
+            lappend fields mult=$count m=$count
         }
         lappend lines [join $fields " "]
     }
