@@ -139,7 +139,7 @@ proc same {a b} {
 proc expected {} {
     set s [sizes]
     foreach key {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
-                 nbias_W nbias_L mim_side bias_diode_units mim_units} {
+                 nbias_W nbias_L mim_side bias_diode_units mim_units decap_W decap_L decap_units} {
         set $key [dict get $s $key]
     }
     set p sky130_fd_pr__pfet_g5v0d10v5
@@ -153,7 +153,8 @@ proc expected {} {
         Xmndiode [list {NB NB VSS VSS} $n $nbias_W $nbias_L 1] \
         Xmsink   [list {VBPC NB VSS VSS} $n $nbias_W $nbias_L 1] \
         Xmb1     [list {B B VDD VDD} $p $vbpc_W $vbpc_L 1] \
-        Xmvbpc   [list {VBPC VBPC B VDD} $p $cascode_W $cascode_L 1]]
+        Xmvbpc   [list {VBPC VBPC B VDD} $p $cascode_W $cascode_L 1] \
+        Xmdecap  [list {VDD VBPC VDD VDD} $p $decap_W $decap_L $decap_units]]
     foreach units {1 16 64} {
         # The switch: the width of the source with N units, B02's for N = 1.
         if {$units == 1} {

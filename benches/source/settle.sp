@@ -10,9 +10,8 @@
 .csparam t_idd_start={t0-3n}
 .csparam t_idd_end={t0-0.5n}
 .csparam t_release={t0+t_d}
-.csparam t_before={t0+t_d-1n}
+.csparam t_mid={t0+t_d+t_edge/2}
 .csparam v_href={0.2*vdd}
-.csparam v_half={0.5*vdd}
 .csparam i_code={i_code}
 
 VDD vdd 0 {vdd}
@@ -27,6 +26,12 @@ VPH2 ph2 0 0
 VPH1 ph1 0 PULSE(0 {vdd} {t0} {t_edge} {t_edge} 1 2)
 VHOLD hold 0 PULSE({vdd} 0 {t0+t_d} {t_edge} {t_edge} 1 2)
 
+* Reference: an ideal switch that holds the node at VSS and lets go at the release's midpoint,
+* with no charge of its own. It is open in the first run, where the cell's hold works alone.
+VREF ref 0 PULSE(0 0 {t0+t_d} 1p 1p 1 2)
+SREF x 0 ref 0 ideal
+.model ideal sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
 * node current through VXC, other side held at 0 V
 VXC x xc 0
 VX2 x2 0 0
@@ -39,16 +44,21 @@ tran 5p $&t_stop 0 5p
 * supply, settled before the edge
 meas tran idd_mean avg i(vdd) from=$&t_idd_start to=$&t_idd_end
 let idd_ua = -1e6 * idd_mean
-
-* ramp at V_Href against its own late slope
-let v_late = 0.9 * v_href
-meas tran t_rel when v(hold)=$&v_half fall=1 from=$&t_before
-meas tran t_late when v(x)=$&v_late rise=1 from=$&t_release
 meas tran t_cross when v(x)=$&v_href rise=1 from=$&t_release
-let slope = (v_href - v_late) / (t_cross - t_late)
-let lag = t_cross - t_rel - v_href / slope
+set idd_text = "$&idd_ua"
+set t_cross_text = "$&t_cross"
+
+* the same edge with the cell's hold off and the ideal switch doing its work
+alter @vhold[pulse] = [ 0 0 0 1p 1p 1 2 ]
+alter @vref[pulse] = [ 1 0 $&t_mid 1p 1p 1 2 ]
+tran 5p $&t_stop 0 5p
+meas tran t_ideal when v(x)=$&v_href rise=1 from=$&t_release
+
+* charge the hold leaves on the node, as time at I_16, against the ideal release
+let idd_ua = $idd_text
+let lag = $t_cross_text - t_ideal
 let lag_ps = 1e12 * abs(lag)
-let excess_fc = 1e15 * abs(lag) * i_code
+let excess_fc = -1e15 * lag * i_code
 
 print idd_ua lag_ps excess_fc
 .endc

@@ -11,35 +11,38 @@ dict set sizes t_off 3.5e-10
 dict set sizes t_d 3.5e-09
 dict set sizes V_Href_ratio 0.2
 dict set sizes V_Href 0.66
-dict set sizes C 4.65925e-13
-dict set sizes C_mim 3.50658e-13
+dict set sizes C 4.76905e-13
+dict set sizes C_mim 3.59953e-13
 dict set sizes mim_units 4
-dict set sizes mim_side 6.47e-06
+dict set sizes mim_side 6.56e-06
 
 # unit finger
-dict set sizes unit_W 2.17e-06
+dict set sizes unit_W 1.97e-06
 dict set sizes unit_L 4e-06
 
 # cascode and steering pair, per unit
 dict set sizes cascode_W 2.57e-06
 dict set sizes cascode_L 5e-07
-dict set sizes switch_W 6.2e-07
+dict set sizes switch_W 7.2e-07
 dict set sizes switch_L 5e-07
 dict set sizes switch_well K
 
 # bias cell
 dict set sizes bias_diode_units 2
-dict set sizes vbpc_W 1.872e-05
+dict set sizes vbpc_W 1.212e-05
 dict set sizes vbpc_L 1e-06
 dict set sizes nbias_W 3.72e-06
 dict set sizes nbias_L 2e-06
+dict set sizes decap_W 5e-06
+dict set sizes decap_L 5e-06
+dict set sizes decap_units 29
 
 # hold switch and dump node
-dict set sizes hold_W 4.292e-05
+dict set sizes hold_W 2.197e-05
 dict set sizes hold_L 5e-07
-dict set sizes hold_dummy_W 1.292e-05
+dict set sizes hold_dummy_W 7.92e-06
 dict set sizes dump VSS
 
 # units of each source of a side, and its switch width
 dict set sizes sources {D0 1 D1 1 D2 1 D3 4 D4 4 D5 4 D6 16 D7 16 D8 16 D9 64 D10 64 D11 64 B02 1}
-dict set sizes switches {D0 6.2e-7 D1 6.2e-7 D2 6.2e-7 D3 2.52e-6 D4 2.52e-6 D5 2.52e-6 D6 9.92e-6 D7 9.92e-6 D8 9.92e-6 D9 3.972e-5 D10 3.972e-5 D11 3.972e-5 B02 6.2e-7}
+dict set sizes switches {D0 7.2e-7 D1 7.2e-7 D2 7.2e-7 D3 2.92e-6 D4 2.92e-6 D5 2.92e-6 D6 1.152e-5 D7 1.152e-5 D8 1.152e-5 D9 4.612e-5 D10 4.612e-5 D11 4.612e-5 B02 7.2e-7}

@@ -25,8 +25,8 @@ namespace eval lumtas::schematic {
     }
     # Keys of the sizes file: lengths in m, unit counts, nets.
     variable lengths {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
-                      nbias_W nbias_L mim_side}
-    variable counts {bias_diode_units mim_units}
+                      nbias_W nbias_L mim_side decap_W decap_L}
+    variable counts {bias_diode_units mim_units decap_units}
     # The sources lt_side draws: B02 and D0 (lt_src_N of their units), D6, D9 and the other
     # side's D9.
     variable drawn {B02 D0 D6 D9}
@@ -196,13 +196,14 @@ proc lumtas::schematic::cells {sizes design} {
         "lt_bias: VBP and VBPC of the steered sources.
 mvbp: the VBP diode, $bias_diode_units unit fingers. mmirror: one unit finger into NB.
 mndiode, msink: NMOS mirror, the sink draws VBPC down. mb1: diode from VDD to B.
-mvbpc: the VBPC diode, one cascode unit on B." instances [list \
+mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against the cascodes' kick." instances [list \
         [Mos mvbp pfet $unit_W $unit_L $bias_diode_units {D VBP G VBP S VDD B VDD}] \
         [Mos mmirror pfet $unit_W $unit_L 1 {D NB G VBP S VDD B VDD}] \
         [Mos mndiode nfet $nbias_W $nbias_L 1 {D NB G NB S VSS B VSS}] \
         [Mos msink nfet $nbias_W $nbias_L 1 {D VBPC G NB S VSS B VSS}] \
         [Mos mb1 pfet $vbpc_W $vbpc_L 1 {D B G B S VDD B VDD}] \
-        [Mos mvbpc pfet $cascode_W $cascode_L 1 {D VBPC G VBPC S B B VDD}]]]
+        [Mos mvbpc pfet $cascode_W $cascode_L 1 {D VBPC G VBPC S B B VDD}] \
+        [Mos mdecap pfet $decap_W $decap_L $decap_units {D VDD G VBPC S VDD B VDD}]]]
 
     foreach units [lsort -integer -unique [lmap name {B02 D0 D6 D9} {dict get $sources $name}]] {
         dict set cells lt_src_$units [dict create ports [dict get $ports lt_src] text \

@@ -27,8 +27,11 @@ namespace eval lumtas::size {
         c_tolerance     0.15
         top_code        64
         top_range       0.2e-9
-        hold_share      0.1
-        hold_dummy      0.30
+        hold_share      0.2
+        hold_dummy      0.36
+        vbpc_decap      2e-12
+        decap_side      5e-6
+        decap_cox       2.84e-3
         margin_source   0.1
         margin_cascode  0.1
         cascode_L       0.5e-6
@@ -627,6 +630,8 @@ proc lumtas::size::size {spec tables} {
         bias_diode_units [dict get $unit ratio] \
         vbpc_W [dict get $stack W_b1] vbpc_L [rule bias_L] \
         nbias_W $W_nbias nbias_L [rule nbias_L] \
+        decap_W [rule decap_side] decap_L [rule decap_side] \
+        decap_units [expr {int(ceil([rule vbpc_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
         hold_W [dict get $node W_hold] hold_L [rule hold_L] \
         hold_dummy_W [Snap [expr {[rule hold_dummy] * [dict get $node W_hold]}]] \
         dump VSS sources [sources] switches [dict get $node switches]]
@@ -659,7 +664,7 @@ proc lumtas::size::sizes_text {result command} {
         "unit and window" {code I_u ibias bias_ratio t_off t_d V_Href_ratio V_Href C C_mim mim_units mim_side}
         "unit finger" {unit_W unit_L}
         "cascode and steering pair, per unit" {cascode_W cascode_L switch_W switch_L switch_well}
-        "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L}
+        "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L decap_W decap_L decap_units}
         "hold switch and dump node" {hold_W hold_L hold_dummy_W dump}
     }
     dict for {label keys} $groups {
@@ -730,7 +735,7 @@ proc lumtas::size::report {result path} {
             "gm/ID [lumtas::size::rule cascode_gm_id] /V at tt 27 C" \
         "steering pair" [format "W %s um a unit, L %g um, dump to %s, N-well on %s" [apply $um [dict get $s switch_W]] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump] [dict get $s switch_well]] \
             [format "least area with the device share of C within %.0f %%; K up to %.3f V (%s)" [expr {100 * [lumtas::size::rule share_target]}] [dict get $p K_max] [dict get $p K_max_where]] \
-        "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [expr {[dict get $p bias_current] * 1e6}]] \
+        "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; VBPC decap %d x W %s um L %s um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [dict get $s decap_units] [apply $um [dict get $s decap_W]] [apply $um [dict get $s decap_L]] [expr {[dict get $p bias_current] * 1e6}]] \
             "stack balances the source and cascode margins; NMOS at gm/ID [lumtas::size::rule nbias_gm_id] /V, tt 27 C" \
         "hold switch" [format "nfet_g5v0d10v5 W %s um, L %g um, dummy W %s um" [apply $um [dict get $s hold_W]] [expr {[dict get $s hold_L] * 1e6}] [apply $um [dict get $s hold_dummy_W]]] \
             "hold rule at [apply $at hold]; dummy [lumtas::size::rule hold_dummy] of W, as the source bench measured"]

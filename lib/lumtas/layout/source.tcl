@@ -435,24 +435,37 @@ proc lumtas::layout::lt_bias {} {
     to_bar $gc VBPC b
     lassign [bus_ys $gc 2] yc_b yc_vbpc
 
+    # VBPC decap: rows of PMOS, gate VBPC, the rest on VDD
+    set dw [size_um decap_W]
+    set decaps {}
+    set left [dict get [sizes] decap_units]
+    set y [expr {$yc + [row_pitch [size_um cascode_W]]}]
+    while {$left > 0} {
+        set nf [expr {min($left, 10)}]
+        lappend decaps [prow $x0 $y $dw [size_um decap_L] [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+        set left [expr {$left - $nf}]
+        set y [expr {$y + [row_pitch $dw]}]
+    }
+
     set xr 0
-    foreach g [list $gn $ga $gb $gc] {
+    foreach g [concat [list $gn $ga $gb $gc] $decaps] {
         set xr [expr {max($xr, [dict get $g x2])}]
     }
     set xtap [expr {$xr + 0.8}]
-    set ytop [expr {$yc + [size_um cascode_W]}]
+    set ytop [dict get [lindex $decaps end] y1]
     tap_column n $xtap [expr {$ya - 1.5}] $ytop
-    join_taps [list $ga $gb $gc] $xtap
+    join_taps [concat [list $ga $gb $gc] $decaps] $xtap
     well $x0 [expr {$ya - 1.6}] $xtap $ytop
-    tap_column p $xtap $yn [expr {$yn + $nw}]
+    set xptap [expr {[dict get $gn x2] + 0.8}]
+    tap_column p $xptap $yn [expr {$yn + $nw}]
 
     # buses
     set x_nb [expr {$xtap + 1.2}]
     set x_b [expr {$xtap + 2.4}]
     set x_c [expr {$xtap + 3.6}]
     bus $gn NB $yn_nb $x0 $x_nb
-    bus $gn VSS $yn_vss 0.13 $xtap
-    via1_at $xtap $yn_vss
+    bus $gn VSS $yn_vss 0.13 $xptap
+    via1_at $xptap $yn_vss
     bus $gn VBPC $yn_c 0.13 $x_c
     bus $ga NB $ya_nb $x0 $x_nb
     bus $ga VDD $ya_vdd 0.13 $xtap
@@ -466,6 +479,22 @@ proc lumtas::layout::lt_bias {} {
     right_line $x_nb [list $yn_nb $ya_nb]
     right_line $x_b [list $yb_b $yc_b]
     right_line $x_c [list $yn_c $yc_vbpc]
+
+    # decap rows: VDD buses to the tap column; bars joined at the left and down to VBPC on met3
+    set bars {}
+    foreach g $decaps {
+        set yv [lindex [bus_ys $g 1] 0]
+        bus $g VDD $yv $x0 $xtap
+        via1_at $xtap $yv
+        lassign [dict get $g bar_b] xa yb xb
+        rect metal1 0.4 [expr {$yb - 0.165}] $xa [expr {$yb + 0.165}]
+        lappend bars $yb
+    }
+    rect metal1 0.4 [expr {[lindex $bars 0] - 0.165}] 0.7 [expr {[lindex $bars end] + 0.165}]
+    via1_at 1.2 [lindex $bars 0] h h
+    via2_at 1.2 [lindex $bars 0]
+    m3_wire 1.2 $yn_c 1.2 [lindex $bars 0]
+    via2_at 1.2 $yn_c
 
     port_at lt_bias VBP metal2 0.2 $ya_vbp 1
     port_at lt_bias VBPC metal2 0.2 $yn_c 2
@@ -516,7 +545,15 @@ proc lumtas::layout::lt_src {units} {
     set ky [expr {$ys0 + $ws / 2.0 - $kh / 2.0}]
     tap_column n $kx $ky [expr {$ky + $kh}]
     set k_top [expr {max($ys0 + $ws, $ky + $kh) + 0.6}]
-    rect nwell [expr {$xs0 - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] $k_top
+    set k_left $xs0
+    # a long pair needs a tap at each end to keep its diffusion within 15 um of one (LU.3)
+    set kx_left [expr {$xs0 - 0.8}]
+    set long [expr {[dict get $gs x2] - $xs0 > 14.0}]
+    if {$long} {
+        tap_column n $kx_left $ky [expr {$ky + $kh}]
+        set k_left [expr {$kx_left - 0.2}]
+    }
+    rect nwell [expr {$k_left - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] $k_top
 
     # unit rows and the cascode above, in the VDD well
     set per_row [expr {min($units, 16)}]
@@ -585,7 +622,10 @@ proc lumtas::layout::lt_src {units} {
     if {$ws >= 1.5} {
         lassign [bus_ys $gs 3] ysx ysk ysv
         bus $gs X $ysx [expr {$xs0 - 0.3}] [dict get $gs x2]
-        bus $gs K $ysk $xs0 $x_k
+        bus $gs K $ysk [expr {$long ? $kx_left : $xs0}] $x_k
+        if {$long} {
+            via1_at $kx_left $ysk
+        }
         bus $gs VSS $ysv $xs0 $x_vss
         set xx [expr {$xs0 - 0.3}]
     } else {

@@ -15,7 +15,7 @@ bulks on VSS unless the table says otherwise.
 | cell | ports | devices |
 |---|---|---|
 | lt_mbb | D PH GC GD VDD VSS | make-before-break driver of one steering pair, from the gate library (below) |
-| lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC |
+| lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD |
 | lt_src_N (N = 1, 16, 64) | D PH X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate VBPC, drain K. Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. One lt_mbb (D, PH to GC, GD). Switch width: the sizes' width of the source with N units (N = 1: B02) |
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
