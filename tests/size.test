@@ -273,20 +273,20 @@ test size-g16-area-hand {the arrays by hand: 2 x (18 (L + 0.8) + 4) x (18 (W + 1
 
 # Specifications just past each limit
 
-test size-rate-inside {5.94 MHz still sizes (the window closes near 5.965 MHz)} -body {
-    fails [spec rate 5.94megHz]
+test size-rate-inside {5.67 MHz still sizes (the window closes near 5.69 MHz)} -body {
+    fails [spec rate 5.67megHz]
 } -result {}
 
-# By hand at 6.00 MHz: 0.9 x 83.33 ns - 3.5 - 1 - 5 ns = 65.50 ns of the high half; the range rule at
-# code 64 needs X >= 64 (0.2 + 0.4375 + 0.035) / (0.85 x 3.0/3.3) = 55.70 ns, so t_MSUS(16) at
-# C +15 %, VDD 3.6 V would be 55.70 x 1.2545 - 15 x 0.2625 = 65.94 ns: 0.44 ns short.
-test size-rate-past {6.00 MHz fails the window rule, saying by how much} -body {
-    lassign [fails [spec rate 6.00megHz]] code message
-    list $code [regexp {^window: range_top needs V_Href C / I_u >= 55\.70 ns, and the rate rule allows <= 55\.35 ns: t_MSUS\(16\) at the high corner would be 65\.94 ns against the 65\.50 ns left of the 83\.3 ns high half, short by 0\.44 ns$} $message]
+# By hand at 5.72 MHz: 0.9 x 87.41 ns - 3.5 - 1 - 5 ns = 69.17 ns of the high half; the range rule at
+# code 64 needs X >= 64 (0.2 + 0.4375 + 0.070) / (0.85 x 3.0/3.3) = 58.60 ns, so t_MSUS(16) at
+# C +15 %, VDD 3.6 V would be 58.60 x 1.2545 - 15 x 0.2625 = 69.58 ns: 0.40 ns short.
+test size-rate-past {5.72 MHz fails the window rule, saying by how much} -body {
+    lassign [fails [spec rate 5.72megHz]] code message
+    list $code [regexp {^window: range_top needs V_Href C / I_u >= 58\.60 ns, and the rate rule allows <= 58\.28 ns: t_MSUS\(16\) at the high corner would be 69\.58 ns against the 69\.17 ns left of the 87\.4 ns high half, short by 0\.40 ns$} $message]
 } -result {{LUMTAS SIZE RULE} 1}
 
-test size-range-inside {a range of 2.69 ns still sizes (the window closes near 2.712 ns)} -body {
-    fails [spec range 2.69ns]
+test size-range-inside {a range of 2.66 ns still sizes (the window closes near 2.68 ns)} -body {
+    fails [spec range 2.66ns]
 } -result {}
 
 test size-range-past {2.80 ns fails the window rule through the code's range} -body {
@@ -304,14 +304,8 @@ test size-supply-inside {376 uA keeps I_u = 5 uA (300 uA is 80 % of 375 uA)} -bo
 } -result 5e-06
 
 test size-supply-past {374 uA takes the next unit down, IBIAS / 3} -body {
-    format %.4g [dict get [lumtas::size::unit_current [spec supply 374uA]] I_u]
+    format %.4g [dict get [lumtas::size::size [spec supply 374uA] [tables]] sizes I_u]
 } -result 3.333e-06
-
-# With t_d at 3.5 ns the smaller unit leaves a window whose C cannot carry the switch drains.
-test size-supply-past-whole {at 374 uA the whole sizing stops on the device share of C} -body {
-    lassign [fails [spec supply 374uA]] code message
-    list $code [string match "*device share of C 25.1 % over 25 %*" $message]
-} -result {{LUMTAS SIZE RULE} 1}
 
 test size-supply-cannot {150 uA cannot be met by any unit current} -body {
     fails [spec supply 150uA]
