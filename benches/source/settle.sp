@@ -39,7 +39,7 @@ VX2 x2 0 0
 xdut x xc x2 hold ph1 ph2 pb d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
-tran 5p $&t_stop 0 5p
+tran 10p $&t_stop 0 10p
 
 * supply, settled before the edge
 meas tran idd_mean avg i(vdd) from=$&t_idd_start to=$&t_idd_end
@@ -51,7 +51,7 @@ set t_cross_text = "$&t_cross"
 * the same edge with the cell's hold off and the ideal switch doing its work
 alter @vhold[pulse] = [ 0 0 0 1p 1p 1 2 ]
 alter @vref[pulse] = [ 1 0 $&t_mid 1p 1p 1 2 ]
-tran 5p $&t_stop 0 5p
+tran 10p $&t_stop 0 10p
 meas tran t_ideal when v(x)=$&v_href rise=1 from=$&t_release
 
 * charge the hold leaves on the node, as time at I_16, against the ideal release
