@@ -29,10 +29,13 @@ low where it concerns only records or internal budgets).
      - D3 hold. Each node stays shorted to VSS until t_d after its own input edge, so the dump
        and the settling go to VSS, and both nodes lose the same t_d. The tool sets t_d from the
        measured settling to 0.2 %.
-     - A source bench measuring the charge beyond I t after hold release, and the settling time.
-       Open: not built yet (step 4). The ideal core and the model already show that a common
-       t_d leaves G alone and adds to t_MSUS (``tests/equations.test``: ``opoint-sim-td-gain``,
-       ``opoint-sim-td-tmsus``, ``model-tmsus-td``).
+     - Closed for the source (``runs/2026-12-21-source.md``): ``signoff/source.toml`` rows
+       ``settling`` (2.88 ns at worst against t_d = 3.5 ns, which the tool now takes from this
+       measurement) and ``release_lag`` (the hold leaves -2.9 to +6.0 fC, 75.5 ps at worst
+       against 136 ps, with the hold's dummy of 0.45 W). The planted fault
+       ``hold_dummy_in_phase`` fails ``release_lag``. The ideal core and the model show that a
+       common t_d leaves G alone and adds to t_MSUS (``tests/equations.test``:
+       ``opoint-sim-td-gain``, ``opoint-sim-td-tmsus``, ``model-tmsus-td``).
    * - DR2 Sources re-arm and each output pulses again
      - At 5 MHz, code 16 and dt = +1.0 ns, reset stage 1 lowers one OUT, and NAND(T2, NOT OUT)
        turns that node's I_B02 back on while T2 is still high. That gives about three more OUT
@@ -93,9 +96,12 @@ low where it concerns only records or internal budgets).
        measured cost demands it, table sweeps looping inside one ngspice run a device and corner,
        and the accuracy study on one pair.
      - Table sweeps in one run: ``tests/gmid.test`` ``gmid-deck``. The CPU time of each bench is
-       written in ``runs/`` with each sign-off (data points below). The cost a device and the
-       first whole-block run, timed before the benches are fixed, are open: not built yet
-       (steps 4 and 10).
+       written in ``runs/`` with each sign-off (data points below). The cost a device is
+       measured on the step-4 test cell (``runs/2026-12-21-source.md``): merging parallel fingers
+       (``lumtas merge``, ``tests/merge.test``) takes it from 1,316 to 163 MOS and a kick run from
+       106 to 14 CPU-s, with the same figures to four digits. Projected to the whole block, one
+       run is about 220 CPU-s against 25 unless the benches' steps adapt and the drivers shrink.
+       Open: the first whole-block run (step 10).
    * - DR7 Array area
      - A source, cascode and switch for every unit at W 6 take 38 to 44 um2 a unit in Magic's
        own PCells. 612 cells with dummies need 23,000 to 27,000 um2 before routing, and the total
@@ -151,12 +157,13 @@ low where it concerns only records or internal budgets).
      - D2 steering. The code's sources conduct all the time, into a dump node near VSS while
        their node is not charging, and sources outside the code stay off. Measured under
        0.005 % at both codes, for 2 (code + 1) I_u of supply with I_u lowered to about 5 uA.
-     - The kick on the real bias and the full 512-gate load, both sides at code 64. Open: the
-       drawn cells and their bench are not built yet (step 4), held by ``lumtas:vbp_kick``. A
-       flat-deck study of the sized devices at tt stands in (``runs/2026-12-21-kick.md``): series
-       switches move VBP 12.5 mV at code 16 and 53 mV at code 64, I_hi 3.0 % and 12.8 % high in
-       the window, within a factor of 2 of the review's figures. Steering moves VBP under
-       0.04 mV and leaves I_hi within 0.0004 % (the solver's floor at reltol 1e-6).
+     - Closed for the source (``runs/2026-12-21-source.md``): ``signoff/source.toml`` rows
+       ``kick_vbp`` (0.362 mV at worst against 0.5 mV) and ``kick_current`` (0.020 % against
+       0.5 %), both sides steering their code-64 sources on the real bias, the full VBP load and
+       the real drivers, extracted. The same bench with the sources starting from off
+       (``series_kick_*``) reads 51.5 mV and +12.1 %, within a factor of 2 of the review's 36 mV
+       and +14 %. The planted fault ``dump_switch_open`` fails ``kick_vbp``. The flat-deck study
+       (``runs/2026-12-21-kick.md``) came first.
    * - DR12 Gain and range rows pass a bent transfer curve
      - Both comparators share VHREF at about 70 kohm, so the first to fire kicks it by about
        12 mV and delays the second crossing. Outputs at 0.1 and 1.0 ns become about 2.1 and
@@ -218,8 +225,9 @@ low where it concerns only records or internal budgets).
      - medium
      - Make-before-break drive (D2), and the headroom rule of the architecture, section 4,
        written with K rather than V_Href.
-     - K's peak in the step-4 bench at the slow PMOS corner, -40 C, 3.0 V with the real drivers,
-       with the wide group-3 switches at code 64. Open: not built yet (step 4). The rule is built:
+     - Closed for the source (``runs/2026-12-21-source.md``): ``signoff/source.toml`` row
+       ``k_headroom`` at ss, -40 C, 3.0 V with the real drivers and the code-64 switches: K peaks
+       at 1.639 V and leaves the cascode 0.169 V against its vdsat of 0.130 V. The rule is built:
        ``lumtas size`` checks VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V at every
        corner and temperature, with K from the sized switches. The tables put the slow PMOS at
        ``sf``, not ``ss``, so K is highest at sf, -40 C (1.48 V for tda_g16); the tool takes the
@@ -242,10 +250,10 @@ low where it concerns only records or internal budgets).
        codes bench, which sets the code per run, cannot see it.
      - low
      - One bench case changes the code in mid-stream, and the datasheet gives the settling time.
-     - Open: not built yet (step 11, with the codes bench and the datasheet). The flat-deck kick
-       study of the sized devices (``runs/2026-12-21-kick.md``) puts VBP's time constant at about
-       470 ns, not 260 ns, so by hand the step from code 16 to 64 moves VBP about 40 mV and needs
-       about 1.8 us to settle to 0.2 %.
+     - Measured once on the extracted test cell (``runs/2026-12-21-source.md``, stretch rows of
+       ``signoff/source.toml``): from code 16 to 64 VBP moves 51.1 mV and I_hi takes 2.0 us to
+       settle to 0.2 %, against the hand estimate of about 40 mV and 1.8 us from the flat-deck
+       study's 470 ns time constant. Open: the datasheet that prints it (step 11).
 
 The held node and C_c (DR4)
 ---------------------------
@@ -272,6 +280,10 @@ Sign-off cost so far (DR6)
        one ngspice start, and 2 mismatch runs of 15 sizes and 400 pairs with ``mc_source``
        looped inside
      - 48.7 s wall and 81 s user CPU, against 5 minutes
+   * - ``runs/2026-12-21-source.md``
+     - ``signoff run signoff/source.toml`` at 93a980e: 8 cells, 12 rows over 5 corners, 2 supplies
+       and 2 temperatures on the merged test cell, 20 mismatch samples, 2 planted faults
+     - 18.6 min CPU (3 min 30 s wall on 8 cores); one bench run 11.5 to 18.0 CPU-s
    * - ``runs/2026-12-21-cells.md``
      - ``make test`` at 6906c14: ``signoff/cells.toml`` (four gates over 5 corners, 2 supplies,
        2 temperatures and tt, four planted faults), with tda and delay open

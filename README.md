@@ -17,17 +17,20 @@ finding here.
 | `make` | the main job: sweeps the tables, sizes the code-16 core, netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
-Today `make` builds and signs off the thick-oxide gates only; `bin/lumtas opoint` reproduces the
+Today `make` builds and signs off the thick-oxide gates and the steered source with its bias,
+hold switch and node capacitor (`signoff/source.toml`); `bin/lumtas opoint` reproduces the
 published operating point; `make gmid` sweeps the gm/ID and mismatch tables; `make size` sizes the
 core's sources, bias and hold switch. Not built yet, and listed row by row in `signoff/pending`:
-the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the drawn sources
-and bias, the schematic and bench writer, the arrays and MiM capacitors, the gain prediction and
-the datasheet.
+the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the top cell's
+schematic and the bench writer, the arrays and MiM cross-quad, the gain prediction and the
+datasheet.
 
 Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make size`
 (designs/tda_g16/sizes.tcl), `make gmid-plots`,
-`make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into build/gds),
-`make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
+`make schematic` (the source cells' xschem schematics from the sizes, committed under
+designs/tda_g16), `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
+build/gds), `make merged` (the test cell's extraction with parallel fingers merged, which the
+source benches run on), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
 
 ## Reproduce the published operating point
@@ -74,7 +77,7 @@ tables, checks every rule at every corner and temperature, prints each size besi
 table point that set it with its predictions (sigma(G)/G, offset, supply per code, device
 capacitance on the node, area), and writes `designs/tda_g16/sizes.tcl`. A rule that cannot be
 met stops it with the rule and the amount it misses by. At code 16 it gives I_u = 5 uA, V_Href =
-0.2 VDD, C = 0.47 pF and a unit finger of W 2.17 um, L 4 um, with sigma(G)/G predicted at 1.15 %.
+0.2 VDD, C = 0.48 pF and a unit finger of W 1.97 um, L 4 um, with sigma(G)/G predicted at 1.14 %.
 Rules, sizes, predictions and their second simulations: `doc/sizing.md`.
 
 ## Tools it runs on
@@ -102,6 +105,7 @@ while `signoff/pending` holds a row.
 | config | cells | limits |
 |---|---|---|
 | `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
+| `signoff/source.toml` | lt_mbb, lt_bias, lt_src_1, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
 | `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
 | `signoff/tda.toml` | lt_tda, lt_encoder (not drawn yet) | the specification's, locked: `signoff/tda.limits.toml` |
 

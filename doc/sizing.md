@@ -8,25 +8,31 @@ corner (tt ss ff sf fs) and at each table temperature of the specification's ran
 point printed beside the figure. A rule that cannot be met stops the tool with the rule's name and
 the amount it misses by; it never sizes anyway.
 
-The figures below are from `tclsh bin/lumtas size specs/tda_g16.tcl` on the tables of this
-commit's `make gmid` (runs/2026-12-21-size.md).
+The figures below are from `tclsh bin/lumtas size specs/tda_g16.tcl` at 93a980e
+(runs/2026-12-21-source.md), after the source bench of step 4 set t_d, the hold's width and its
+dummy. The first sizing, with t_d at 2 ns and the hold at 10 % of t_off, is runs/2026-12-21-size.md;
+the second simulations quoted under Predictions are from that run, and tests/size.test repeats
+them on the present sizes at every test run.
 
 ## The rules, in the order they are applied
 
 | rule | what it sets | how | tda_g16 |
 |---|---|---|---|
 | supply | I_u | IBIAS over the smallest whole m for which 2 (code + 1) I_u, the bias cell (IBIAS + 2 I_u) and the other blocks' allowances stay within 80 % of the supply limit | m = 2, I_u = 5 uA, 300 uA against 400 uA |
-| window | V_Href C / I_u | range(code) >= the specified range and range(64) >= 0.2 ns with C -15 %, V_Href at VDD_min, t_off +25 % and the hold's R_on C; t_d + t_MSUS(code) + range + stage 1 within 90 % of the high half with C +15 %, V_Href at VDD_max and t_off -25 %; the middle of the band | 55.70 to 68.50 ns, 62.10 ns |
-| sigma_gain | unit L | the shortest table length at which sigma(G)/G at tt, 27 C is at most two thirds of the limit | L = 4 um: 1.15 % against 2.00 % |
-| headroom | unit W, switch width, VBPC stack | at every point, VSG(b1) - vdsat(source) >= 0.1 V and VDD_min - K - VSG(b1) - vdsat(cascode) >= 0.1 V, which together are the plan's VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V | W 2.17 um; margins 2 mV over their 0.1 V at fs 125 C and sf -40 C |
+| window | V_Href C / I_u | range(code) >= the specified range and range(64) >= 0.2 ns with C -15 %, V_Href at VDD_min, t_off +25 % and the hold's R_on C; t_d + t_MSUS(code) + range + stage 1 within 90 % of the high half with C +15 %, V_Href at VDD_max and t_off -25 %; the middle of the band | 58.60 to 67.31 ns, 62.95 ns |
+| sigma_gain | unit L | the shortest table length at which sigma(G)/G at tt, 27 C is at most two thirds of the limit | L = 4 um: 1.14 % against 2.00 % |
+| headroom | unit W, switch width, VBPC stack | at every point, VSG(b1) - vdsat(source) >= 0.1 V and VDD_min - K - VSG(b1) - vdsat(cascode) >= 0.1 V, which together are the plan's VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V | W 1.97 um; margins 3 mV over their 0.1 V at fs 125 C and sf -40 C |
 | reference | V_Href / VDD | V_Href at VDD_max stays under K - vdsat of the charge switch at its worst point, on a 0.005 ladder step | 0.200 VDD (0.660 V at 3.3 V), fs 125 C |
-| hold | hold switch | R_on C at most 10 % of t_off at the worst point, VGS = VDD_min | W 43.3 um, fs 125 C |
-| parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.6 % |
-| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 31,314 um2 against 40,000 |
+| hold | hold switch and its dummy | R_on C at most 20 % of t_off at the worst point, VGS = VDD_min; a dummy of 0.45 W on X, driven from HOLD by an inverter | W 21.97 um, dummy 9.92 um, fs 125 C |
+| parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.5 % |
+| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 30,809 um2 against 40,000 |
 
-t_off (0.35 ns) and t_d (2 ns) are targets rather than results: t_off is the window the delay
-element and the switch control must deliver (within 25 %), and t_d is the settling time that the
-source bench of step 4 will measure. The stage-1 reset (5 ns) and the blocks not sized yet
+t_off (0.35 ns) is a target: the window the delay element and the switch control must deliver
+(within 25 %). t_d (3.5 ns) is the measured settling of the steered source to 0.2 %, 2.88 ns at
+worst on the extracted test cell, with some margin. The hold's rule and its dummy ratio also come
+from that bench: a hold at 10 % of t_off was 43 um wide and left 64 fC on X at release, which
+would have added 13 ns to t_MSUS(16); at 20 % and with a dummy the charge stays within
+6.0 fC over the corner grid, and the range rules carry the longer R_on C. The stage-1 reset (5 ns) and the blocks not sized yet
 (comparators 40 uA, ladder 10 uA, delay lines 20 uA, logic 40 uA, and 16,000 um2 of area) are
 allowances from the plan's first numbers, replaced as each block is sized.
 
@@ -34,9 +40,8 @@ How the three widths are chosen: for each switch width a unit (0.42 um up in 0.0
 tool finds the narrowest unit finger that closes the headroom, with the VBPC stack placed so the
 source and cascode margins are equal. Wider switches lower K, which lets the unit finger shrink,
 but they add drain capacitance to X. Of the widths whose device share of C stays within 25 %, the
-one with the least area of arrays and steering wins. For tda_g16 that is 0.62 um a unit, against
-2.17 um of unit width; the narrowest switch (0.42 um) would need a 3.1 um unit and 3,100 um2 more
-of arrays.
+one with the least area of arrays and steering wins. For tda_g16 that is 0.72 um a unit, against
+1.97 um of unit width. The first sizing, with the wider hold on X, could afford only 0.62 um.
 
 ## The circuit it sizes
 
@@ -49,14 +54,14 @@ a source is steered.
 
 | device | size (tda_g16) |
 |---|---|
-| unit finger | pfet_g5v0d10v5 W 2.17 um, L 4 um |
+| unit finger | pfet_g5v0d10v5 W 1.97 um, L 4 um |
 | cascode unit | pfet_g5v0d10v5 W 2.57 um, L 0.5 um (gm/ID 10 /V at tt, 27 C) |
-| charge and dump switch | pfet_g5v0d10v5 W 0.62 um a unit (0.42 um least), L 0.5 um, N-well on K |
+| charge and dump switch | pfet_g5v0d10v5 W 0.72 um a unit (0.42 um least), L 0.5 um, N-well on K |
 | VBP diode | 2 unit fingers, carrying IBIAS (10 uA) from the pin |
-| VBPC stack | diode b1 (W 18.72 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD |
+| VBPC stack | diode b1 (W 12.12 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD, and 2 pF of PMOS (29 x W 5 um, L 5 um) from VBPC to VDD |
 | NMOS diode and sink | nfet_g5v0d10v5 W 3.72 um, L 2 um (gm/ID 8 /V), fed by one unit finger |
-| hold switch | nfet_g5v0d10v5 W 43.3 um, L 0.5 um |
-| node | C = 470.5 fF in all, of which 354.9 fF is MiM (four cap_mim_m3_1 units of 6.51 um) |
+| hold switch | nfet_g5v0d10v5 W 21.97 um, L 0.5 um, and a dummy of W 9.92 um with both ends on X, gated by HOLD inverted |
+| node | C = 476.9 fF in all, of which 360.0 fF is MiM (four cap_mim_m3_1 units of 6.56 um) |
 
 The steering pair of each source sits in an N-well of its own, tied to K. The tables are swept
 with bulk and source tied, and the flat-deck kick study (runs/2026-12-21-kick.md) found K 0.33 V
@@ -87,11 +92,11 @@ whether that trade is worth making.
 
 | prediction | tda_g16 | compared with |
 |---|---|---|
-| sigma(G)/G at code 16 | 1.15 % | 40-draw Monte Carlo of 16 sized fingers against one at tt_mm (tests/size.test `size-mc-ratio`): 1.22 % |
-| offset, 1 sigma, input-referred | 55.5 ps (I_B02 alone 55.4 ps) | the ideal core with I_B02 and C of one side off by 1 % (tests/size.test `size-offset-ideal`) |
+| sigma(G)/G at code 16 | 1.14 % | 40-draw Monte Carlo of 16 sized fingers against one at tt_mm (tests/size.test `size-mc-ratio`): 1.22 % |
+| offset, 1 sigma, input-referred | 56.3 ps (I_B02 alone 56.3 ps) | the ideal core with I_B02 and C of one side off by 1 % (tests/size.test `size-offset-ideal`) |
 | supply at code 16 | 300 uA; over 500 uA from code 37 | hand calculation (tests/size.test `size-supply-hand`, `size-g16-supply`) |
-| device capacitance on X | 115.5 fF (24.6 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 119.1 fF |
-| area | 31,314 um2: arrays 11,691, steering 2,537, MiM 1,086, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
+| device capacitance on X | 117.0 fF (24.5 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 119.1 fF |
+| area | 30,809 um2: arrays 11,040, steering 2,670, MiM 1,099, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
 
 sigma(G)/G adds the threshold and beta terms in phase, as the mismatch fits found (rho = -1 at
 tt_mm), and uses the fit over all lengths. The 40-draw estimate scatters by about 11 % a sigma.
@@ -113,20 +118,15 @@ The comparator's input and the wiring are not counted yet.
 
 The areas are estimates until the arrays are drawn: a unit cell of L + 0.8 um by W + 1.2 um, a
 ring of dummies, a 2 um guard ring, and MiM units 2 um apart in a cross-quad with half-width dummy
-units. The arrays come out 17 % over the plan's 10,000 um2 budget.
+units. The arrays come out 10 % over the plan's 10,000 um2 budget.
 
 ## What is not modelled
 
-- The hold switch's charge at release. The rule holds its R_on C to 10 % of t_off, which makes it
-  wide (43 um); the charge its overlap moves onto X when it opens is common to both nodes but
-  lengthens t_MSUS. The settling bench of step 4 measures the charge beyond I t after release.
-- The kick of a code change on VBP (DR19), the settling of a newly steered source, and K's peak at
-  a steering edge with real drivers (DR17): step 4 measures them on the extracted cells. The
-  flat-deck study of the sized devices (runs/2026-12-21-kick.md, tt only, ideal gate drive) shows
-  what to expect. Steered sources move VBP by under 0.04 mV at code 64, while series switches
-  would move it 53 mV and leave I_hi 12.8 % high. VBP recovers with a time constant of about
-  470 ns (the 10 uA diode's 22.75 uS on 10.6 pF), not the 260 ns of the review, so a code change
-  from 16 to 64 should take nearer 1.8 us than 1 us to settle to 0.2 %.
-- Narrow-width effects: the tables are swept at W = 10 um, while the unit finger is 2.17 um and
+- The hold's charge at release, the kick of a code change on VBP (DR19), the settling of a newly
+  steered source and K's peak at a steering edge with real drivers (DR17) are not in the rules.
+  The source's sign-off measures them on the extracted test cell (doc/source.md,
+  runs/2026-12-21-source.md), and the tool takes t_d and the hold's dummy ratio from it. A code
+  change from 16 to 64 moves VBP 51 mV and takes 2.0 us to settle to 0.2 %.
+- Narrow-width effects: the tables are swept at W = 10 um, while the unit finger is 1.97 um and
   the switches down to 0.42 um. The Monte Carlo of the sized fingers and the ratio bench of step 4
   run the real sizes.

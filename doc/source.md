@@ -66,3 +66,70 @@ VBP load:
 X (the switch drains and the hold) and XC (the capacitor) are separate ports so that a bench can
 read the node's current through a 0 V source between them; in the block they are one net. The
 other side's node X2 has neither hold nor capacitor, and the benches hold it at a fixed voltage.
+The benches drive X2 themselves, so lt_side carries no second hold or capacitor.
+
+## Floor plan
+
+Every cell puts its ports on its left edge, and lt_side stacks its parts in one column with a
+met3 line a net to their left. In a steered source the driver sits at the origin with the
+steering pair beside it, in its own N-well on K, so the switch gates never cross the fingers. The
+unit rows and the cascode row lie above them, in the VDD well. Each PMOS row has an N-well tap
+under its gate bar, to keep every diffusion within 15 um of a tap (LU.3). A pair longer than
+14 um is tapped at both ends. The node leaves the pair on met3 over the driver's well and runs
+out to the left on met2. VDD reaches the driver's rail on met3 at x = 1.8 um.
+
+## What the benches changed
+
+The first drawing did not meet its rows. Each change below was made in the generators or in the
+tool's rules and is in the committed sizes; the figures of each attempt are in
+runs/2026-12-21-source.md.
+
+| change | why |
+|---|---|
+| steering pair beside its driver | the switch gates crossed the unit rows on met3 and kicked VBP through 0.8 fF each, half of the 0.69 mV read at tt |
+| lt_mbb's shorter loop | less time with both switches fully on, so K sags for less time and settles 0.2 ns sooner |
+| t_d = 3.5 ns | the source settles to 0.2 % 2.9 ns after PH at worst (ss, 3.0 V, 125 C); the plan's 2 ns was a first value, and the tool now takes the measured one |
+| hold at R_on C = 20 % of t_off, with a dummy | the 43 um hold left about 64 fC on X at release, which would add 13 ns to t_MSUS(16); half the width and a dummy of 0.45 W on HOLDB bring it within 6.4 fC |
+| 2 pF on VBPC | K's sag at each steering edge reaches VBPC through the cascodes' gate-drain capacitance and VBP through the fingers; the decap takes VBP's move at ff, -40 C, 3.6 V from 0.51 mV to 0.36 mV |
+| taps at both ends of a long pair | the wider switches of the new sizes made the 64-unit pair 16 um long |
+
+The hold's dummy ratio is empirical. It was set on the extracted test cell so that the charge left
+on X spans zero over the corner grid, and the tool carries it as the rule `hold_dummy`.
+
+## Limits
+
+The rows of signoff/source.limits.toml come from the specification's budgets as follows. The
+gain error of 6 % is shared out as 2 % for the ratio of the sources, 1 % for C_c, 0.5 % for the
+kick, 1.5 % for the comparators and the bent transfer curve, and 1 % for timing.
+
+| row | limit | derivation |
+|---|---|---|
+| ratio_16, ratio_64 | 2 % | the source ratio's share of the gain error, at every node voltage the ramp passes |
+| kick_current | 0.5 % | the kick's share of the gain error, read where the gain is read, in [t_d, t_d + 1 ns] |
+| kick_vbp | 0.5 mV | at the unit finger's gm/ID of 2.3 /V this moves I_hi by 0.12 %, a quarter of kick_current; VBP takes 470 ns to recover, far longer than the window that kick_current reads |
+| settling | t_d, 3.5 ns | by definition: the source must be settled to 0.2 % when the hold lets go (DR1) |
+| k_headroom | 0.130 V | vdsat of the cascode unit at 5 uA, ss, -40 C, from the gm/ID tables: below it the cascode leaves saturation |
+| release_lag | 136 ps | the window puts V_Href C / I_u at 62.95 ns, 4.35 ns inside each end of the band; half of that, 2.18 ns at I_u, is 10.9 fC, which is 136 ps at I_16 = 80 uA |
+| supply | 105 uA within 5 % | one side at code 16 is 17 I_u (85 uA), and the bias cell draws IBIAS + 2 I_u (20 uA) |
+| sigma_ratio_16 | 0.69 % to 1.73 % | the tool's 1.15 % within -40 % and +50 %: a 20-sample estimate of sigma scatters by 16 % a sigma, so the band is about 2.5 sigma of the estimate either way |
+| series_kick_vbp, series_kick_current | 18 to 72 mV, 7 to 28 % | DR11's 36 mV and +14 % within a factor of 2 either way: the check that the kick bench reads a known kick |
+| code_change_vbp, code_change_settling | 50 mV, 5 us (stretch) | datasheet figures (DR19); the specification sets no limit |
+
+## How the benches read the figures
+
+The benches are in benches/source/ and signoff runs them on the merged extraction
+(`make merged`). All of them drive lt_side from ideal sources, with IBIAS an ideal 10 uA sink out
+of VBP.
+
+- **kick**: code 64 on both sides, X and X2 held at 0 V by sources whose currents are I_hi. PH1
+  and PH2 rise at 5 ns and fall at 12 ns. The settled current comes from an operating point with
+  every source at its final level. settle_ns runs from the start of the PH edge, so it includes
+  lt_mbb's delay.
+- **settle**: code 16, HOLD falls 3.5 ns after PH. The same edge is then run again with the hold
+  off and an ideal switch holding X until the hold's midpoint. lag_ps is the difference of the
+  two crossings of V_Href, so the node's own C(V) cancels and only the charge the hold leaves
+  counts.
+- **ratio**: dc sweeps of X from 0 V to 0.2 VDD with one source steered to X at a time.
+- **series**: kick with the 64-unit sources off (D9 low) until the edge, which is what a series
+  switch does.
+- **change**: D6 falls and D9 rises at once with both nodes charging, and the run lasts 6 us.
