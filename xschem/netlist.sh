@@ -1,26 +1,5 @@
 #!/usr/bin/env bash
-# netlist.sh: netlist LUMTAS cells with xschem in batch, one SPICE subcircuit a cell.
-#
-# Usage (from any folder; paths below are relative to the repo root):
-#   xschem/netlist.sh [--lvs] OUTDIR CELL...
-#
-# For each CELL, the schematic xschem/*/CELL.sch (or xschem/CELL.sch), or designs/*/CELL.sch
-# (written by `lumtas schematic`), is netlisted
-# to OUTDIR/CELL.spice as
-#   .subckt CELL <ports> ... .ends
-# The port order is the pin order of the cell's symbol CELL.sym beside the schematic:
-# with top_is_subckt (or lvs_netlist) set, xschem 3.4 writes the top level as a
-# .subckt and takes its pins from the symbol of the same name.
-#
-#   default  top_is_subckt=1: device lines in the kit symbol's format
-#            (L W nf ad as pd ps nrd nrs sa sb sd mult m), for simulation.
-#   --lvs    lvs_netlist=1: device lines in the kit symbol's lvs_format
-#            (L W nf m), for LVS.
-#
-# Needs PDK_ROOT (the folder that holds sky130A) and xschem 3.4 on PATH.
-# Exits non-zero, naming the cell, if xschem fails (a symbol whose pins differ
-# from the schematic's makes it exit non-zero), if the netlist has no
-# ".subckt CELL" or ".ends" line, or if it names a missing symbol.
+# Netlist LUMTAS cells with xschem in batch, one SPICE subcircuit a cell (doc/tool.md).
 
 set -u
 

@@ -1,5 +1,4 @@
-# lumtas::schematic: xschem schematics and symbols of the steered-source cells (doc/source.md)
-# from a sizes file
+# lumtas::schematic: xschem schematics and symbols of the steered-source cells from the sizes
 
 package require Tcl 8.6
 package require lumtas::files

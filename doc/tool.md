@@ -274,3 +274,16 @@ Both scripts read their measures through `lumtas::meas::value`. ngspice 45 print
 `NAME = 1.23e-10 ...` and reports a failed one as `Error: measure NAME ...` or
 `.meas tran NAME ... failed!` without a value line. The reader also takes `NAME = failed` as
 failed, and refuses a measure that is missing, printed twice or not a finite number.
+
+## Netlisting the cells
+
+`xschem/netlist.sh [--lvs] OUTDIR CELL...` netlists each cell with xschem in batch, from any
+folder. It finds the schematic at xschem/*/CELL.sch, xschem/CELL.sch or designs/*/CELL.sch (the
+last written by `lumtas schematic`) and writes OUTDIR/CELL.spice as one `.subckt CELL` with the
+pin order of the symbol CELL.sym beside the schematic: with `top_is_subckt` (or `lvs_netlist`)
+set, xschem 3.4 writes the top level as a subcircuit and takes its pins from the symbol of the same
+name. By default the device lines follow the kit symbols' format for simulation (L W nf ad as pd ps
+nrd nrs sa sb sd mult m); `--lvs` takes their `lvs_format` (L W nf m). It needs PDK_ROOT and xschem
+3.4 on PATH, and exits non-zero, naming the cell, when xschem fails (a symbol whose pins differ
+from the schematic's makes it fail), when the netlist has no `.subckt CELL` or `.ends` line, or
+when it names a missing symbol.
