@@ -40,7 +40,7 @@ dict set sizes decap_units 29
 # hold switch and dump node
 dict set sizes hold_W 2.197e-05
 dict set sizes hold_L 5e-07
-dict set sizes hold_dummy_W 9.92e-06
+dict set sizes hold_dummy_W 8.02e-06
 dict set sizes dump VSS
 
 # units of each source of a side, and its switch width

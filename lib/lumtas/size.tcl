@@ -28,7 +28,7 @@ namespace eval lumtas::size {
         top_code        64
         top_range       0.2e-9
         hold_share      0.2
-        hold_dummy      0.45
+        hold_dummy      0.365
         vbpc_decap      2e-12
         decap_side      5e-6
         decap_cox       2.84e-3

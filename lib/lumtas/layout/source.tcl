@@ -819,7 +819,9 @@ proc lumtas::layout::lt_side {} {
         xbias lt_bias   {VBP VBP VBPC VBPC VDD VDD VSS VSS}
         xload lt_load   {VBP VBP VBPC VBPC VDD VDD}
     }
-    set order {VSS VDD VBP VBPC X XC X2 HOLD PH1 PH2 PB D0 D6 D9}
+    # The node's lines sit between VSS and VDD, away from the bias lines; a spare track keeps
+    # VBPC clear of the other side's node.
+    set order {VSS X XC VDD VBP VBPC - X2 HOLD PH1 PH2 PB D0 D6 D9}
     set top_order {X XC X2 HOLD PH1 PH2 PB D0 D6 D9 VBP VBPC VDD VSS}
     set boxes [dict create]
     foreach {inst cell map} $parts {
