@@ -31,8 +31,8 @@ low where it concerns only records or internal budgets).
        measured settling to 0.2 %.
      - Closed for the source (``runs/2026-12-21-source.md``): ``signoff/source.toml`` rows
        ``settling`` (2.88 ns at worst against t_d = 3.5 ns, which the tool now takes from this
-       measurement) and ``release_lag`` (the hold leaves -2.9 to +6.0 fC, 75.5 ps at worst
-       against 136 ps, with the hold's dummy of 0.45 W). The planted fault
+       measurement) and ``release_lag`` (the hold leaves -2.5 to +4.2 fC, 52.7 ps at worst
+       against 136 ps, with the hold's dummy of 0.365 W). The planted fault
        ``hold_dummy_in_phase`` fails ``release_lag``. The ideal core and the model show that a
        common t_d leaves G alone and adds to t_MSUS (``tests/equations.test``:
        ``opoint-sim-td-gain``, ``opoint-sim-td-tmsus``, ``model-tmsus-td``).
@@ -161,7 +161,7 @@ low where it concerns only records or internal budgets).
        ``kick_vbp`` (0.362 mV at worst against 0.5 mV) and ``kick_current`` (0.020 % against
        0.5 %), both sides steering their code-64 sources on the real bias, the full VBP load and
        the real drivers, extracted. The same bench with the sources starting from off
-       (``series_kick_*``) reads 51.5 mV and +12.1 %, within a factor of 2 of the review's 36 mV
+       (``series_kick_*``) reads 51.5 mV and +12.05 %, within a factor of 2 of the review's 36 mV
        and +14 %. The planted fault ``dump_switch_open`` fails ``kick_vbp``. The flat-deck study
        (``runs/2026-12-21-kick.md``) came first.
    * - DR12 Gain and range rows pass a bent transfer curve
@@ -281,9 +281,9 @@ Sign-off cost so far (DR6)
        looped inside
      - 48.7 s wall and 81 s user CPU, against 5 minutes
    * - ``runs/2026-12-21-source.md``
-     - ``signoff run signoff/source.toml`` at 93a980e: 8 cells, 12 rows over 5 corners, 2 supplies
+     - ``signoff run signoff/source.toml`` at 189905d: 8 cells, 12 rows over 5 corners, 2 supplies
        and 2 temperatures on the merged test cell, 20 mismatch samples, 2 planted faults
-     - 18.6 min CPU (3 min 30 s wall on 8 cores); one bench run 11.5 to 18.0 CPU-s
+     - 19.1 min CPU (3 min 30 s wall on 8 cores when alone); one bench run 11.5 to 18.0 CPU-s
    * - ``runs/2026-12-21-cells.md``
      - ``make test`` at 6906c14: ``signoff/cells.toml`` (four gates over 5 corners, 2 supplies,
        2 temperatures and tt, four planted faults), with tda and delay open

@@ -8,7 +8,7 @@ corner (tt ss ff sf fs) and at each table temperature of the specification's ran
 point printed beside the figure. A rule that cannot be met stops the tool with the rule's name and
 the amount it misses by; it never sizes anyway.
 
-The figures below are from `tclsh bin/lumtas size specs/tda_g16.tcl` at 93a980e
+The figures below are from `tclsh bin/lumtas size specs/tda_g16.tcl` at 189905d
 (runs/2026-12-21-source.md), after the source bench of step 4 set t_d, the hold's width and its
 dummy. The first sizing, with t_d at 2 ns and the hold at 10 % of t_off, is runs/2026-12-21-size.md;
 the second simulations quoted under Predictions are from that run, and tests/size.test repeats
@@ -23,7 +23,7 @@ them on the present sizes at every test run.
 | sigma_gain | unit L | the shortest table length at which sigma(G)/G at tt, 27 C is at most two thirds of the limit | L = 4 um: 1.14 % against 2.00 % |
 | headroom | unit W, switch width, VBPC stack | at every point, VSG(b1) - vdsat(source) >= 0.1 V and VDD_min - K - VSG(b1) - vdsat(cascode) >= 0.1 V, which together are the plan's VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V | W 1.97 um; margins 3 mV over their 0.1 V at fs 125 C and sf -40 C |
 | reference | V_Href / VDD | V_Href at VDD_max stays under K - vdsat of the charge switch at its worst point, on a 0.005 ladder step | 0.200 VDD (0.660 V at 3.3 V), fs 125 C |
-| hold | hold switch and its dummy | R_on C at most 20 % of t_off at the worst point, VGS = VDD_min; a dummy of 0.45 W on X, driven from HOLD by an inverter | W 21.97 um, dummy 9.92 um, fs 125 C |
+| hold | hold switch and its dummy | R_on C at most 20 % of t_off at the worst point, VGS = VDD_min; a dummy of 0.365 W on X, driven from HOLD by an inverter | W 21.97 um, dummy 8.02 um, fs 125 C |
 | parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.5 % |
 | area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 30,809 um2 against 40,000 |
 
@@ -32,7 +32,7 @@ t_off (0.35 ns) is a target: the window the delay element and the switch control
 worst on the extracted test cell, with some margin. The hold's rule and its dummy ratio also come
 from that bench: a hold at 10 % of t_off was 43 um wide and left 64 fC on X at release, which
 would have added 13 ns to t_MSUS(16); at 20 % and with a dummy the charge stays within
-6.0 fC over the corner grid, and the range rules carry the longer R_on C. The stage-1 reset (5 ns) and the blocks not sized yet
+4.2 fC over the corner grid, and the range rules carry the longer R_on C. The stage-1 reset (5 ns) and the blocks not sized yet
 (comparators 40 uA, ladder 10 uA, delay lines 20 uA, logic 40 uA, and 16,000 um2 of area) are
 allowances from the plan's first numbers, replaced as each block is sized.
 
@@ -60,7 +60,7 @@ a source is steered.
 | VBP diode | 2 unit fingers, carrying IBIAS (10 uA) from the pin |
 | VBPC stack | diode b1 (W 12.12 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD, and 2 pF of PMOS (29 x W 5 um, L 5 um) from VBPC to VDD |
 | NMOS diode and sink | nfet_g5v0d10v5 W 3.72 um, L 2 um (gm/ID 8 /V), fed by one unit finger |
-| hold switch | nfet_g5v0d10v5 W 21.97 um, L 0.5 um, and a dummy of W 9.92 um with both ends on X, gated by HOLD inverted |
+| hold switch | nfet_g5v0d10v5 W 21.97 um, L 0.5 um, and a dummy of W 8.02 um with both ends on X, gated by HOLD inverted |
 | node | C = 476.9 fF in all, of which 360.0 fF is MiM (four cap_mim_m3_1 units of 6.56 um) |
 
 The steering pair of each source sits in an N-well of its own, tied to K. The tables are swept

@@ -71,7 +71,8 @@ The benches drive X2 themselves, so lt_side carries no second hold or capacitor.
 ## Floor plan
 
 Every cell puts its ports on its left edge, and lt_side stacks its parts in one column with a
-met3 line a net to their left. In a steered source the driver sits at the origin with the
+met3 line a net to their left. The node's lines (X, XC) run between VSS and VDD, and a spare
+track separates VBPC from the other side's node. In a steered source the driver sits at the origin with the
 steering pair beside it, in its own N-well on K, so the switch gates never cross the fingers. The
 unit rows and the cascode row lie above them, in the VDD well. Each PMOS row has an N-well tap
 under its gate bar, to keep every diffusion within 15 um of a tap (LU.3). A pair longer than
@@ -89,9 +90,10 @@ runs/2026-12-21-source.md.
 | steering pair beside its driver | the switch gates crossed the unit rows on met3 and kicked VBP through 0.8 fF each, half of the 0.69 mV read at tt |
 | lt_mbb's shorter loop | less time with both switches fully on, so K sags for less time and settles 0.2 ns sooner |
 | t_d = 3.5 ns | the source settles to 0.2 % 2.9 ns after PH at worst (ss, 3.0 V, 125 C); the plan's 2 ns was a first value, and the tool now takes the measured one |
-| hold at R_on C = 20 % of t_off, with a dummy | the 43 um hold left about 64 fC on X at release, which would add 13 ns to t_MSUS(16); half the width and a dummy of 0.45 W on HOLDB bring it within 6.4 fC |
+| hold at R_on C = 20 % of t_off, with a dummy | the 43 um hold left about 64 fC on X at release, which would add 13 ns to t_MSUS(16); half the width and a dummy of 0.365 W on HOLDB bring it within 4.2 fC |
 | 2 pF on VBPC | K's sag at each steering edge reaches VBPC through the cascodes' gate-drain capacitance and VBP through the fingers; the decap takes VBP's move at ff, -40 C, 3.6 V from 0.51 mV to 0.36 mV |
 | taps at both ends of a long pair | the wider switches of the new sizes made the 64-unit pair 16 um long |
+| the node's column lines between VSS and VDD | next to VBPC, X coupled 15.6 fF to it, and HOLD reached X through the column, which the dummy had been tuned against |
 
 The hold's dummy ratio is empirical. It was set on the extracted test cell so that the charge left
 on X spans zero over the corner grid, and the tool carries it as the rule `hold_dummy`.

@@ -1,18 +1,19 @@
 # Steered source and bias through sign-off, 2026-12-21
 
-- Commit: 93a980e. Sizes from `tclsh bin/lumtas size specs/tda_g16.tcl` (t_d 3.5 ns, hold
-  W 21.97 um with a 9.92 um dummy, VBPC decap 29 x 5 x 5 um), schematics from
+- Commit: 189905d. Sizes from `tclsh bin/lumtas size specs/tda_g16.tcl` (t_d 3.5 ns, hold
+  W 21.97 um with an 8.02 um dummy, VBPC decap 29 x 5 x 5 um), schematics from
   `lumtas schematic`, then `make cells layout merged`.
 - Command: `signoff run signoff/source.toml`, which ended `SIGNOFF PASS source: 6 passed`
-  (lock, drc, lvs, pex, spec, faults). Under `/usr/bin/time` it took 1,088 s user and 27 s
-  system CPU, 3 min 30 s wall on 8 cores. spec took 93 s wall and faults 115 s.
+  (lock, drc, lvs, pex, spec, faults). Under `/usr/bin/time` it took 1,120 s user and 27 s
+  system CPU. It ran beside a CI run on the same 8 cores and took 4 min 57 s wall; alone, the run
+  before it took 3 min 30 s. spec took 133 s wall and faults 163 s.
 - The benches ran on the project's merged extraction (`build/merged/lt_side.spice`, see Cost).
   signoff accepts it as an extraction of lt_side: it matches the schematic and holds all of
   Magic's capacitance.
 
 ## Sizes
 
-`tclsh bin/lumtas size specs/tda_g16.tcl` at 93a980e, 7.9 s user CPU. Every rule holds:
+`tclsh bin/lumtas size specs/tda_g16.tcl` at 189905d, 7.9 s user CPU. Every rule holds:
 
 | quantity | value |
 |---|---|
@@ -20,7 +21,7 @@
 | C | 476.9 fF, of which MiM 360.0 fF (4 units of 6.56 um) |
 | unit finger, switch | W 1.97 um L 4 um; 0.72 um a unit, L 0.5 um |
 | VBPC stack and decap | b1 W 12.12 um L 1 um; 29 PMOS of W 5 um L 5 um (2 pF) |
-| hold | W 21.97 um, R_on C 70 ps at fs 125 C; dummy W 9.92 um |
+| hold | W 21.97 um, R_on C 70 ps at fs 125 C; dummy W 8.02 um |
 | t_d | 3.5 ns |
 | predictions | sigma(G)/G 1.14 %, offset 56.3 ps, 300 uA at code 16, device share of C 24.5 %, area 30,809 um2 |
 
@@ -32,20 +33,20 @@ otherwise (signoff's spec table).
 | row | worst | where | limit |
 |---|---|---|---|
 | kick_vbp: VBP's move, both sides steering code 64 | 0.362 mV | ff, -40 C, 3.6 V | 0.5 mV |
-| kick_current: I_hi in [t_d, t_d + 1 ns] against settled | 0.020 % | ff, -40 C, 3.6 V | 0.5 % |
+| kick_current: I_hi in [t_d, t_d + 1 ns] against settled | 0.019 % | ff, -40 C, 3.6 V | 0.5 % |
 | settling: PH edge to I_hi within 0.2 % | 2.876 ns | ss, 125 C, 3.0 V | 3.5 ns (t_d) |
 | k_headroom: least V(S) - V(K) | 0.169 V (K peaks at 1.639 V) | ss, -40 C, 3.0 V | 0.130 V |
-| release_lag: crossing of V_Href against an ideal release | 75.5 ps (6.0 fC) | sf, -40 C, 3.6 V | 136 ps |
+| release_lag: crossing of V_Href against an ideal release | 52.7 ps (4.2 fC) | sf, -40 C, 3.6 V | 136 ps |
 | supply: one side at code 16 with the bias cell | 102.87 to 104.67 uA | | 99.75 to 110.25 uA |
 | ratio_16 over 0 V to V_Href | 0.684 % | fs, 125 C, 3.6 V | 2 % |
 | ratio_64 over 0 V to V_Href | 0.697 % | fs, 125 C, 3.6 V | 2 % |
-| sigma_ratio_16, 20 samples at tt | 0.99 % | tt | 0.69 to 1.73 % (tool: 1.14 %) |
+| sigma_ratio_16, 20 samples at tt | 1.01 % | tt | 0.69 to 1.73 % (tool: 1.14 %) |
 | series_kick_vbp (second simulation) | 51.5 mV | tt | 18 to 72 mV (DR11: 36 mV) |
-| series_kick_current (second simulation) | +12.1 % | tt | 7 to 28 % (DR11: +14 %) |
+| series_kick_current (second simulation) | +12.05 % | tt | 7 to 28 % (DR11: +14 %) |
 | code_change_vbp (stretch) | 51.1 mV | tt | 50 mV, missed |
-| code_change_settling (stretch) | 1.997 us | tt | 5 us |
+| code_change_settling (stretch) | 1.998 us | tt | 5 us |
 
-The charge the hold leaves on X spans -2.9 to +6.0 fC over the grid. The code change's VBP step is
+The charge the hold leaves on X spans -2.5 to +4.2 fC over the grid. The code change's VBP step is
 the one figure outside its bar, a stretch row. It is DR19's kick from the sources that enter the
 code, and the 2 pF on VBPC does not help it. The hand estimate said about 40 mV and 1.8 us.
 
@@ -73,7 +74,8 @@ figure below is from the extracted test cell.
 | 3 | t_d 3.5 ns, hold dummy 0.30 W | every row but release_lag met; its lag read 16 to 326 ps on the first bench definition, which mixed the node's C(V) into it. The first merged netlist also wrote m without the kit's own mult, so the mismatch of a 16-finger source was that of one finger and sigma_ratio_16 read 1.74 %; `lumtas merge` now writes both |
 | 4 | hold at R_on C 20 % of t_off (21.97 um), dummy 0.36 W, lag against an ideal release | release_lag met (69 to 180 ps); the new sizes' wider switches put VBP at 0.508 mV at ff, -40 C, 3.6 V and the 64-unit pair past LU.3 |
 | 5 | 2 pF decap on VBPC, taps at both ends of the pair | every row met; VBP 0.362 mV |
-| 6 | dummy 0.45 W to centre the hold's charge | release_lag 75.5 ps at worst |
+| 6 | dummy 0.45 W to centre the hold's charge | release_lag 75.5 ps at worst (-2.9 to +6.0 fC) |
+| 7 | lt_side's column lines reordered: the node's lines between VSS and VDD, away from VBPC (15.6 fF to X before, 0.26 fF after) and HOLD | the hold's charge moved to +7.8 to +15.7 fC (lag up to 196 ps), because HOLD had been reaching X through the column; the dummy went back to 0.365 W, and release_lag reads 52.7 ps at worst |
 
 Tried by hand on the schematic and dropped: an lt_inv_1 in place of lt_inv_4 as the switches'
 last stage. It slowed the rising edges as intended but left both switches off for a moment, and
@@ -81,7 +83,7 @@ K rose to 1.77 to 1.86 V.
 
 ## Cost
 
-One run of each bench at tt, 27 C, 3.3 V, one ngspice thread (`set num_threads=1`), under
+One run of each bench at tt, 27 C, 3.3 V, one ngspice thread (`set num_threads=1`), on the layout of 93a980e, under
 `/usr/bin/time`, on the two netlists of the same layout:
 
 | bench | what it simulates | merged, 163 MOS + 4 MiM, 650 C | Magic's, 1,316 MOS + 4 MiM |
@@ -126,6 +128,6 @@ Together the first two bring one run to about 20 to 40 CPU-s. That is near the 2
 but does not close it with the 20 % margin section 8 asks for. The first whole-block run
 (step 10) decides.
 
-The source configuration itself took 18.6 CPU-minutes (3 min 30 s on 8 cores), of which the two
-faults took 115 s of wall time. It is not in section 8's table, which has 12 CPU-minutes for all cells and
+The source configuration itself took 19.1 CPU-minutes (3 min 30 s on 8 cores when alone), of
+which the two faults took about 40 % of the wall time. It is not in section 8's table, which has 12 CPU-minutes for all cells and
 delay sign-off, so it takes most of the 25 CPU-minutes of margin the budget keeps.
