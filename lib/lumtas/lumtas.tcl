@@ -6,6 +6,7 @@ package require lumtas::mismatch
 package require lumtas::size
 package require lumtas::schematic
 package require lumtas::merge
+package require lumtas::centroid
 package provide lumtas 0.1
 
 namespace eval lumtas {
@@ -23,6 +24,8 @@ namespace eval lumtas {
                   "write the xschem .sch and .sym of the steered-source cells beside SIZES"}
         merge    {"IN OUT"
                   "merge the parallel MOS fingers of the flat extracted netlist IN into OUT (m=N)"}
+        centroid {SIZES
+                  "place one side's source array in common centroid; write placement.tcl beside SIZES"}
         help     {"" "list the subcommands"}
     }
 }
@@ -64,6 +67,9 @@ proc lumtas::main {argv} {
             }
             merge {
                 set status [lumtas::merge::main $args]
+            }
+            centroid {
+                set status [lumtas::centroid::main $args]
             }
             help - -h - --help {
                 puts [help]
