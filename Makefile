@@ -8,7 +8,7 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells schematic layout merged gmid gmid-plots size signoff test test-opoint unit pending clean
+.PHONY: all cells schematic layout merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean
 
 all: gmid size cells layout merged
 	@bash tests/run.sh --no-unit $(CONFIGS)
@@ -24,6 +24,11 @@ gmid:
 # holds it equal to a fresh run).
 size: gmid
 	tclsh bin/lumtas size specs/tda_g16.tcl
+
+# Common-centroid placement of both sides' source arrays: designs/tda_g16/placement.tcl (committed;
+# tests/centroid.test holds it equal to a fresh run).
+centroid:
+	tclsh bin/lumtas centroid designs/tda_g16/sizes.tcl
 
 # The plots of doc/gmid.md, from the tables: doc/gmid_nfet.png and doc/gmid_pfet.png.
 gmid-plots: gmid

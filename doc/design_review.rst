@@ -83,8 +83,12 @@ low where it concerns only records or internal budgets).
      - medium
      - D6. The half-pitch rule applies to sources of 4 units or more. The four one-unit sources
        fill the central 2 x 2, I_B02 nearest the centre, mirrored between the sides.
-     - Centroid tests of that placement and a bound on the gradient error it leaves on G. Open:
-       not built yet (step 5), held by ``lumtas:layout``.
+     - Centroid tests of that placement and a bound on the gradient error it leaves on G. The
+       placement and its checks are built (``lumtas centroid``, ``doc/centroid.md``,
+       ``tests/centroid.test``): quads put every source of 4 units or more exactly at the
+       centre, and at 1 %/100 um the gain moves at most 394 ppm over all codes (158.5 ppm at
+       code 16 along x, which an ngspice run of the sized fingers reads as 147.4 ppm). Open: the
+       arrays drawn from it (step 5), held by ``lumtas:layout``.
    * - DR6 Sign-off CPU time
      - 512 cascoded units with per-unit switches are 1,536 PMOS (measured: 55 s of parsing before
        the first time point, 27 to 30 ms a time point). The locked tables fix about 140 runs, 400

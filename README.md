@@ -27,7 +27,7 @@ datasheet.
 
 Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make size`
 (designs/tda_g16/sizes.tcl), `make gmid-plots`,
-`make schematic` (the source cells' xschem schematics from the sizes, committed under
+`make centroid` (the arrays' common-centroid placement, designs/tda_g16/placement.tcl), `make schematic` (the source cells' xschem schematics from the sizes, committed under
 designs/tda_g16), `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
 build/gds), `make merged` (the test cell's extraction with parallel fingers merged, which the
 source benches run on), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
