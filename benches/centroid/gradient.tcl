@@ -4,22 +4,11 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require lumtas::files
 package require lumtas::runner
 package require lumtas::centroid
+source [file join [file dirname [file dirname [file normalize [info script]]]] size checks.tcl]
 
 namespace eval lumtas::centroid::bench {
     variable here [file dirname [file normalize [info script]]]
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
-
-proc lumtas::centroid::bench::models {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    return $path
 }
 
 # The deck: the diode finger at nominal W fed IBIAS sets VBP, and each finger of B02 and D6 on
@@ -41,7 +30,7 @@ proc lumtas::centroid::bench::deck {placement W L gx vdd vd ibias} {
                 [expr {$um_W * (1.0 + $gx * $x * $pitch_x)}]]
         }
     }
-    set map [list @MODELS@ [models] @VDD@ $vdd @VD@ $vd @IBIAS@ $ibias @L@ [format %.6g [expr {$L * 1e6}]] \
+    set map [list @MODELS@ [lumtas::sizecheck::models] @VDD@ $vdd @VD@ $vd @IBIAS@ $ibias @L@ [format %.6g [expr {$L * 1e6}]] \
         @W@ [format %.6g $um_W] @FINGERS@ [join $lines \n]]
     set text [string map $map [lumtas::files::read [file join $here gradient.sp]]]
     if {[regexp {@[A-Z_]+@} $text token]} {

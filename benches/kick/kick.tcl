@@ -19,16 +19,6 @@ namespace eval lumtas::kick {
     variable side_units 256
 }
 
-proc lumtas::kick::sizes {path} {
-    set reader [interp create]
-    try {
-        $reader eval [list source $path]
-        return [$reader eval {set sizes}]
-    } finally {
-        interp delete $reader
-    }
-}
-
 proc lumtas::kick::Ns {value} {
     format %.6gn [expr {$value * 1e9}]
 }
@@ -216,7 +206,7 @@ proc lumtas::kick::main {argv} {
         dict set options $key $value
     }
     dict with options {}
-    set sizes [sizes ${-sizes}]
+    set sizes [lumtas::files::read_dict ${-sizes} sizes "sizes file"]
 
     set runs {}
     set counts {}

@@ -39,24 +39,13 @@ proc lumtas::centroid::Rule {rule text} {
 
 # Inputs
 
-# The dict that a file of Tcl `dict set` lines builds in NAME, read in a safe interpreter.
+# The dict a file builds in NAME; a file that builds none fails as this module's FILE.
 proc lumtas::centroid::Load {path name what} {
-    set text [lumtas::files::read $path $what]
-    set reader [interp create -safe]
     try {
-        if {[catch {$reader eval $text} message]} {
-            Fail FILE "$path: $message"
-        }
-        if {[catch {$reader eval [list set $name]} value]} {
-            Fail FILE "$path: sets no dict `$name`"
-        }
-    } finally {
-        interp delete $reader
+        return [lumtas::files::read_dict $path $name $what]
+    } trap {LUMTAS FILE DICT} message {
+        Fail FILE $message
     }
-    if {[catch {dict size $value}]} {
-        Fail FILE "$path: `$name` is not a dict"
-    }
-    return $value
 }
 
 proc lumtas::centroid::read_sizes {path} {

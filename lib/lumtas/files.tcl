@@ -25,3 +25,23 @@ proc lumtas::files::write {path text} {
         close $channel
     }
 }
+
+# The dict that a file of Tcl `dict set` lines builds in NAME, read in a safe interpreter.
+proc lumtas::files::read_dict {path name {what file}} {
+    set text [read $path $what]
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            return -code error -errorcode {LUMTAS FILE DICT} "$path: $message"
+        }
+        if {[catch {$reader eval [list set $name]} value]} {
+            return -code error -errorcode {LUMTAS FILE DICT} "$path: sets no dict `$name`"
+        }
+    } finally {
+        interp delete $reader
+    }
+    if {[catch {dict size $value}]} {
+        return -code error -errorcode {LUMTAS FILE DICT} "$path: `$name` is not a dict"
+    }
+    return $value
+}

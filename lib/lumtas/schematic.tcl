@@ -41,24 +41,13 @@ proc lumtas::schematic::Fail {what text} {
 
 # Sizes
 
-# The dict `sizes` set by a sizes file, read in a safe interpreter.
+# The dict `sizes` set by a sizes file.
 proc lumtas::schematic::read_sizes {path} {
-    set text [lumtas::files::read $path "sizes file"]
-    set reader [interp create -safe]
     try {
-        if {[catch {$reader eval $text} message]} {
-            Fail SIZES "$path: $message"
-        }
-        if {[catch {$reader eval {set sizes}} sizes]} {
-            Fail SIZES "$path: sets no dict `sizes`"
-        }
-    } finally {
-        interp delete $reader
+        return [lumtas::files::read_dict $path sizes "sizes file"]
+    } trap {LUMTAS FILE DICT} message {
+        Fail SIZES $message
     }
-    if {[catch {dict size $sizes}]} {
-        Fail SIZES "$path: `sizes` is not a dict"
-    }
-    return $sizes
 }
 
 proc lumtas::schematic::Key {sizes key} {

@@ -938,13 +938,9 @@ proc lumtas::layout::write_cells {outdir cells} {
 
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
-    set lumtas_sizes [apply {{path} {
-        set reader [interp create -safe]
-        $reader invokehidden source $path
-        set value [$reader eval {set sizes}]
-        interp delete $reader
-        return $value
-    }} [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] designs tda_g16 sizes.tcl]]
+    set lumtas_root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+    source [file join $lumtas_root lib lumtas files.tcl]
+    set lumtas_sizes [lumtas::files::read_dict [file join $lumtas_root designs tda_g16 sizes.tcl] sizes "sizes file"]
     set cells {lt_hold lt_bias lt_src_1 lt_src_16 lt_src_64 lt_cnode lt_load_side lt_side}
     if {[info exists ::env(LUMTAS_CELLS)]} {
         set cells $::env(LUMTAS_CELLS)
