@@ -8,7 +8,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 
 namespace eval lumtas::centroid::bench {
     variable here [file dirname [file normalize [info script]]]
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # The deck: the diode finger at nominal W fed IBIAS sets VBP, and each finger of B02 and D6 on
@@ -41,7 +40,7 @@ proc lumtas::centroid::bench::deck {placement W L gx vdd vd ibias} {
 
 # {I_B02 I_D6} in A from a run's log; both must be printed once, positive, between the markers.
 proc lumtas::centroid::bench::currents {text path} {
-    variable number
+    upvar #0 lumtas::sizecheck::number number
     set state before
     set found {}
     set n 0
