@@ -6,6 +6,8 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 # The steered source (doc/source.md): lt_mbb drawn by hand (xschem/source/), the rest written
 # by `make schematic` into designs/tda_g16/.
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
+# The matched parts of the core (doc/array.md), written by `make schematic` too.
+ARRAY    := lt_array
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells schematic layout merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean
@@ -41,7 +43,7 @@ schematic:
 
 # xschem netlists of the gates and the steered source's cells, as subcircuits, into build/cells/.
 cells:
-	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE)
+	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE) $(ARRAY)
 
 # Magic Tcl layouts of the gates on the row template: build/mag/*.mag and build/gds/*.gds.
 layout:

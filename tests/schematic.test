@@ -180,6 +180,16 @@ proc expected {} {
         xinv    [list {HOLD HOLDB VDD VSS} lt_inv_4]]
     dict set cells lt_cnode [dict create \
         Xcmim [list {XC VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
+    set array {}
+    set side 0
+    foreach {name count} $sources {
+        set net [expr {$name eq "B02" ? "SB" : "S[string range $name 1 end]"}]
+        dict set array Xm[string tolower $name] [list [list $net VBP VDD VDD] $p $unit_W $unit_L $count]
+        incr side $count
+    }
+    set grid [expr {int(round(sqrt($side)))}]
+    dict set array Xmdummy [list {VDD VDD VDD VDD} $p $unit_W $unit_L [expr {($grid + 2) ** 2 - $side}]]
+    dict set cells lt_array $array
     # The rest of the block: both sides' units less lt_side's five sources.
     set all 0
     foreach {name count} $sources {incr all $count}
@@ -308,19 +318,19 @@ test schematic-first-line {every written file's first line says who wrote it} -b
     join $lines \n
 } -result {}
 
-test schematic-cli {bin/lumtas schematic writes the 7 cells beside the sizes} -body {
+test schematic-cli {bin/lumtas schematic writes the 8 cells beside the sizes} -body {
     set copy [sizes_with]
     set output [exec tclsh [file join $root bin lumtas] schematic $copy]
     list [llength [regexp -all -inline -line {^wrote } $output]] \
         [llength [glob -directory [file dirname $copy] *.sch]] \
         [llength [glob -directory [file dirname $copy] *.sym]]
-} -result {14 7 7}
+} -result {16 8 8}
 
 # The netlists
 
-test schematic-doc-cells {doc/source.md tables 8 cells, each netlisted} -body {
+test schematic-doc-cells {doc/source.md tables 9 cells, each netlisted} -body {
     dict keys [doc_ports]
-} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side}
+} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_side}
 
 test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     set lines {}
@@ -333,7 +343,7 @@ test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     join $lines \n
 } -result {}
 
-foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side} {
+foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_side} {
     test schematic-devices-$cell "$cell's devices: nets, and W, L and mult equal to the sizes" -body {
         join [differences $cell] \n
     } -result {}

@@ -19,6 +19,8 @@ namespace eval lumtas::schematic {
         lt_src   {D in PH in X out VBP in VBPC in VDD inout VSS inout}
         lt_hold  {X inout HOLD in VDD inout VSS inout}
         lt_cnode {XC inout VSS inout}
+        lt_array {S0 out S1 out S2 out S3 out S4 out S5 out S6 out S7 out S8 out S9 out S10 out
+                  S11 out SB out VBP in VDD inout}
         lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D6 in D9 in
                   VBP out VBPC out VDD inout VSS inout}
     }
@@ -219,6 +221,25 @@ mdummy, both ends on X, takes back the charge mhold leaves on X at release; xinv
         "lt_cnode: the node's capacitor, $mim_units MiM units.
 c0, the top plate (first on the device line), on XC; c1, the bottom plate, on VSS." \
         instances [list $cap]]
+
+    # One side's array: each source's fingers on its own drain net (D_j on S_j, B02 on SB), and
+    # the ring of dummies, every terminal on VDD.
+    set total_side [tcl::mathop::+ {*}[dict values $sources]]
+    set grid [expr {int(round(sqrt($total_side)))}]
+    if {$grid * $grid != $total_side} {
+        Fail VALUE "sizes: a side's $total_side units do not fill a square grid"
+    }
+    set dummies [expr {($grid + 2) * ($grid + 2) - $total_side}]
+    set fingers {}
+    dict for {name units} $sources {
+        set net [expr {$name eq "B02" ? "SB" : "S[string range $name 1 end]"}]
+        lappend fingers [Mos m[string tolower $name] pfet $unit_W $unit_L $units [list D $net G VBP S VDD B VDD]]
+    }
+    lappend fingers [Mos mdummy pfet $unit_W $unit_L $dummies {D VDD G VDD S VDD B VDD}]
+    dict set cells lt_array [dict create ports [dict get $ports lt_array] text \
+        "lt_array: one side's $total_side unit fingers in common centroid, in a ring of dummies.
+md0 ... md11, mb02: each source's fingers, gate VBP, drain S0 ... S11, SB.
+mdummy: the $dummies fingers of the ring, every terminal on VDD." instances $fingers]
 
     # The block's fingers and cascodes that lt_side does not steer: both sides' units less
     # those of its five sources.
