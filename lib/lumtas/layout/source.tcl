@@ -456,8 +456,38 @@ proc lumtas::layout::lt_bias {} {
     tap_column n $xtap [expr {$ya - 1.5}] $ytop
     join_taps [concat [list $ga $gb $gc] $decaps] $xtap
     well $x0 [expr {$ya - 1.6}] $xtap $ytop
+
+    # substrate ring around the NMOS diode and sink, on VSS through the bus's via at the right
     set xptap [expr {[dict get $gn x2] + 0.8}]
-    tap_column p $xptap $yn [expr {$yn + $nw}]
+    set ring_left [expr {$x0 - 0.8}]
+    set ring_bottom [expr {$yn - 1.45}]
+    set ring_top [expr {$yn + $nw + 0.8}]
+    set sides [list \
+        $ring_left $ring_bottom $xptap $ring_bottom \
+        $ring_left $ring_top $xptap $ring_top \
+        $ring_left $ring_bottom $ring_left $ring_top \
+        $xptap $ring_bottom $xptap $ring_top]
+    foreach {x1 y1 x2 y2} $sides {
+        rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+        rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    }
+    foreach y [list $ring_bottom $ring_top] {
+        foreach x [centres [expr {$ring_left - 0.145}] [expr {$xptap + 0.145}] 0.12] {
+            defer mvpsc $x $y
+        }
+        foreach x [centres $ring_left $xptap 0.0 0.36] {
+            defer mcon $x $y
+        }
+    }
+    foreach x [list $ring_left $xptap] {
+        foreach y [centres [expr {$ring_bottom + 0.34}] [expr {$ring_top - 0.34}] 0.0] {
+            defer mvpsc $x $y
+        }
+        foreach y [centres [expr {$ring_bottom + 0.36}] [expr {$ring_top - 0.36}] 0.0 0.36] {
+            defer mcon $x $y
+        }
+    }
 
     # buses
     set x_nb [expr {$xtap + 1.2}]
