@@ -7,7 +7,7 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 # by `make schematic` into designs/tda_g16/.
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
-ARRAY    := lt_array
+ARRAY    := lt_array lt_cpair
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells schematic layout merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean

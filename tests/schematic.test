@@ -190,6 +190,9 @@ proc expected {} {
     set grid [expr {int(round(sqrt($side)))}]
     dict set array Xmdummy [list {VDD VDD VDD VDD} $p $unit_W $unit_L [expr {($grid + 2) ** 2 - $side}]]
     dict set cells lt_array $array
+    dict set cells lt_cpair [dict create \
+        Xc1 [list {X1 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units] \
+        Xc2 [list {X2 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
     # The rest of the block: both sides' units less lt_side's five sources.
     set all 0
     foreach {name count} $sources {incr all $count}
@@ -318,19 +321,19 @@ test schematic-first-line {every written file's first line says who wrote it} -b
     join $lines \n
 } -result {}
 
-test schematic-cli {bin/lumtas schematic writes the 8 cells beside the sizes} -body {
+test schematic-cli {bin/lumtas schematic writes the 9 cells beside the sizes} -body {
     set copy [sizes_with]
     set output [exec tclsh [file join $root bin lumtas] schematic $copy]
     list [llength [regexp -all -inline -line {^wrote } $output]] \
         [llength [glob -directory [file dirname $copy] *.sch]] \
         [llength [glob -directory [file dirname $copy] *.sym]]
-} -result {16 8 8}
+} -result {18 9 9}
 
 # The netlists
 
-test schematic-doc-cells {doc/source.md tables 9 cells, each netlisted} -body {
+test schematic-doc-cells {doc/source.md tables 10 cells, each netlisted} -body {
     dict keys [doc_ports]
-} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_side}
+} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_cpair lt_side}
 
 test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     set lines {}
@@ -343,7 +346,7 @@ test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     join $lines \n
 } -result {}
 
-foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_side} {
+foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_cpair lt_side} {
     test schematic-devices-$cell "$cell's devices: nets, and W, L and mult equal to the sizes" -body {
         join [differences $cell] \n
     } -result {}

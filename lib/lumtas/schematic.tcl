@@ -21,6 +21,7 @@ namespace eval lumtas::schematic {
         lt_cnode {XC inout VSS inout}
         lt_array {S0 out S1 out S2 out S3 out S4 out S5 out S6 out S7 out S8 out S9 out S10 out
                   S11 out SB out VBP in VDD inout}
+        lt_cpair {X1 inout X2 inout VSS inout}
         lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D6 in D9 in
                   VBP out VBPC out VDD inout VSS inout}
     }
@@ -240,6 +241,18 @@ c0, the top plate (first on the device line), on XC; c1, the bottom plate, on VS
         "lt_array: one side's $total_side unit fingers in common centroid, in a ring of dummies.
 md0 ... md11, mb02: each source's fingers, gate VBP, drain S0 ... S11, SB.
 mdummy: the $dummies fingers of the ring, every terminal on VDD." instances $fingers]
+
+    # The node capacitor pair. Its dummy units have both plates on VSS, which LVS drops, so
+    # they are left out here.
+    set pair {}
+    foreach {name node} {c1 X1 c2 X2} {
+        lappend pair [dict create name $name symbol $mim conns [list c0 $node c1 VSS] attrs \
+            "name=$name model=cap_mim_m3_1 W=[Um $mim_side] L=[Um $mim_side] MF=$mim_units spiceprefix=X"]
+    }
+    dict set cells lt_cpair [dict create ports [dict get $ports lt_cpair] text \
+        "lt_cpair: both nodes' capacitors in one cross-quad, $mim_units MiM units a node.
+c1 on X1, c2 on X2: top plate c0 on the node, bottom plate c1 on VSS.
+The layout's dummy units, both plates on VSS, are not drawn here." instances $pair]
 
     # The block's fingers and cascodes that lt_side does not steer: both sides' units less
     # those of its five sources.

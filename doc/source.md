@@ -20,6 +20,7 @@ bulks on VSS unless the table says otherwise.
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
 | lt_array | S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 SB VBP VDD | one side's unit fingers in common centroid (doc/centroid.md): source D_j's fingers on drain S_j, B02's on SB, gates on VBP, sources and wells on VDD; the ring's dummy fingers with every terminal on VDD |
+| lt_cpair | X1 X2 VSS | both nodes' MiM units in one cross-quad (doc/cpair.md): c1, mim_units of mim_side square, top plate X1; c2 the same on X2; bottom plates on VSS. The layout's dummy units have both plates on VSS and are not in the schematic |
 | lt_side | X XC X2 HOLD PH1 PH2 PB D0 D6 D9 VBP VBPC VDD VSS | the test cell (below) |
 
 lt_mbb turns a code bit D and a phase PH into the two switch gates (PMOS, low is on):
