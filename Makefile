@@ -8,9 +8,12 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
 ARRAY    := lt_array lt_cpair
+# Cells whose guard rings `make rings` checks (doc/rings.md), as CELL:KIND: n for PMOS diffusion
+# inside a ring of N+ taps, p for NMOS diffusion inside a ring of P+ taps.
+RINGS    := lt_bias:p
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
-.PHONY: all cells schematic layout merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean
+.PHONY: all cells schematic layout rings merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean
 
 all: gmid size cells layout merged
 	@bash tests/run.sh --no-unit $(CONFIGS)
@@ -56,6 +59,10 @@ layout:
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log
 
+# The guard-ring check on the GDS that `make layout` wrote, a line a cell.
+rings:
+	@tclsh lib/lumtas/layout/rings.tcl -magic $(MAGIC) -rcfile $(MAGICRC) $(RINGS)
+
 # Our own extraction of lt_side with its parallel fingers merged (m=N), which the source benches
 # simulate in about a sixth of the time of Magic's netlist: build/merged/lt_side.spice.
 merged: cells layout
@@ -76,7 +83,7 @@ test-opoint:
 pending:
 	@cat signoff/pending
 
-test: cells layout merged
+test: cells layout merged rings
 	@bash tests/run.sh $(CONFIGS)
 
 clean:
