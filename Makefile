@@ -57,6 +57,8 @@ layout:
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/source.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/array.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/cpair.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log

@@ -3,7 +3,7 @@
 set placement [dict create]
 
 # unit pitch {x y}, um
-dict set placement pitch {3.17 4.8}
+dict set placement pitch {4.645 4.27}
 
 # side 1
 dict set placement side1 {

@@ -9,9 +9,9 @@ namespace eval lumtas::centroid {
     variable root [file dirname [file dirname $here]]
     # Units of each source that the block table below is drawn for.
     variable expected {D0 1 D1 1 D2 1 D3 4 D4 4 D5 4 D6 16 D7 16 D8 16 D9 64 D10 64 D11 64 B02 1}
-    # Space around a unit finger, um: its width runs along x, its length along y.
-    variable space_x 1.2
-    variable space_y 0.8
+    # Space around a unit finger, um: its length runs along x, its width along y.
+    variable space_x 0.645
+    variable space_y 2.3
     # Central 2 x 2 of side 1 by the signs of x and y. B02 takes the upper cell facing the
     # block's axis, so the two sides' B02 end up as close together as the arrays allow.
     variable central {B02 {1 1} D0 {-1 1} D1 {-1 -1} D2 {1 -1}}
@@ -97,12 +97,13 @@ proc lumtas::centroid::sources {sizes} {
     Units [dict get $sizes sources]
 }
 
-# Unit pitch {x y} in um from the sizes' unit finger (m).
+# Unit pitch {x y} in um of the drawn array: a finger's length runs along x, and a row holds W
+# with its tap, gate bars and met2 tracks (layout/array.tcl refuses a pitch it cannot draw).
 proc lumtas::centroid::pitch {sizes} {
     variable space_x
     variable space_y
     set pitch {}
-    foreach key {unit_W unit_L} space [list $space_x $space_y] {
+    foreach key {unit_L unit_W} space [list $space_x $space_y] {
         if {![dict exists $sizes $key]} {
             Fail SIZES "sizes: no key $key"
         }
