@@ -264,6 +264,12 @@ test size-g16-area {the area adds up: arrays, steering, MiM and 16000 um2 of oth
     near [dict get $p area] [expr {[dict get $p arrays] + [dict get $p steering] + [dict get $p mim_area] + 16000e-12}] 1e-9
 } -result ok
 
+test size-g16-coupling {C_c budget of 1 % of C; with the held node shorted it costs (0.01 / 1.01)^2 of G} -body {
+    set r [base]
+    list [near [dict get $r sizes C_c_max] [expr {0.01 * [dict get $r sizes C]}] 1e-9] \
+        [near [dict get $r predictions coupling_gain_err] [expr {(0.01 / 1.01) ** 2}] 1e-6]
+} -result {ok ok}
+
 test size-g16-area-hand {the arrays by hand: 2 x (18 (L + 0.8) + 4) x (18 (W + 1.2) + 4) um} -body {
     set s [dict get [base] sizes]
     set x [expr {18 * ([dict get $s unit_L] * 1e6 + 0.8) + 4}]

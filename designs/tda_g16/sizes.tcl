@@ -15,6 +15,7 @@ dict set sizes C 4.76905e-13
 dict set sizes C_mim 3.59953e-13
 dict set sizes mim_units 4
 dict set sizes mim_side 6.56e-06
+dict set sizes C_c_max 4.76905e-15
 
 # unit finger
 dict set sizes unit_W 1.97e-06

@@ -97,6 +97,7 @@ whether that trade is worth making.
 | supply at code 16 | 300 uA; over 500 uA from code 37 | hand calculation (tests/size.test `size-supply-hand`, `size-g16-supply`) |
 | device capacitance on X | 117.0 fF (24.5 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 119.1 fF |
 | area | 30,809 um2: arrays 11,040, steering 2,670, MiM 1,099, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
+| C_c budget between the nodes | 4.77 fF (1 % of C); gain error 0.0098 % at code 16 | model_gain_held by hand (tests/size.test `size-g16-coupling`); the drawn pair extracts no coupling (doc/cpair.md) |
 
 sigma(G)/G adds the threshold and beta terms in phase, as the mismatch fits found (rho = -1 at
 tt_mm), and uses the fit over all lengths. The 40-draw estimate scatters by about 11 % a sigma.
@@ -115,6 +116,12 @@ junction and overlap parameters, with drains 0.29 um long as the kit's schematic
 The switch drains are reverse biased by K - V_X (their wells sit on K, 1.30 V at tt), so they
 weigh more than they would in wells on VDD.
 The comparator's input and the wiring are not counted yet.
+
+The budget for the capacitance C_c between X01 and X02 is 1 % of C (DR4), and sizes.tcl carries it
+as C_c_max for the capacitor pair's bench. With the held node shorted to VSS, the leading node
+charges alone on C + C_c, so C_c enters G only in the second order: G falls by
+(C_c / (C + C_c))^2 (model_gain_held, doc/tool.md), 0.0098 % at the budget. Had the held node
+floated, the same C_c would have cost 0.99 %, a sixth of the 6 % limit.
 
 The areas are estimates until the arrays are drawn: a unit cell of L + 0.8 um by W + 1.2 um, a
 ring of dummies, a 2 um guard ring, and MiM units 2 um apart in a cross-quad with half-width dummy
