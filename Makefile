@@ -8,9 +8,9 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
 ARRAY    := lt_array lt_cpair
-# Cells whose guard rings `make rings` checks (doc/rings.md), as CELL:KIND: n for PMOS diffusion
-# inside a ring of N+ taps, p for NMOS diffusion inside a ring of P+ taps.
-RINGS    := lt_bias:p
+# Cells whose guard rings `make rings` checks, as CELL:KIND: n for PMOS diffusion inside a ring
+# of N+ taps, p for NMOS diffusion inside a ring of P+ taps.
+RINGS    := lt_bias:p lt_array:n
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells schematic layout rings merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean
