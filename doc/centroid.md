@@ -2,9 +2,9 @@
 
 Each side of the amplifier has its own array of 256 unit fingers, one geometry throughout
 (`sky130_fd_pr__pfet_g5v0d10v5`, W 1.97 um, L 4 um from `designs/tda_g16/sizes.tcl`). The units
-sit on a 16 x 16 grid inside an 18 x 18 ring of shorted dummies. A finger's width runs along x,
-so the unit pitch is W + 1.2 um = 3.17 um in x and L + 0.8 um = 4.8 um in y, the same unit cell
-as the area estimate of `lumtas size`. The sources are D0 to D11 (three each of 1, 4, 16 and 64
+sit on a 16 x 16 grid inside an 18 x 18 ring of shorted dummies. The pitch is the drawn one
+(doc/array.md): a finger's length runs along x, so the unit pitch is L + 0.645 um = 4.645 um in
+x, and a row holds W with its tap, gate bars and tracks, W + 2.3 um = 4.27 um in y. The sources are D0 to D11 (three each of 1, 4, 16 and 64
 units) and I_B02 (`B02`, 1 unit).
 
 `lumtas centroid designs/tda_g16/sizes.tcl` places side 1, mirrors it about the block's axis
@@ -91,29 +91,29 @@ digit d_k of n, the first d_k sources (by name) of 4^k units, so code 16 is D6 a
 is D9 alone. The worst is taken over every code from 1 to 255.
 
 Because every source of 4 units or more sits exactly at the centre, codes 16 and 64 see only
-B02's own offset (+1.585 um in x and +2.4 um in y on side 1). The worst codes are 1 to 3, where
+B02's own offset (+2.3225 um in x and +2.135 um in y on side 1). The worst codes are 1 to 3, where
 D0 to D2 add theirs. For a gradient of 1 %/100 um (printed by `lumtas centroid`, in ppm):
 
 | gradient along | side | code 16 | code 64 | worst | at code |
 |---|---|---|---|---|---|
-| x | 1 | -158.5 | -158.5 | -316.9 | 1 |
-| x | 2 | +158.5 | +158.5 | +317.1 | 1 |
-| y | 1 | -239.9 | -239.9 | -319.9 | 3 |
-| y | 2 | -239.9 | -239.9 | -319.9 | 3 |
-| x+y diagonal | 1 | -281.7 | -281.7 | -393.7 | 2 |
-| x+y diagonal | 2 | -57.6 | -57.6 | +224.1 | 1 |
-| x-y diagonal | 1 | +57.6 | +57.6 | -224.2 | 1 |
-| x-y diagonal | 2 | +281.9 | +281.9 | +394.0 | 2 |
+| x | 1 | -232.2 | -232.2 | -464.4 | 1 |
+| x | 2 | +232.3 | +232.3 | +464.6 | 1 |
+| y | 1 | -213.5 | -213.5 | -284.6 | 3 |
+| y | 2 | -213.5 | -213.5 | -284.6 | 3 |
+| x+y diagonal | 1 | -315.1 | -315.1 | -479.3 | 2 |
+| x+y diagonal | 2 | +13.3 | +13.3 | +328.5 | 1 |
+| x-y diagonal | 1 | -13.3 | -13.3 | -328.4 | 1 |
+| x-y diagonal | 2 | +315.3 | +315.3 | +479.6 | 2 |
 
-The bound is 0.04 % at worst, against the 1.14 % sigma(G)/G that mismatch gives at code 16. Note
+The bound is 0.048 % at worst, against the 1.14 % sigma(G)/G that mismatch gives at code 16. Note
 that along x the two sides move in opposite directions, as the mirror demands, so the gain
-errors of the sides differ by up to 317 ppm at code 16.
+errors of the sides differ by up to 465 ppm at code 16.
 
 The bound was checked in ngspice (`tests/centroid.test`, `centroid-sim-gradient`, with the deck
 in `benches/centroid/`). Side 1's B02 finger and D6's 16 fingers share one VBP, set by a diode
 finger fed 5 uA, with VDD at 3.3 V and the drains at 2.0 V, tt, 27 C and reltol 1e-5. Each
 finger's W is scaled by 1 + g x for 1 %/100 um along x. The run gives I_16 / (16 I_B02) - 1 =
--147.4 ppm against the bound's -158.5 ppm, 0.930 of it, because a finger's current at this size
+-216.0 ppm against the bound's -232.2 ppm, 0.930 of it, because a finger's current at this size
 follows its width a little less than one to one. The test accepts 0.75 to 1.25 of the bound,
 which catches a factor of 2 or a wrong sign.
 
