@@ -1,32 +1,32 @@
 # Guard rings
 
 The bias cell's NMOS mirror (the NB diode and the VBPC sink) sits inside a closed ring of P+
-substrate taps on VSS, and each PMOS source array is to sit inside a ring of N+ taps within its
-N-well. In Magic's sky130A names the taps are mvpsd and mvnsd. Extraction cannot see a ring,
-because the substrate is one node to it whether the taps close around the devices or stand at one
-side, so the rings have a check of their own that reads the drawn GDS.
+substrate taps on VSS, and each side's PMOS source array sits inside a ring of N+ taps on VDD
+within its N-well. In Magic's sky130A names the taps are mvpsd and mvnsd. Extraction cannot see
+a ring, because the substrate is one node to it whether the taps close around the devices or stand
+at one side, so the rings have a check of their own that reads the drawn GDS.
 
-## The ring in lt_bias
-
-The ring is 0.29 um of mvpsd with a contact row, local interconnect and met1 all the way round.
-Its inner edge is 0.655 um from the mirror's diffusion at the sides and the top, and 0.505 um below
-the gate bar at the bottom. The right side stands where the single tap column used to be, and the
-VSS bus lands on it through a via there. The NB, VSS and VBPC buses cross the ring on met2, so
-nothing else is drawn in its path.
+## The rings
 
 | cell | kind | taps | guarded | net |
 |---|---|---|---|---|
 | lt_bias | p | mvpsd ring, contacted all round | NMOS diode and sink, with their gate bar | VSS |
+| lt_array | n | mvnsd ring in the N-well, joined to every row's tap | unit and dummy fingers | VDD |
 
-The PMOS rows of lt_bias have an N-well tap under each gate bar rather than a ring, so the cell is
-listed only as kind p.
+In lt_bias the ring is 0.29 um of mvpsd with a contact row, local interconnect and met1 all the
+way round. Its inner edge is 0.655 um from the mirror's diffusion at the sides and the top, and
+0.505 um below the gate bar at the bottom. The right side stands where the single tap column used
+to be, and the VSS bus lands on it through a via there. The NB, VSS and VBPC buses cross the ring
+on met2, so nothing else is drawn in its path. The PMOS rows of lt_bias have an N-well tap under
+each gate bar rather than a ring, so that cell is listed only as kind p. The array's ring is
+described with the array.
 
 ## The check
 
 `make rings` runs `tclsh lib/lumtas/layout/rings.tcl` on the items of the Makefile's RINGS
-variable, each written CELL:KIND (now `lt_bias:p`). `make test` runs it too. For each item, magic
-reads build/gds/CELL.gds, flattens the cell and writes the flat cell as a .mag under build/rings/.
-The front end then takes the rectangles of the kind's types from that file:
+variable, each written CELL:KIND (now `lt_bias:p lt_array:n`), and `make test` runs it too. For
+each item, magic reads build/gds/CELL.gds, flattens the cell and writes the flat cell as a .mag
+under build/rings/. The front end then takes the rectangles of the kind's types from that file:
 
 | kind | tap, and its types in a .mag | guarded diffusion, and its types in a .mag |
 |---|---|---|
@@ -69,10 +69,10 @@ A run over lt_bias takes 0.7 to 0.9 s of CPU, most of it magic's start-up. The a
 The check reads only the tap and diffusion layers. It does not look at metal or contacts, so a
 ring that is not tied to its supply, or has too few contacts, passes. It does not judge the
 ring's width or its distance from the devices beyond DRC's minimums, and it leaves to DRC whether
-an N+ ring lies inside its N-well. Thin-oxide, native and ESD devices and diffusion resistors are not among the
-guarded types. Every diffusion of the listed kind in a cell must be inside a ring, so a cell is
-listed only when all its devices of that kind are meant to be guarded. A ring drawn in a parent
-around a listed child is not seen, because each listed cell is read alone.
+an N+ ring lies inside its N-well. Thin-oxide, native and ESD devices and diffusion resistors are
+not among the guarded types. Every diffusion of the listed kind in a cell must be inside a ring,
+so a cell is listed only when all its devices of that kind are meant to be guarded. A ring drawn
+in a parent around a listed child is not seen, because each listed cell is read alone.
 
 ## Tests
 
@@ -96,11 +96,10 @@ with its gate, inside a ring 0.29 um wide whose outer edge is 4 x 3 um.
 | rings-unknown-kind, rings-unknown-layer | kind q, a type nolayer | fail |
 | rings-magic-crash, rings-no-rcfile | `false` as magic, a missing startup file | fail |
 | rings-command-line, rings-command-line-pass, rings-no-cells, rings-not-cell-kind | the output lines and exit status | as above |
-| rings-outside-diagonal, rings-outside-partial | the band method on given rectangles | outside area 4, and 10 |
+| rings-outside-diagonal, rings-outside-partial | the band method on given rectangles | outside areas 4 and 10 |
 | rings-lt-bias | the built lt_bias | pass, 18.19 um2 |
 
-rings-lt-bias fails with "no build/gds/lt_bias.gds: run make layout first" when the layout has
-not been built.
+When build/gds/lt_bias.gds is missing, rings-lt-bias fails and says to run `make layout` first.
 
 ## The planted fault
 
