@@ -72,10 +72,16 @@ low where it concerns only records or internal budgets).
      - D6. One array per side, mirrored, with X01 and X02 never side by side, a VSS track where
        they must pass and MiM units of different nodes 2 um apart. The tool's model carries C_c.
        With the D3 hold the loss is far smaller (see the note below the table).
-     - C_c read from the extracted lt_tda at or below 1 % of C. Open: the amplifier is not built
-       (steps 5 and 10). The model with C_c is checked against the ideal core by
+     - C_c read from the extracted lt_tda at or below 1 % of C. Closed for the capacitor pair
+       (``doc/cpair.md``, ``runs/2026-12-22-array.md``): ``signoff/array.toml`` row
+       ``cpair_coupling`` reads no capacitance between X1 and X2 in Magic's extraction of
+       lt_cpair, whose VSS shields stand between every facing edge (3.18 fF, 0.67 % of C, with
+       them taken out), against 1 % of C. The arrays carry no X. sizes.tcl holds the budget as
+       ``C_c_max``, with the held-node gain error it leaves (``tests/size.test``
+       ``size-g16-coupling``). The model with C_c is checked against the ideal core by
        ``tests/equations.test``: ``model-gain-dr4``, ``model-gain-held-dr4``,
-       ``opoint-sim-cc-floating``, ``opoint-sim-cc-held``.
+       ``opoint-sim-cc-floating``, ``opoint-sim-cc-held``. Open: C_c of the whole block with X
+       routed to the sources and comparators (step 10).
    * - DR5 Centroid rule for the one-unit sources
      - A one-unit source's centroid is its own unit, and in an even array every unit sits at
        least 0.71 pitch from the centre, so a half-pitch rule fails on every run. The place of the
@@ -86,9 +92,13 @@ low where it concerns only records or internal budgets).
      - Centroid tests of that placement and a bound on the gradient error it leaves on G. The
        placement and its checks are built (``lumtas centroid``, ``doc/centroid.md``,
        ``tests/centroid.test``): quads put every source of 4 units or more exactly at the
-       centre, and at 1 %/100 um the gain moves at most 394 ppm over all codes (158.5 ppm at
-       code 16 along x, which an ngspice run of the sized fingers reads as 147.4 ppm). Open: the
-       arrays drawn from it (step 5), held by ``lumtas:layout``.
+       centre, and at 1 %/100 um the gain moves at most 480 ppm over all codes on the drawn
+       pitch (232 ppm at code 16 along x, which an ngspice run of the sized fingers reads as
+       216 ppm, ``centroid-sim-gradient``). The array is drawn from that placement
+       (``doc/array.md``) and signed off by ``signoff/array.toml``: ``ratio_each`` at every
+       corner, and ``sigma_ratio_16`` and ``sigma_ratio_64`` over 40 seeds against the tool's
+       prediction (1.076 % and 1.051 % against 1.144 % and 1.119 %). ``make rings`` holds the
+       array's N+ ring (``tests/rings.test``).
    * - DR6 Sign-off CPU time
      - 512 cascoded units with per-unit switches are 1,536 PMOS (measured: 55 s of parsing before
        the first time point, 27 to 30 ms a time point). The locked tables fix about 140 runs, 400
@@ -116,7 +126,12 @@ low where it concerns only records or internal budgets).
        target, and each source has one cascode and one switch, which leaves about 10,000 um2 of
        arrays.
      - Locked row ``tda:spec:area*``, and the tool's area estimate against the extracted area at
-       one point. Open: the arrays and the amplifier are not built (steps 5 and 10).
+       one point. The arrays are drawn (``doc/array.md``, ``runs/2026-12-22-array.md``): 7,906 um2
+       a side, 15,813 um2 for both, against the tool's first estimate of 11,040 um2 and the
+       plan's 10,000 um2, because every row carries up to six drain tracks. The tool now takes
+       the drawn unit cell and reads 15,809 um2 (``tests/size.test`` ``size-g16-area-hand``).
+       The capacitor pair is 887 um2 against 1,017 estimated and 1,000 planned. The block's
+       estimate is 35,497 um2 of the 40,000 um2 limit. Open: the amplifier's area (step 10).
    * - DR8 The arbiter's grant flips at the first falling edge
      - On a +1.0 ns pair at 50 % duty, IN01 falls at 100 ns, the NAND mutex releases and grants
        IN02 for the last 1.0 ns before reset. A sign row then either misses the flip or fails the

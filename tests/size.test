@@ -154,7 +154,7 @@ test size-array-cells {256 and 255 units take 16 x 16 with the ring; one unit 3 
 } -result {{16 16 324} {16 16 324} {1 1 9}}
 
 test size-array-area {18 x 4.8 um + 4 by 18 x 3.2 um + 4: 90.4 x 61.6 um} -body {
-    near [lumtas::predict::array_area 256 4.8e-6 3.2e-6 2e-6] [expr {90.4e-6 * 61.6e-6}] 1e-9
+    near [lumtas::predict::array_area 256 4.8e-6 3.2e-6 4e-6 4e-6] [expr {90.4e-6 * 61.6e-6}] 1e-9
 } -result ok
 
 # Tables
@@ -270,10 +270,10 @@ test size-g16-coupling {C_c budget of 1 % of C; with the held node shorted it co
         [near [dict get $r predictions coupling_gain_err] [expr {(0.01 / 1.01) ** 2}] 1e-6]
 } -result {ok ok}
 
-test size-g16-area-hand {the arrays by hand: 2 x (18 (L + 0.8) + 4) x (18 (W + 1.2) + 4) um} -body {
+test size-g16-area-hand {the arrays by hand: 2 x (18 (L + 0.645) + 15) x (18 (W + 2.3) + 3.3) um} -body {
     set s [dict get [base] sizes]
-    set x [expr {18 * ([dict get $s unit_L] * 1e6 + 0.8) + 4}]
-    set y [expr {18 * ([dict get $s unit_W] * 1e6 + 1.2) + 4}]
+    set x [expr {18 * ([dict get $s unit_L] * 1e6 + 0.645) + 15}]
+    set y [expr {18 * ([dict get $s unit_W] * 1e6 + 2.3) + 3.3}]
     near [dict get [base] predictions arrays] [expr {2 * $x * $y * 1e-12}] 1e-9
 } -result ok
 

@@ -12,9 +12,9 @@ dict set sizes t_d 3.5e-09
 dict set sizes V_Href_ratio 0.2
 dict set sizes V_Href 0.66
 dict set sizes C 4.76905e-13
-dict set sizes C_mim 3.59953e-13
+dict set sizes C_mim 3.26353e-13
 dict set sizes mim_units 4
-dict set sizes mim_side 6.56e-06
+dict set sizes mim_side 6.235e-06
 dict set sizes C_c_max 4.76905e-15
 
 # unit finger

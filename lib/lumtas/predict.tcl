@@ -162,11 +162,11 @@ proc lumtas::predict::array_cells {n} {
     list $cols $rows [expr {($cols + 2) * ($rows + 2)}]
 }
 
-# Area (m2) of one side's array: cells of pitch px by py, the dummy ring, a guard ring of
-# width g around it.
-proc lumtas::predict::array_area {n px py g} {
+# Area (m2) of one side's array: cells of pitch px by py, the dummy ring, and what lies around
+# them, mx in width and my in height.
+proc lumtas::predict::array_area {n px py mx my} {
     lassign [array_cells $n] cols rows
-    expr {(($cols + 2) * $px + 2.0 * $g) * (($rows + 2) * $py + 2.0 * $g)}
+    expr {(($cols + 2) * $px + $mx) * (($rows + 2) * $py + $my)}
 }
 
 # Area (m2) of the capacitor pair: 2 x 4 units of side a at pitch a + s, in a cross-quad with a

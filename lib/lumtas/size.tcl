@@ -50,14 +50,16 @@ namespace eval lumtas::size {
         parasitic_max   0.3333
         share_target    0.25
         coupling_share  0.01
+        mim_wiring      8.4e-15
     }
     # Blocks not sized yet, from the plan's first numbers (architecture section 4).
     variable allowance_supply {comparators 40e-6 ladder 10e-6 delay 20e-6 logic 40e-6}
     variable allowance_area {comparators 2000e-12 logic 5000e-12 delay 1500e-12 bias 1500e-12 routing 6000e-12}
-    # Layout estimates until the arrays are drawn: a unit cell is L + 0.8 um by W + 1.2 um
-    # (a contacted drain of its own, a diffusion break, a drain track), guard rings 2 um wide,
-    # MiM units 2 um apart.
-    variable layout {pitch_x 0.8e-6 pitch_y 1.2e-6 guard 2e-6 mim_space 2e-6}
+    # Layout estimates. Steering: L + 0.8 um a finger. Arrays as drawn by layout/array.tcl: a unit
+    # cell of L + 0.645 um by W + 2.3 um, with the VBP line, ring and collectors adding 15 um to
+    # the width and the ring 3.3 um to the height. MiM units 2 um apart.
+    variable layout {pitch_x 0.8e-6 array_x 0.645e-6 array_y 2.3e-6 array_margin_x 15e-6
+                     array_margin_y 3.3e-6 mim_space 2e-6}
     # The plan's first area budgets (architecture section 4).
     variable budgets {arrays 10000e-12 mim 1000e-12}
 }
@@ -451,11 +453,12 @@ proc lumtas::size::coupling {C I_u code} {
 # Estimated areas (m2) of the arrays, the steering (cascodes and switch pairs) and the MiM.
 proc lumtas::size::areas {L_s W_s w_c switches mim_side} {
     variable layout
-    set px [expr {$L_s + [dict get $layout pitch_x]}]
-    set py [expr {$W_s + [dict get $layout pitch_y]}]
+    set px [expr {$L_s + [dict get $layout array_x]}]
+    set py [expr {$W_s + [dict get $layout array_y]}]
     set sources [sources]
     set units [tcl::mathop::+ {*}[dict values $sources]]
-    set arrays [expr {2.0 * [lumtas::predict::array_area $units $px $py [dict get $layout guard]]}]
+    set arrays [expr {2.0 * [lumtas::predict::array_area $units $px $py \
+        [dict get $layout array_margin_x] [dict get $layout array_margin_y]]}]
     set steering 0.0
     dict for {name n} $sources {
         set steering [expr {$steering + $n * $w_c * ([rule cascode_L] + [dict get $layout pitch_x]) \
@@ -483,7 +486,7 @@ proc lumtas::size::design {tables points spec window I_u L_s w_c} {
                 [expr {$w_sw * 1e6}] [expr {100 * [dict get $node share]}] [expr {100 * [rule share_target]}]]
             break
         }
-        set side [lumtas::predict::mim_side [expr {[dict get $node C] - [dict get $node C_par]}] 4]
+        set side [lumtas::predict::mim_side [expr {[dict get $node C] - [dict get $node C_par] - 4 * [rule mim_wiring]}] 4]
         set area [areas $L_s [dict get $stack W_s] $w_c [dict get $node switches] $side]
         set cost [expr {[dict get $area arrays] + [dict get $area steering]}]
         if {$best eq "" || $cost < [dict get $best cost] - 1e-15} {
@@ -595,7 +598,9 @@ proc lumtas::size::size {spec tables} {
             [expr {([dict get $node C_par] - [rule parasitic_max] * $C) * 1e15}]]
     }
     lappend records [list parasitics "device share of C on X" $share [rule share_target] 1 "tt, mean over 0 to V_Href"]
-    set C_mim [expr {$C - [dict get $node C_par]}]
+    # The pair's bus, shields and plate fringe, measured on lt_cpair (doc/cpair.md), come off the MiM.
+    set C_wiring [expr {4 * [rule mim_wiring]}]
+    set C_mim [expr {$C - [dict get $node C_par] - $C_wiring}]
     set mim_side [expr {round([lumtas::predict::mim_side $C_mim 4] / 5e-9) * 5e-9}]
     set coupling [coupling $C $I_u $code]
 
@@ -652,7 +657,7 @@ proc lumtas::size::size {spec tables} {
         coupling_gain_err [dict get $coupling gain_err] \
         supply $supply highest_code [lumtas::predict::highest_code [dict get $spec supply] $I_u $bias_current $allowances] \
         bias_current $bias_current allowances $allowances \
-        C_par [dict get $node C_par] par_switch [dict get $node par_switch] par_hold [dict get $node par_hold] share $share \
+        C_par [dict get $node C_par] C_wiring $C_wiring par_switch [dict get $node par_switch] par_hold [dict get $node par_hold] share $share \
         arrays [dict get $area_parts arrays] steering [dict get $area_parts steering] mim_area [dict get $area_parts mim] \
         others $others area $area budget_arrays [dict get $budgets arrays] budget_mim [dict get $budgets mim] \
         K_max [dict get $node K_max] K_max_where [dict get $node K_max_where] K_tt [dict get $node K_tt] \
@@ -740,7 +745,7 @@ proc lumtas::size::report {result path} {
         "V_Href" [format "%.3f VDD, %.3f V at %.2f V" [dict get $s V_Href_ratio] [dict get $s V_Href] [expr {[dict get $s V_Href] / [dict get $s V_Href_ratio]}]] \
             "reference rule at [apply $at reference]" \
         "C" [format "%.1f fF, MiM %.1f fF in 4 units of %.2f um" [expr {[dict get $s C] * 1e15}] [expr {[dict get $s C_mim] * 1e15}] [apply $um [dict get $s mim_side]]] \
-            "V_Href C / I_u and V_Href; MiM is C less the device share" \
+            "V_Href C / I_u and V_Href; MiM is C less the device share and the capacitor wiring" \
         "unit finger" [format "W %s um, L %g um" [apply $um [dict get $s unit_W]] [expr {[dict get $s unit_L] * 1e6}]] \
             [format "L: sigma rule at tt 27 C (gm/ID %.2f /V); W: narrowest that closes the headroom (%s, %s)" [dict get $p gm_id] [apply $at source_margin] [apply $at cascode_margin]] \
         "cascode" [format "W %s um a unit (m = units), L %g um" [apply $um [dict get $s cascode_W]] [expr {[dict get $s cascode_L] * 1e6}]] \
@@ -769,7 +774,7 @@ proc lumtas::size::report {result path} {
         lappend codes "$c: [format %.0f [expr {$value * 1e6}]]"
     }
     lappend lines [format "  %-26s %s uA; highest code within the limit %d" "supply per code" [join $codes {, }] [dict get $p highest_code]]
-    lappend lines [format "  %-26s %.1f fF of %.1f fF (%.1f %%): switch drains %.1f fF, hold %.1f fF; comparator and wiring not included" "parasitics on X" [expr {[dict get $p C_par] * 1e15}] [expr {[dict get $s C] * 1e15}] [expr {100 * [dict get $p share]}] [expr {[dict get $p par_switch] * 1e15}] [expr {[dict get $p par_hold] * 1e15}]]
+    lappend lines [format "  %-26s %.1f fF of %.1f fF (%.1f %%): switch drains %.1f fF, hold %.1f fF; capacitor wiring %.1f fF more; comparator and X routing not included" "parasitics on X" [expr {[dict get $p C_par] * 1e15}] [expr {[dict get $s C] * 1e15}] [expr {100 * [dict get $p share]}] [expr {[dict get $p par_switch] * 1e15}] [expr {[dict get $p par_hold] * 1e15}] [expr {[dict get $p C_wiring] * 1e15}]]
     lappend lines [format "  %-26s arrays %.0f (budget %.0f), steering %.0f, MiM %.0f (budget %.0f), other blocks %.0f: %.0f um2" "area" [expr {[dict get $p arrays] * 1e12}] [expr {[dict get $p budget_arrays] * 1e12}] [expr {[dict get $p steering] * 1e12}] [expr {[dict get $p mim_area] * 1e12}] [expr {[dict get $p budget_mim] * 1e12}] [expr {[dict get $p others] * 1e12}] [expr {[dict get $p area] * 1e12}]]
     lappend lines [format "  %-26s %.3f ns at code %d, %.3f ns at code %d (low corner); t_MSUS %.2f ns (high corner)" "range" [expr {[dict get $p range_code] * 1e9}] [dict get $s code] [expr {[dict get $p range_top] * 1e9}] [lumtas::size::rule top_code] [expr {[dict get $p t_msus] * 1e9}]]
     join $lines \n

@@ -1,10 +1,10 @@
 # The node capacitor pair
 
 Each node of the amplifier, X01 and X02, is charged on a capacitance C of 476.9 fF, of which C_mim =
-360.0 fF is MiM capacitance. The rest is the drains of the switches and the hold switch
-(`designs/tda_g16/sizes.tcl`, doc/sizing.md). lt_cpair holds the MiM part of both nodes in one cell:
-four `sky130_fd_pr__cap_mim_m3_1` units a node, each 6.56 um square (mim_units, mim_side), and four
-dummy units. Its ports are X1 and X2 (X01 and X02 in the block) and VSS. The layout is written by
+326.4 fF is MiM capacitance and 33.6 fF is the allowance for this cell's wiring. The rest is the
+drains of the switches and the hold switch (`designs/tda_g16/sizes.tcl`, doc/sizing.md). lt_cpair
+holds the MiM part of both nodes in one cell: four `sky130_fd_pr__cap_mim_m3_1` units a node, each
+6.235 um square (mim_units, mim_side), and four dummy units. Its ports are X1 and X2 (X01 and X02 in the block) and VSS. The layout is written by
 `lib/lumtas/layout/cpair.tcl` (`make layout`) and the schematic by `lumtas schematic`.
 
 | port | layer | where |
@@ -83,39 +83,40 @@ gives the capacitance. The same deck on ideal capacitors of 393.9 fF and 390.0 f
 between them, and 1 GOhm of leakage, read back 398.6 fF, 394.7 fF and 4.700 fF, exact to the six
 printed digits.
 
-Figures from `signoff run signoff/array.toml` at commit da219ab, which passed with lt_array in it
-(the same at every corner with `cells = ["lt_cpair"]` alone):
+Figures from `signoff run signoff/array.toml` on the units of 6.235 um (runs/2026-12-22-array.md):
 
 | corner | cap | c1_ff | c2_ff | c_c_ff | c_diff_pct |
 |---|---|---|---|---|---|
-| tt | nominal | 393.89 | 393.89 | 0 | 0 |
-| ss, sf | low | 345.26 | 345.26 | 0 | 0 |
-| ff, fs | high | 446.77 | 446.77 | 0 | 0 |
+| tt | nominal | 357.66 | 357.66 | 0 | 0.0002 |
+| ss, sf | low | 313.21 | 313.21 | 0 | 0.0002 |
+| ff, fs | high | 406.07 | 406.07 | 0 | 0.0002 |
 
-The bench prints c_c_ff as 1e-21 fF, the solver's residue. Each node is its four units (90.05 fF
-each at tt) plus 33.70 fF of wiring: 32.65 fF to VSS and 1.05 fF to the substrate below the bottom
-plate. Of the wiring, about 4 fF a unit is the fringe of the met4 plate over the bottom plate at the
+The bench prints c_c_ff as 1e-21 fF, the solver's residue, and the two nodes differ by 0.6 aF where
+the grid rounds the two halves differently. Each node is its four units (81.54 fF each at tt) plus
+31.51 fF of wiring: 30.50 fF to VSS and 1.02 fF to the substrate below the bottom plate. The first
+drawing, with units of 6.56 um, had 33.70 fF, and the sizing's rule `mim_wiring` (8.4 fF a unit)
+was taken from it, so the allowance is now 2.1 fF larger than the wiring. Of the wiring, about 4 fF a unit is the fringe of the met4 plate over the bottom plate at the
 capm edge, which a lone unit extracts too. The rest is the buses, the links and the shields beside
 them. Magic's extraction is the same at every corner; only the MiM model moves.
 
-By hand, from the kit's models, one unit of 6.56 um square is:
+By hand, from the kit's models, one unit of 6.235 um square is:
 
-- `libs.tech/ngspice` (r+c, typical): 2.00 fF/um2 x 43.03 um2 = 86.07 fF of area and
-  0.19 fF/um x 26.24 um = 4.99 fF of perimeter, 91.05 fF;
-- `libs.tech/combined` (which signoff simulates): 2.00 fF/um2 x (6.56 + 0.15 um)^2 = 90.05 fF,
+- `libs.tech/ngspice` (r+c, typical): 2.00 fF/um2 x 38.88 um2 = 77.75 fF of area and
+  0.19 fF/um x 24.94 um = 4.74 fF of perimeter, 82.49 fF;
+- `libs.tech/combined` (which signoff simulates): 2.00 fF/um2 x (6.235 + 0.15 um)^2 = 81.54 fF,
   the perimeter folded into a widening dw of 0.15 um; at the low cap corner
-  1.78 fF/um2 x (6.56 + 0.055 um)^2 = 77.89 fF, at the high one 2.23 fF/um2 x
-  (6.56 + 0.245 um)^2 = 103.27 fF.
+  1.78 fF/um2 x (6.235 + 0.055 um)^2 = 70.42 fF, at the high one 2.23 fF/um2 x
+  (6.235 + 0.245 um)^2 = 93.64 fF.
 
-The bench's 393.89 fF less the 33.70 fF of wiring is 90.05 fF a unit, within 1.1 % of the ngspice
-model's 91.05 fF, and the corners move it by -13.5 % and +14.7 % as the parameters say.
+The bench's 357.66 fF less the 31.51 fF of wiring is 81.54 fF a unit, within 1.2 % of the ngspice
+model's 82.49 fF, and the corners move it by -13.6 % and +14.8 % as the parameters say.
 
 ## Limits
 
 | row | limit | derivation |
 |---|---|---|
 | cpair_coupling | c_c_pct at most 1 % | the plan's budget (DR4), 4.77 fF |
-| cpair_c1, cpair_c2 | 311.4 to 450.7 fF | below: C_mim at the low cap corner, 360.0 fF x 77.89 / 90.05 = 311.4 fF, since wiring can only add to it. Above: C_mim at the high cap corner, 412.8 fF, plus the window's slack at its upper end. The sizing allows C to be 15 % high (`c_tolerance`) and places V_Href C / I_u at 62.95 ns, in the middle of 58.60 to 67.31 ns, so C may be 15 % high and a further 6.9 % before t_MSUS(16) leaves the rate rule: C x 1.15 x (67.31 / 62.95 - 1) = 37.9 fF, 450.7 fF in all |
+| cpair_c1, cpair_c2 | 281.9 to 446.3 fF | below: C_mim at the low cap corner, 326.4 fF x 70.42 / 81.54 = 281.9 fF, since wiring can only add to it. Above: C_mim at the high cap corner, 374.8 fF, plus the sizing's wiring allowance of 33.6 fF and the window's slack at its upper end. The sizing allows C to be 15 % high (`c_tolerance`) and places V_Href C / I_u at 62.95 ns, in the middle of 58.60 to 67.31 ns, so C may be 15 % high and a further 6.9 % before t_MSUS(16) leaves the rate rule: C x 1.15 x (67.31 / 62.95 - 1) = 37.9 fF, 446.3 fF in all |
 | cpair_mismatch | c_diff_pct at most 0.05 % | see below |
 | cpair_area | 1,000 um2 | the plan's area budget for both nodes' MiM (section 4) |
 
@@ -123,21 +124,22 @@ A difference dC between the nodes does not change the slope of the transfer curv
 reach V_Href C_i, so dC moves t4 - t3 by V_Href dC / I_lo at every dt. That is an offset of 62.95 ns
 x dC / C at the output and 3.93 ns x dC / C at the input. Where a gain is read as a ratio dt_out /
 dt from a single pair of 1 ns, the same shift reads as a gain error of 3.93 x dC / C. The limit is
-one sigma of the pair's random mismatch, which the tool predicts as 0.035 % a node, so sqrt 2 x
-0.035 % = 0.05 % for the difference. At that limit the offset is 2.0 ps, a tenth of the offset row's
+about one sigma of the pair's random mismatch, which the tool predicts as 0.037 % a node for units
+of 6.235 um, so sqrt 2 x 0.037 % = 0.052 % for the difference, rounded down to 0.05 %. At that limit the offset is 2.0 ps, a tenth of the offset row's
 20 ps, and the gain error on a 1 ns pair is 0.2 %. That is a fifth of the 1 % that doc/source.md's
 split of the 6 % gives to C_c, which the held node leaves almost unspent.
 
-The upper limit on C1 and C2 is the one that binds. The cell's 33.70 fF of wiring is not in the
-sizes' C_mim, and at the high cap corner it spends 89 % of the window's slack, leaving 3.9 fF
-(446.77 against 450.7 fF). The comparator's input and the routing of X are not counted yet either
-(doc/sizing.md), so the sizing should take the pair's wiring out of C_mim before the block is
-assembled.
+The upper limit on C1 and C2 is the one that binds. At the first drawing the cell's 33.70 fF of
+wiring was not in the sizes' C_mim, and at the high cap corner it spent 89 % of the window's slack,
+leaving 3.9 fF. The sizing now takes the wiring out of C_mim (rule `mim_wiring`), and the high
+corner reads 406.07 fF against 446.3 fF, with the slack whole for the comparator's input and the
+routing of X, which are not counted yet (doc/sizing.md).
 
 ## Area and cost
 
-The cell is 49.96 um by 19.12 um, 955 um2 for both nodes, against the plan's budget of about 1,000
-um2 and the sizing's estimate of 1,099 um2. The four dummies take 327 um2 of it.
+The cell is 887 um2 for both nodes, against the plan's budget of about 1,000 um2 and the sizing's
+estimate of 1,017 um2. At the first drawing, with units of 6.56 um, it was 49.96 um by 19.12 um,
+955 um2, and the four dummies took 327 um2 of it.
 
 The extracted netlist holds the 12 units as 12 devices. Parallel units are not merged there (LVS
 merges them for its comparison, into one device a node), and the 4 dummies have both ends on VSS.

@@ -25,7 +25,7 @@ them on the present sizes at every test run.
 | reference | V_Href / VDD | V_Href at VDD_max stays under K - vdsat of the charge switch at its worst point, on a 0.005 ladder step | 0.200 VDD (0.660 V at 3.3 V), fs 125 C |
 | hold | hold switch and its dummy | R_on C at most 20 % of t_off at the worst point, VGS = VDD_min; a dummy of 0.365 W on X, driven from HOLD by an inverter | W 21.97 um, dummy 8.02 um, fs 125 C |
 | parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.5 % |
-| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 30,809 um2 against 40,000 |
+| area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 35,497 um2 against 40,000 |
 
 t_off (0.35 ns) is a target: the window the delay element and the switch control must deliver
 (within 25 %). t_d (3.5 ns) is the measured settling of the steered source to 0.2 %, 2.88 ns at
@@ -61,7 +61,7 @@ a source is steered.
 | VBPC stack | diode b1 (W 12.12 um, L 1 um) from VDD to B, then a cascode unit as a diode from B to VBPC, bulk at VDD, and 2 pF of PMOS (29 x W 5 um, L 5 um) from VBPC to VDD |
 | NMOS diode and sink | nfet_g5v0d10v5 W 3.72 um, L 2 um (gm/ID 8 /V), fed by one unit finger |
 | hold switch | nfet_g5v0d10v5 W 21.97 um, L 0.5 um, and a dummy of W 8.02 um with both ends on X, gated by HOLD inverted |
-| node | C = 476.9 fF in all, of which 360.0 fF is MiM (four cap_mim_m3_1 units of 6.56 um) |
+| node | C = 476.9 fF in all, of which 326.4 fF is MiM (four cap_mim_m3_1 units of 6.235 um) and 33.6 fF the capacitor pair's wiring |
 
 The steering pair of each source sits in an N-well of its own, tied to K. The tables are swept
 with bulk and source tied, and the flat-deck kick study (runs/2026-12-21-kick.md) found K 0.33 V
@@ -96,7 +96,7 @@ whether that trade is worth making.
 | offset, 1 sigma, input-referred | 56.3 ps (I_B02 alone 56.3 ps) | the ideal core with I_B02 and C of one side off by 1 % (tests/size.test `size-offset-ideal`) |
 | supply at code 16 | 300 uA; over 500 uA from code 37 | hand calculation (tests/size.test `size-supply-hand`, `size-g16-supply`) |
 | device capacitance on X | 117.0 fF (24.5 % of C) | ngspice, the switches and hold switch of one side charged by 1 uA (tests/size.test `size-node-capacitance`): 119.1 fF |
-| area | 30,809 um2: arrays 11,040, steering 2,670, MiM 1,099, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
+| area | 35,497 um2: arrays 15,809, steering 2,670, MiM 1,017, others 16,000 | hand calculation (tests/size.test `size-g16-area-hand`) |
 | C_c budget between the nodes | 4.77 fF (1 % of C); gain error 0.0098 % at code 16 | model_gain_held by hand (tests/size.test `size-g16-coupling`); the drawn pair extracts no coupling (doc/cpair.md) |
 
 sigma(G)/G adds the threshold and beta terms in phase, as the mismatch fits found (rho = -1 at
@@ -115,7 +115,9 @@ The device capacitance is the mean over the node's swing from 0 to V_Href at tt,
 junction and overlap parameters, with drains 0.29 um long as the kit's schematic symbols assume.
 The switch drains are reverse biased by K - V_X (their wells sit on K, 1.30 V at tt), so they
 weigh more than they would in wells on VDD.
-The comparator's input and the wiring are not counted yet.
+The capacitor pair's bus, shields and plate fringe come off the MiM as the rule `mim_wiring`,
+8.4 fF a unit, which the extracted lt_cpair gave at the first drawing (33.7 fF a node, doc/cpair.md).
+The comparator's input and the routing of X are not counted yet.
 
 The budget for the capacitance C_c between X01 and X02 is 1 % of C (DR4), and sizes.tcl carries it
 as C_c_max for the capacitor pair's bench. With the held node shorted to VSS, the leading node
@@ -123,9 +125,13 @@ charges alone on C + C_c, so C_c enters G only in the second order: G falls by
 (C_c / (C + C_c))^2 (model_gain_held, doc/tool.md), 0.0098 % at the budget. Had the held node
 floated, the same C_c would have cost 0.99 %, a sixth of the 6 % limit.
 
-The areas are estimates until the arrays are drawn: a unit cell of L + 0.8 um by W + 1.2 um, a
-ring of dummies, a 2 um guard ring, and MiM units 2 um apart in a cross-quad with half-width dummy
-units. The arrays come out 10 % over the plan's 10,000 um2 budget.
+The arrays' area follows their drawing (doc/array.md): a unit cell of L + 0.645 um by W + 2.3 um
+in a ring of dummies, with 15 um more in width for the VBP line, ring and collectors and 3.3 um
+more in height for the ring. That gives 15,809 um2 for both sides against 15,813 um2 drawn, 58 %
+over the plan's 10,000 um2 budget, because every row carries up to six drain tracks. The first
+estimate, a unit cell of L + 0.8 um by W + 1.2 um in a 2 um guard ring, gave 11,040 um2. The
+steering is still an estimate (L + 0.8 um a finger), and so is the MiM: units 2 um apart in a
+cross-quad with half-width dummy units, 1,017 um2 against 887 um2 drawn (doc/cpair.md).
 
 ## What is not modelled
 

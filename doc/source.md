@@ -79,7 +79,8 @@ steering pair beside it, in its own N-well on K, so the switch gates never cross
 unit rows and the cascode row lie above them, in the VDD well. Each PMOS row has an N-well tap
 under its gate bar, to keep every diffusion within 15 um of a tap (LU.3). A pair longer than
 14 um is tapped at both ends. The node leaves the pair on met3 over the driver's well and runs
-out to the left on met2. VDD reaches the driver's rail on met3 at x = 1.8 um.
+out to the left on met2. VDD reaches the driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS
+mirror sits inside a closed ring of P+ taps on VSS, which `make rings` checks (doc/rings.md).
 
 ## What the benches changed
 
