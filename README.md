@@ -17,19 +17,20 @@ finding here.
 | `make` | the main job: sweeps the tables, sizes the code-16 core, netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
-Today `make` builds and signs off the thick-oxide gates and the steered source with its bias,
-hold switch and node capacitor (`signoff/source.toml`); `bin/lumtas opoint` reproduces the
-published operating point; `make gmid` sweeps the gm/ID and mismatch tables; `make size` sizes the
-core's sources, bias and hold switch. Not built yet, and listed row by row in `signoff/pending`:
-the amplifier `lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the top cell's
-schematic and the bench writer, the arrays and MiM cross-quad, the gain prediction and the
-datasheet.
+Today `make` builds and signs off the thick-oxide gates, the steered source with its bias,
+hold switch and node capacitor (`signoff/source.toml`), and the common-centroid source arrays with
+the MiM capacitor pair (`signoff/array.toml`, doc/array.md, doc/cpair.md), and checks their guard
+rings (`make rings`, doc/rings.md); `bin/lumtas opoint` reproduces the published operating point;
+`make gmid` sweeps the gm/ID and mismatch tables; `make size` sizes the core's sources, bias, hold
+switch and capacitors. Not built yet, and listed row by row in `signoff/pending`: the amplifier
+`lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the top cell's schematic and the
+bench writer, the gain prediction and the datasheet.
 
 Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make size`
 (designs/tda_g16/sizes.tcl), `make gmid-plots`,
 `make centroid` (the arrays' common-centroid placement, designs/tda_g16/placement.tcl), `make schematic` (the source cells' xschem schematics from the sizes, committed under
 designs/tda_g16), `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
-build/gds), `make merged` (the test cell's extraction with parallel fingers merged, which the
+build/gds), `make rings` (the guard-ring check of the drawn GDS), `make merged` (the test cell's extraction with parallel fingers merged, which the
 source benches run on), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
 
