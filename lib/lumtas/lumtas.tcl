@@ -7,6 +7,7 @@ package require lumtas::size
 package require lumtas::schematic
 package require lumtas::merge
 package require lumtas::centroid
+package require lumtas::encoder
 package provide lumtas 0.1
 
 namespace eval lumtas {
@@ -26,6 +27,8 @@ namespace eval lumtas {
                   "merge the parallel MOS fingers of the flat extracted netlist IN into OUT (m=N)"}
         centroid {SIZES
                   "place one side's source array in common centroid; write placement.tcl beside SIZES"}
+        encoder  {CODE
+                  "print the switch enables D11..D0 of a gain code (0 to 255) and their units"}
         help     {"" "list the subcommands"}
     }
 }
@@ -70,6 +73,12 @@ proc lumtas::main {argv} {
             }
             centroid {
                 set status [lumtas::centroid::main $args]
+            }
+            encoder {
+                if {[llength $args] != 1} {
+                    error "usage: lumtas encoder CODE"
+                }
+                puts [lumtas::encoder::report [lindex $args 0]]
             }
             help - -h - --help {
                 puts [help]
