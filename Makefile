@@ -8,6 +8,8 @@ GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
 ARRAY    := lt_array lt_cpair
+# The gain encoder (doc/encoder.md), drawn by hand in xschem/encoder/.
+ENCODER  := lt_encoder
 # Cells whose guard rings `make rings` checks, as CELL:KIND: n for PMOS diffusion inside a ring
 # of N+ taps, p for NMOS diffusion inside a ring of P+ taps.
 RINGS    := lt_bias:p lt_array:n
@@ -46,7 +48,7 @@ schematic:
 
 # xschem netlists of the gates and the steered source's cells, as subcircuits, into build/cells/.
 cells:
-	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE) $(ARRAY)
+	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE) $(ARRAY) $(ENCODER)
 
 # Magic Tcl layouts of the gates on the row template: build/mag/*.mag and build/gds/*.gds.
 layout:
@@ -60,6 +62,8 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/array.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/cpair.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/encoder.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	@grep -E "^(lt_|layout:)" build/layout.log
 
