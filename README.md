@@ -33,6 +33,7 @@ designs/tda_g16), `make cells` (xschem netlists into build/cells), `make layout`
 build/gds), `make rings` (the guard-ring check of the drawn GDS), `make merged` (the test cell's extraction with parallel fingers merged, which the
 source benches run on), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
+`bin/lumtas encoder CODE` prints the switch enables D11..D0 of a gain code and their units (doc/encoder.md).
 
 ## Reproduce the published operating point
 

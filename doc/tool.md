@@ -18,6 +18,7 @@ covered in "gm/ID and mismatch tables of the thick-oxide devices".
 | runner | `runner.tcl` | runs ngspice decks side by side, one folder and one thread a run, and times each run |
 | meas | `meas.tcl` | reads one `.meas` result from an ngspice log |
 | files | `files.tcl` | whole-file reads and writes |
+| encoder | `encoder.tcl` | `lumtas encoder CODE`: the switch enables D11..D0 of a gain code through each group's 2-bit thermometer, and their units (doc/encoder.md) |
 
 A module that is split over several files is still one package. `gmid.tcl` requires
 `lumtas::gmid::table`, and `mismatch.tcl` requires `lumtas::mismatch::stats`, `::log` and
