@@ -18,13 +18,14 @@ finding here.
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
 Today `make` builds and signs off the thick-oxide gates, the steered source with its bias,
-hold switch and node capacitor (`signoff/source.toml`), and the common-centroid source arrays with
-the MiM capacitor pair (`signoff/array.toml`, doc/array.md, doc/cpair.md), and checks their guard
-rings (`make rings`, doc/rings.md); `bin/lumtas opoint` reproduces the published operating point;
-`make gmid` sweeps the gm/ID and mismatch tables; `make size` sizes the core's sources, bias, hold
-switch and capacitors. Not built yet, and listed row by row in `signoff/pending`: the amplifier
-`lt_tda`, its encoder `lt_encoder`, the delay element `lt_delay`, the top cell's schematic and the
-bench writer, the gain prediction and the datasheet.
+hold switch and node capacitor (`signoff/source.toml`), the common-centroid source arrays with
+the MiM capacitor pair (`signoff/array.toml`, doc/array.md, doc/cpair.md) and the gain encoder
+(the `encoder` row of `signoff/tda.toml`, doc/encoder.md), and checks the guard rings (`make
+rings`, doc/rings.md); `bin/lumtas opoint` reproduces the published operating point; `make gmid`
+sweeps the gm/ID and mismatch tables; `make size` sizes the core's sources, bias, hold switch and
+capacitors. Not built yet, and listed row by row in `signoff/pending`: the amplifier `lt_tda`, the
+delay element `lt_delay`, the top cell's schematic and the bench writer, the gain prediction and
+the datasheet.
 
 Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `make size`
 (designs/tda_g16/sizes.tcl), `make gmid-plots`,
@@ -108,8 +109,9 @@ while `signoff/pending` holds a row.
 |---|---|---|
 | `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
 | `signoff/source.toml` | lt_mbb, lt_bias, lt_src_1, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
+| `signoff/array.toml` | lt_array (one side's source array) and lt_cpair (the node capacitor pair) | the project's own, `signoff/array.limits.toml`, derived in `doc/array.md` and `doc/cpair.md` |
 | `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
-| `signoff/tda.toml` | lt_tda, lt_encoder (not drawn yet) | the specification's, locked: `signoff/tda.limits.toml` |
+| `signoff/tda.toml` | lt_tda (not drawn yet) and the gain encoder lt_encoder (doc/encoder.md) | the specification's, locked: `signoff/tda.limits.toml` |
 
 The locked limits and the locked open list live outside the repository; the project keeps equal
 copies (`signoff lock` compares them) and may only drop or narrow locked rows of
