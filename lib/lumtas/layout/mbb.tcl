@@ -13,13 +13,18 @@ namespace eval lumtas::layout {
     # Row order, left to right: instance, gate, inputs, output.
     variable mbb_row {
         xi  lt_inv_1   {PH}       PHN
+        xi2 lt_inv_1   {PH}       PHN
+        xi3 lt_inv_1   {PH}       PHN
+        xi4 lt_inv_1   {PH}       PHN
+        xib lt_inv_4   {PHN}      PHB
+        xib2 lt_inv_4  {PHN}      PHB
         xc2 lt_nand2_1 {PHN d4}   c2
         xc3 lt_nand2_1 {D c2}     c3
         xc4 lt_inv_1   {c3}       c4
         xc5 lt_inv_4   {c4}       GC
-        xd2 lt_nand2_1 {PH c4}    d2
+        xd2 lt_nand2_1 {PHB c4}   d2
         xd3 lt_nand2_1 {D d2}     d3
-        xd4 lt_inv_1   {d3}       d4
+        xd4 lt_inv_4   {d3}       d4
         xd5 lt_inv_4   {d4}       GD
     }
 
@@ -32,9 +37,14 @@ namespace eval lumtas::layout {
         gc    5.40 \
         d     6.10]
 
+    # PH's pins and PHB's drivers, both joined on the ph track. PH enters four lt_inv_1 rather
+    # than one lt_inv_4, whose output strap lies over its input and would block PH from above.
+    variable mbb_ph {xi A xi2 A xi3 A xi4 A}
+    variable mbb_phb {xib Y xib2 Y}
+
     # Nets on met1 alone: track, then the instance pins joined along it
     variable mbb_m1_nets {
-        PHN local {xi Y xc2 A}
+        PHN local {xi Y xi2 Y xi3 Y xi4 Y xib A xib2 A xc2 A}
         c2  local {xc2 Y xc3 B}
         c3  local {xc3 Y xc4 A}
         c4  local {xc4 Y xc5 A xd2 B}
@@ -141,6 +151,8 @@ proc lumtas::layout::lt_mbb {} {
     variable mbb_row
     variable mbb_y
     variable mbb_m1_nets
+    variable mbb_ph
+    variable mbb_phb
 
     # Gates
     foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
@@ -173,12 +185,26 @@ proc lumtas::layout::lt_mbb {} {
         m1_wire [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
 
-    # PH: met1 from the left edge into xi, then met2 over to xd2
+    # PH: met1 from the left edge along the ph track into the first stage
     set yph [dict get $mbb_y ph]
-    lassign [mbb_pin_at xi A] x1 y1
+    set xs {}
+    foreach {inst pin} $mbb_ph {
+        lassign [mbb_pin_at $inst $pin] x y
+        m1_wire $x $y $x $yph
+        lappend xs $x
+    }
+    m1_wire 0.115 $yph [tcl::mathfunc::max {*}$xs] $yph
+
+    # PHB: up from the drivers' Y straps to the ph track, then met2 over the c half into xd2
+    set xs {}
+    foreach {inst pin} $mbb_phb {
+        lassign [mbb_pin_at $inst $pin] x y
+        m1_wire $x $y $x $yph
+        lappend xs $x
+    }
+    m1_wire [tcl::mathfunc::min {*}$xs] $yph [tcl::mathfunc::max {*}$xs] $yph
+    set x1 [tcl::mathfunc::max {*}$xs]
     lassign [mbb_pin_at xd2 A] x2 y2
-    m1_wire $x1 $y1 $x1 $yph
-    m1_wire 0.115 $yph $x1 $yph
     m1_wire $x2 $y2 $x2 $yph
     via1_pads $x1 $yph v h
     via1_pads $x2 $yph v h

@@ -35,16 +35,25 @@ short because K sags while both switches are fully on and overshoots when the se
 the first draft, which fed back GC and GD themselves through a NOR2 and an inverter, sagged K by
 0.42 V and settled 0.2 ns later (runs/2026-12-21-source.md).
 
+The d half takes PH through PHN and PHB, two stages the c half does not have, so that the window
+the node sees matches the window PH carries (see The window, below). The four lt_inv_1 on PH act
+as one inverter of four units and keep PH on the top track in the layout.
+
 | instance | gate | inputs | output |
 |---|---|---|---|
 | xi | lt_inv_1 | PH | PHN |
+| xi2 | lt_inv_1 | PH | PHN |
+| xi3 | lt_inv_1 | PH | PHN |
+| xi4 | lt_inv_1 | PH | PHN |
+| xib | lt_inv_4 | PHN | PHB |
+| xib2 | lt_inv_4 | PHN | PHB |
 | xc2 | lt_nand2_1 | PHN, d4 | c2 |
 | xc3 | lt_nand2_1 | D, c2 | c3 |
 | xc4 | lt_inv_1 | c3 | c4 |
 | xc5 | lt_inv_4 | c4 | GC |
-| xd2 | lt_nand2_1 | PH, c4 | d2 |
+| xd2 | lt_nand2_1 | PHB, c4 | d2 |
 | xd3 | lt_nand2_1 | D, d2 | d3 |
-| xd4 | lt_inv_1 | d3 | d4 |
+| xd4 | lt_inv_4 | d3 | d4 |
 | xd5 | lt_inv_4 | d4 | GD |
 
 ## The test cell
