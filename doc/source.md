@@ -106,15 +106,71 @@ runs/2026-12-21-source.md.
 | 2 pF on VBPC | K's sag at each steering edge reaches VBPC through the cascodes' gate-drain capacitance and VBP through the fingers; the decap takes VBP's move at ff, -40 C, 3.6 V from 0.51 mV to 0.36 mV |
 | taps at both ends of a long pair | the wider switches of the new sizes made the 64-unit pair 16 um long |
 | the node's column lines between VSS and VDD | next to VBPC, X coupled 15.6 fF to it, and HOLD reached X through the column, which the dummy had been tuned against |
+| PHN and PHB on lt_mbb's d half | the 16- and 64-unit sources' windows were 0.63 to 0.83 of t_off, because the c half had one stage more from PH |
 
 The hold's dummy ratio is empirical. It was set on the extracted test cell so that the charge left
 on X spans zero over the corner grid, and the tool carries it as the rule `hold_dummy`.
+
+## The window
+
+A node takes charge from a source only while the charge switch conducts and the dump switch does
+not. The window t_off is therefore read by charge, as the plan asks (D5). It is the charge a source
+delivers over a phase pulse, divided by its settled current. The switches conduct only with their
+gates well below K (about 1.3 V), and while both conduct, the gates' coupling pulls K down by up to
+0.5 V and the source has to charge it back. The node gets almost nothing until the second switch
+lets go, so its current follows the dump switch's edges more than the charge switch's, and no gate
+crossing marks the window (DR13, DR15). With the first driver at tt, the 16-unit source's GC stayed
+under 0.5 V for 618 ps longer than t_d, while the node took 265 ps worth of charge.
+
+The window bench steers one source at a time with X held at 0.1 VDD, the middle of the node's
+swing. PH1 is high for t_d + t_off (3.85 ns) between its midpoints, as the lagging side's phase in
+the block, and its ramps take 200 ps, which is about what an lt_inv_4 gives when it drives one
+lt_mbb. A lone 350 ps pulse cannot be used. lt_mbb lets the dump go three stages after the charge
+switch turns on, which takes longer than 350 ps, and such a pulse gave the 16-unit source 0.17 ps
+of window at tt.
+
+The first driver gave the 16- and 64-unit sources 0.63 to 0.83 of t_off, short at every corner,
+because the c half had one stage (xi) more from PH than the d half. The d half now takes PH
+through PHN and PHB as well. The balance is then set by strength rather than by count. A stronger
+PH inverter lengthens the window and narrows its spread between fs and sf, and stronger PHB drivers
+shorten it. Four units on PH and eight on PHB, with xd4 at four units, put the 16-unit window
+at 0.93 to 1.07 of t_off over the corners.
+
+| source | first driver | now | worst corner now |
+|---|---|---|---|
+| 16 units | 0.630 to 0.831 | 0.930 to 1.069 | fs, 125 C, 3.0 V (low); sf, -40 C, 3.6 V (high) |
+| 64 units | 0.641 to 0.830 | 0.931 to 1.043 | fs, 125 C, 3.0 V (low) |
+| 1 unit | 0.739 to 1.052 | 1.026 to 1.235 | sf, -40 C, 3.6 V (high) |
+
+The one-unit source's window stays 0.08 to 0.20 above the others' at every corner. It has the
+same driver as the larger sources, and no strength of lt_mbb's gates that we tried moved it
+separately. The window also depends on the node's voltage. With the node starting from 0 V
+instead of 0.1 VDD, the one-unit window was 7 % longer with the first driver, and the 16-unit one
+4.5 %.
+
+The balance costs area and input load. lt_mbb is 42.72 um long instead of 25.92 um, so the
+block's 26 drivers take about 8,000 um2 instead of 4,850 um2, and PH loads each source with
+15.2 um of gate instead of 8 um.
+
+Note that in the block a node's window opens when its hold lets go, t_d after PH rises (D4), and
+only PH's falling edge ends it. The bench opens the window with PH's own rising edge, so it holds
+the driver's two edges to each other. It also prints each edge's delay to the node (open_ps,
+close_ps), and the block's path to the hold must match close_ps, which is 0.62 to 1.19 ns for the
+16- and 64-unit sources over the corners.
 
 ## Limits
 
 The rows of signoff/source.limits.toml come from the specification's budgets as follows. The
 gain error of 6 % is shared out as 2 % for the ratio of the sources, 1 % for C_c, 0.5 % for the
 kick, 1.5 % for the comparators and the bent transfer curve, and 1 % for timing.
+
+The window's tolerance, 0.75 to 1.25 of t_off in the locked row toff_in_place, is shared out as
+15 % for the delay line, 2 % for the logic from its taps to the cells and 8 % for the switch
+control. The line cannot do better than its capacitor, because a current-starved line's tap
+difference goes as C / I with I set by IBIAS, and the MiM moves by -13.6 % and +14.8 % between its
+low and high corners. The line must therefore hold the rest of its spread, such as the supply's
+effect on its thresholds, close to nothing. The logic is the same gates on both edges (D5), so
+only its loads can differ.
 
 | row | limit | derivation |
 |---|---|---|
@@ -128,6 +184,8 @@ kick, 1.5 % for the comparators and the bent transfer curve, and 1 % for timing.
 | sigma_ratio_16 | 0.69 % to 1.73 % | the tool's 1.15 % within -40 % and +50 %: a 20-sample estimate of sigma scatters by 16 % a sigma, so the band is about 2.5 sigma of the estimate either way |
 | series_kick_vbp, series_kick_current | 18 to 72 mV, 7 to 28 % | DR11's 36 mV and +14 % within a factor of 2 either way: the check that the kick bench reads a known kick |
 | code_change_vbp, code_change_settling | 50 mV, 5 us (stretch) | datasheet figures (DR19); the specification sets no limit |
+| window_16, window_64 | 0.92 to 1.08 | the switch control's 8 % of the window. Code 16, where toff_in_place is read and the rate rule binds, uses the 16-unit source alone, and code 64, where the range rule binds, the 64-unit source alone |
+| window_1 | 0.75 to 1.25 (stretch) | the one-unit sources are group 0, which is in neither code 16 nor code 64 and carries at most 3 units of any code, so its window binds no row. It is held to the whole window tolerance as a datasheet figure |
 
 ## How the benches read the figures
 
@@ -147,3 +205,8 @@ of VBP.
 - **series**: kick with the 64-unit sources off (D9 low) until the edge, which is what a series
   switch does.
 - **change**: D6 falls and D9 rises at once with both nodes charging, and the run lasts 6 us.
+- **window**: one source at a time, with X held at 0.1 VDD and PH1 high for t_d + t_off. The
+  node's current is integrated from before the pulse to 3 ns after it, less the leakage read with
+  the source in the dump. window_ratio_N is that charge over the source's current from an
+  operating point in the charge position, less t_d, over t_off. open_ps and close_ps place each
+  edge where an ideal step of that current would have given the same charge.
