@@ -203,7 +203,8 @@ low where it concerns only records or internal budgets).
      - high
      - The window was first read at the code-16 charge-switch gate. DR15 showed that no gate
        crossing marks it, so D5 now measures it by charge on the lagging node.
-     - Locked row ``tda:spec:toff_in_place*`` (tran.toff_ratio, by charge). Open: the amplifier
+     - Locked row ``tda:spec:toff_in_place*`` (tran.toff_ratio, by charge). The steered source's
+       window is measured by charge and balanced at the switches (see DR15). Open: the amplifier
        is not built (step 10).
    * - DR14 DONE cleared at the first falling edge
      - At code 4 with IN01 leading by 12 ns, IN01 falls and clears DONE and FIRED02 while IN02 is
@@ -226,7 +227,13 @@ low where it concerns only records or internal budgets).
        its knee, and t2 of the range figure is the leading node's knee. The switch control is
        balanced at the switches' real thresholds.
      - Locked row ``tda:spec:toff_in_place*``, and a switch-control bench measuring the charge
-       delivered. Open: not built yet (steps 6 and 10).
+       delivered. The bench is built (``benches/source/window.sp``, doc/source.md, The window,
+       ``runs/2026-12-22-window.md``): rows ``window_16`` and ``window_64`` of
+       ``signoff/source.toml`` hold each source's window by charge within 0.92 to 1.08 of t_off at
+       every corner, and read 0.930 to 1.069 and 0.931 to 1.043 after lt_mbb's two halves were
+       balanced (0.63 to 0.83 before). The planted fault ``window_path_unbalanced`` fails
+       ``window_16``. Open: ``toff_in_place`` on the amplifier, whose hold path must match the
+       driver's edge delay (step 10).
    * - DR16 The CI budget did not close
      - 140 runs at 40 CPU-s are 93 CPU-minutes, above the 90 allowed for all of sign-off before
        DRC, LVS, extraction and the two fault rebuilds. With those the total passed 120
