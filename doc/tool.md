@@ -44,6 +44,10 @@ Most modules also set an error code, so that a caller can trap one kind of failu
 | runner | `LUMTAS RUNNER WHAT` | JOBS VERSION CPU THREADS DECK START RUNS BUSY RUN |
 | meas | `LUMTAS MEAS WHAT` | FAILED MISSING REPEATED NUMBER |
 | files | `LUMTAS FILE MISSING` | |
+| size | `LUMTAS SIZE WHAT` | AXIS RULE SPAN SPEC TABLE |
+| centroid | `LUMTAS CENTROID WHAT`, and `LUMTAS CENTROID RULE NAME` for a placement rule | FILE GRADIENT PLACEMENT SIZES RULE |
+| schematic | `LUMTAS SCHEMATIC WHAT` | KEY SIZES SYMBOL VALUE |
+| encoder | `LUMTAS ENCODER WHAT` | CODE RANGE PATTERN |
 
 The mismatch and equations modules raise plain errors with the same kind of message.
 
