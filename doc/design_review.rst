@@ -35,7 +35,8 @@ low where it concerns only records or internal budgets).
        against 136 ps, with the hold's dummy of 0.365 W). The planted fault
        ``hold_dummy_in_phase`` fails ``release_lag``. The ideal core and the model show that a
        common t_d leaves G alone and adds to t_MSUS (``tests/equations.test``:
-       ``opoint-sim-td-gain``, ``opoint-sim-td-tmsus``, ``model-tmsus-td``).
+       ``opoint-sim-td-gain``, ``opoint-sim-td-tmsus``, ``model-tmsus-td``). With lt_mbb
+       balanced for the window (``runs/2026-12-22-window.md``) they read 2.82 ns and 60.4 ps.
    * - DR2 Sources re-arm and each output pulses again
      - At 5 MHz, code 16 and dt = +1.0 ns, reset stage 1 lowers one OUT, and NAND(T2, NOT OUT)
        turns that node's I_B02 back on while T2 is still high. That gives about three more OUT
@@ -247,13 +248,16 @@ low where it concerns only records or internal budgets).
      - With charge on for D AND PH and dump for D AND NOT PH, both PMOS switches are off while
        both gates are above about 0.4 V, and K charges at about 1.3 V/ns. Measured with 1.14 ns
        gate edges, K peaks at 2.55 V and leaves 0.45 V at 3.0 V for source and cascode, so VBP
-       takes the DR11 kick at every steering edge. With 0.13 ns edges K reached 2.02 V.
+       takes the DR11 kick at every steering edge. With 0.13 ns edges K reached 2.02 V. With
+       lt_mbb balanced for the window (``runs/2026-12-22-window.md``) ``kick_vbp`` reads 0.412 mV
+       at worst (fs, 125 C, 3.6 V).
      - medium
      - Make-before-break drive (D2), and the headroom rule of the architecture, section 4,
        written with K rather than V_Href.
      - Closed for the source (``runs/2026-12-21-source.md``): ``signoff/source.toml`` row
        ``k_headroom`` at ss, -40 C, 3.0 V with the real drivers and the code-64 switches: K peaks
-       at 1.639 V and leaves the cascode 0.169 V against its vdsat of 0.130 V. The rule is built:
+       at 1.639 V and leaves the cascode 0.169 V against its vdsat of 0.130 V (0.146 V with lt_mbb
+       balanced for the window, ``runs/2026-12-22-window.md``). The rule is built:
        ``lumtas size`` checks VDD_min - K >= vdsat(source) + vdsat(cascode) + 0.2 V at every
        corner and temperature, with K from the sized switches. The tables put the slow PMOS at
        ``sf``, not ``ss``, so K is highest at sf, -40 C (1.48 V for tda_g16); the tool takes the
