@@ -1,12 +1,7 @@
 # One side's source array in common centroid, drawn from the placement (Magic Tcl).
 
-set lumtas_array_quiet [info exists ::lumtas_no_main]
-set ::lumtas_no_main 1
-source [file join [file dirname [info script]] source.tcl]
-if {!$lumtas_array_quiet} {
-    unset ::lumtas_no_main
-}
-unset lumtas_array_quiet
+source [file join [file dirname [info script]] row.tcl]
+lumtas::layout::require source.tcl
 
 namespace eval lumtas::layout {
     # Space between diffusion islands of a row, um
@@ -235,28 +230,19 @@ proc lumtas::layout::lt_array {} {
 }
 
 proc lumtas::layout::write_array {outdir} {
-    file mkdir [file join $outdir mag] [file join $outdir gds]
     lt_array
     set bad [expr {[check_cell lt_array] > 0}]
     lassign [bbox lt_array] x1 y1 x2 y2
     puts [format "lt_array     %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
         [expr {($x2 - $x1) * ($y2 - $y1)}]]
-    set here [pwd]
-    cd [file join $outdir mag]
-    load lt_array
-    save lt_array
-    cd $here
-    gds write [file join $outdir gds lt_array.gds]
+    save_cells $outdir lt_array {lt_array}
     return $bad
 }
 
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
-    set lumtas_root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-    source [file join $lumtas_root lib lumtas files.tcl]
-    set design [file join $lumtas_root designs tda_g16]
-    set lumtas_sizes [lumtas::files::read_dict [file join $design sizes.tcl] sizes "sizes file"]
-    set lumtas_placement [lumtas::files::read_dict [file join $design placement.tcl] placement "placement file"]
+    set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
+    set lumtas_placement [lumtas::layout::design_file placement.tcl placement]
     if {[lumtas::layout::write_array build]} {
         puts "layout: lt_array has Magic DRC errors; signoff's drc check will refuse it"
     }

@@ -1,12 +1,7 @@
 # lt_cpair: both nodes' MiM capacitors in one cross-quad, drawn from the sizes (Magic Tcl).
 
-set lumtas_cpair_quiet [info exists ::lumtas_no_main]
-set ::lumtas_no_main 1
-source [file join [file dirname [info script]] source.tcl]
-if {!$lumtas_cpair_quiet} {
-    unset ::lumtas_no_main
-}
-unset lumtas_cpair_quiet
+source [file join [file dirname [info script]] row.tcl]
+lumtas::layout::require source.tcl
 
 namespace eval lumtas::layout {
     # Capm to capm between any two units, and the met3 margin beyond the outer units, um
@@ -166,18 +161,11 @@ proc lumtas::layout::lt_cpair {} {
 
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
-    set lumtas_root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-    source [file join $lumtas_root lib lumtas files.tcl]
-    set lumtas_sizes [lumtas::files::read_dict [file join $lumtas_root designs tda_g16 sizes.tcl] sizes "sizes file"]
-    file mkdir [file join build mag] [file join build gds]
+    set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
     lassign [lumtas::layout::lt_cpair] width height
     set bad [lumtas::layout::check_cell lt_cpair]
     puts [format "%-12s width %.2f um  height %.2f um  area %.0f um2" lt_cpair $width $height [expr {$width * $height}]]
-    set here [pwd]
-    cd [file join build mag]
-    save lt_cpair
-    cd $here
-    gds write [file join build gds lt_cpair.gds]
+    lumtas::layout::save_cells build lt_cpair {lt_cpair}
     if {$bad} {
         puts "layout: lt_cpair has Magic DRC errors; signoff's drc check will refuse it"
     }

@@ -1,13 +1,7 @@
 # lt_encoder, the gain encoder, from the gate library in one row (Magic Tcl).
 
-# Sourcing mbb.tcl must not run its own main.
-set lumtas_encoder_quiet [info exists ::lumtas_no_main]
-set ::lumtas_no_main 1
-source [file join [file dirname [info script]] mbb.tcl]
-if {!$lumtas_encoder_quiet} {
-    unset ::lumtas_no_main
-}
-unset lumtas_encoder_quiet
+source [file join [file dirname [info script]] row.tcl]
+lumtas::layout::require mbb.tcl
 
 namespace eval lumtas::layout {
     # Row order, left to right: instance, gate, inputs, output. A group takes its high bit on
@@ -199,37 +193,17 @@ proc lumtas::layout::lt_encoder {} {
     }
     set index 0
     foreach name $encoder_ports {
-        lassign $where($name) layer x y
-        box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-            [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-        label $name c $layer
-        port make [incr index]
+        label_port $name {*}$where($name) [incr index]
     }
     return $w
 }
 
 # Draw lt_encoder, count Magic's DRC errors over its whole hierarchy, and write .mag and GDS.
 proc lumtas::layout::write_encoder {outdir} {
-    file mkdir [file join $outdir mag] [file join $outdir gds]
     set w [lt_encoder]
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
+    set n [drc_count lt_encoder]
     puts [format "%-12s width %.2f um  height %.2f um  drc %d" lt_encoder $w [t height] $n]
-    if {$n > 0} {
-        puts [drc listall why]
-    }
-    set here [pwd]
-    cd [file join $outdir mag]
-    foreach cell {lt_inv_1 lt_nand2_1 lt_nor2_1 lt_encoder} {
-        load $cell
-        save $cell
-    }
-    cd $here
-    load lt_encoder
-    gds write [file join $outdir gds lt_encoder.gds]
+    save_cells $outdir lt_encoder {lt_inv_1 lt_nand2_1 lt_nor2_1 lt_encoder}
     return $n
 }
 

@@ -121,26 +121,13 @@ proc lumtas::layout::lt_nor2_1 {} {
 # Draw every gate, count Magic's DRC errors, and write .mag and GDS under build/.
 # Returns the number of cells with errors.
 proc lumtas::layout::write_gates {outdir cells} {
-    file mkdir [file join $outdir mag] [file join $outdir gds]
     set bad 0
     foreach cell $cells {
         set w [$cell]
-        select top cell
-        drc style drc(full)
-        drc check
-        drc catchup
-        set n [drc list count total]
+        set n [drc_count $cell]
         puts [format "%-12s width %.2f um  height %.2f um  drc %d" $cell $w [t height] $n]
-        if {$n > 0} {
-            puts [drc listall why]
-            incr bad
-        }
-        # save with a path would rename the cell: write from inside the folder.
-        set here [pwd]
-        cd [file join $outdir mag]
-        save $cell
-        cd $here
-        gds write [file join $outdir gds $cell.gds]
+        incr bad [expr {$n > 0}]
+        save_cells $outdir $cell [list $cell]
     }
     return $bad
 }

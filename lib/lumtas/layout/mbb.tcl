@@ -1,13 +1,7 @@
 # lt_mbb, the make-before-break driver of one steering pair, from the gate library (Magic Tcl).
 
-# Sourcing gates.tcl must not run its own main.
-set lumtas_mbb_quiet [info exists ::lumtas_no_main]
-set ::lumtas_no_main 1
-source [file join [file dirname [info script]] gates.tcl]
-if {!$lumtas_mbb_quiet} {
-    unset ::lumtas_no_main
-}
-unset lumtas_mbb_quiet
+source [file join [file dirname [info script]] row.tcl]
+lumtas::layout::require gates.tcl
 
 namespace eval lumtas::layout {
     # Row order, left to right: instance, gate, inputs, output.
@@ -125,6 +119,17 @@ proc lumtas::layout::mbb_pins {} {
         VSS [list metal1 [expr {$w / 2}] [expr {$r / 2}]]]
 }
 
+# Met1 stubs from gate pins (instance, pin pairs) to the track at y; returns the pins' x.
+proc lumtas::layout::mbb_stubs {pins y} {
+    set xs {}
+    foreach {inst pin} $pins {
+        lassign [mbb_pin_at $inst $pin] x yp
+        m1_wire $x $yp $x $y
+        lappend xs $x
+    }
+    return $xs
+}
+
 # A met2 wire of width 0.26 um between two points on one axis.
 proc lumtas::layout::m2_wire {x1 y1 x2 y2} {
     set h 0.13
@@ -176,32 +181,17 @@ proc lumtas::layout::lt_mbb {} {
     # Local nets; a nand2's B pin is reached from below, because its own Y strap sits above it
     foreach {net track pins} $mbb_m1_nets {
         set y [dict get $mbb_y $track]
-        set xs {}
-        foreach {inst pin} $pins {
-            lassign [mbb_pin_at $inst $pin] x yp
-            m1_wire $x $yp $x $y
-            lappend xs $x
-        }
+        set xs [mbb_stubs $pins $y]
         m1_wire [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
 
     # PH: met1 from the left edge along the ph track into the first stage
     set yph [dict get $mbb_y ph]
-    set xs {}
-    foreach {inst pin} $mbb_ph {
-        lassign [mbb_pin_at $inst $pin] x y
-        m1_wire $x $y $x $yph
-        lappend xs $x
-    }
+    set xs [mbb_stubs $mbb_ph $yph]
     m1_wire 0.115 $yph [tcl::mathfunc::max {*}$xs] $yph
 
     # PHB: up from the drivers' Y straps to the ph track, then met2 over the c half into xd2
-    set xs {}
-    foreach {inst pin} $mbb_phb {
-        lassign [mbb_pin_at $inst $pin] x y
-        m1_wire $x $y $x $yph
-        lappend xs $x
-    }
+    set xs [mbb_stubs $mbb_phb $yph]
     m1_wire [tcl::mathfunc::min {*}$xs] $yph [tcl::mathfunc::max {*}$xs] $yph
     set x1 [tcl::mathfunc::max {*}$xs]
     lassign [mbb_pin_at xd2 A] x2 y2
@@ -243,37 +233,17 @@ proc lumtas::layout::lt_mbb {} {
     # Ports
     set index 0
     foreach {name spec} [mbb_pins] {
-        lassign $spec layer x y
-        box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-            [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-        label $name c $layer
-        port make [incr index]
+        label_port $name {*}$spec [incr index]
     }
     return $w
 }
 
 # Draw lt_mbb, count Magic's DRC errors over its whole hierarchy, and write .mag and GDS.
 proc lumtas::layout::write_mbb {outdir} {
-    file mkdir [file join $outdir mag] [file join $outdir gds]
     set w [lt_mbb]
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
+    set n [drc_count lt_mbb]
     puts [format "%-12s width %.2f um  height %.2f um  drc %d" lt_mbb $w [t height] $n]
-    if {$n > 0} {
-        puts [drc listall why]
-    }
-    set here [pwd]
-    cd [file join $outdir mag]
-    foreach cell {lt_inv_1 lt_inv_4 lt_nand2_1 lt_mbb} {
-        load $cell
-        save $cell
-    }
-    cd $here
-    load lt_mbb
-    gds write [file join $outdir gds lt_mbb.gds]
+    save_cells $outdir lt_mbb {lt_inv_1 lt_inv_4 lt_nand2_1 lt_mbb}
     return $n
 }
 

@@ -7,6 +7,7 @@
 # Lengths are in um; Magic's internal grid is 5 nm.
 
 namespace eval lumtas::layout {
+    variable folder [file dirname [file normalize [info script]]]
     # Template, um. Rule numbers are the kit's (Magic's sky130A deck names them).
     variable T [dict create \
         height     7.20 \
@@ -176,12 +177,16 @@ proc lumtas::layout::poly_bar {k1 k2} {
     rect poly [expr {[xg $k1] - $hl}] [expr {$y - 0.2}] [expr {[xg $k2] + $hl}] [expr {$y + 0.2}]
 }
 
-# A pin: a label on met1 at (x, y), made a port in the given order.
-proc lumtas::layout::pin {name x y index} {
+# A label on the given metal at (x, y), made a port in the given order.
+proc lumtas::layout::label_port {name layer x y index} {
     box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
         [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-    label $name c metal1
+    label $name c $layer
     port make $index
+}
+
+proc lumtas::layout::pin {name x y index} {
+    label_port $name metal1 $x $y $index
 }
 
 # Rail pins at mid-width.
@@ -189,4 +194,47 @@ proc lumtas::layout::rail_pins {w vdd_index vss_index} {
     set r [t rail]
     pin VDD [expr {$w / 2}] [expr {[t height] - $r / 2}] $vdd_index
     pin VSS [expr {$w / 2}] [expr {$r / 2}] $vss_index
+}
+
+# Another generator of this folder, sourced for its procs alone: its main does not run.
+proc lumtas::layout::require {name} {
+    variable folder
+    set quiet [info exists ::lumtas_no_main]
+    set ::lumtas_no_main 1
+    try {
+        uplevel #0 [list source [file join $folder $name]]
+    } finally {
+        if {!$quiet} {
+            unset ::lumtas_no_main
+        }
+    }
+}
+
+# Magic's full DRC count over a cell and everything under it, printing the reasons if any.
+proc lumtas::layout::drc_count {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    if {$n > 0} {
+        puts [drc listall why]
+    }
+    return $n
+}
+
+# The listed cells' .mag under OUTDIR/mag, and the top cell's GDS under OUTDIR/gds.
+proc lumtas::layout::save_cells {outdir top cells} {
+    file mkdir [file join $outdir mag] [file join $outdir gds]
+    # save with a path would rename the cell: write from inside the folder.
+    set here [pwd]
+    cd [file join $outdir mag]
+    foreach cell $cells {
+        load $cell
+        save $cell
+    }
+    cd $here
+    load $top
+    gds write [file join $outdir gds $top.gds]
 }

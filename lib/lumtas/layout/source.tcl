@@ -1,12 +1,7 @@
 # Steered source, bias, hold and node capacitor of the core, drawn from the sizes (Magic Tcl).
 
-set lumtas_source_quiet [info exists ::lumtas_no_main]
-set ::lumtas_no_main 1
-source [file join [file dirname [info script]] mbb.tcl]
-if {!$lumtas_source_quiet} {
-    unset ::lumtas_no_main
-}
-unset lumtas_source_quiet
+source [file join [file dirname [info script]] row.tcl]
+lumtas::layout::require mbb.tcl
 
 namespace eval lumtas::layout {
     # Source/drain region between gates, and the end regions, um
@@ -238,10 +233,7 @@ proc lumtas::layout::tap_column {kind x y1 y2} {
 # A port: label on metal at (x, y), made a port in the given order, remembered for the parent.
 proc lumtas::layout::port_at {cell name layer x y index} {
     variable ports
-    box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
-        [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $index
+    label_port $name $layer $x $y $index
     dict set ports $cell $name [list $layer $x $y]
 }
 
@@ -254,6 +246,14 @@ proc lumtas::layout::left_port {cell name x y index} {
 proc lumtas::layout::sizes {} {
     global lumtas_sizes
     return $lumtas_sizes
+}
+
+# A dict file of the design (sizes.tcl, placement.tcl), read as the tool reads it.
+proc lumtas::layout::design_file {file name} {
+    variable folder
+    set root [file dirname [file dirname [file dirname $folder]]]
+    source [file join $root lib lumtas files.tcl]
+    lumtas::files::read_dict [file join $root designs tda_g16 $file] $name "$name file"
 }
 proc lumtas::layout::size_um {key} {
     um [dict get [sizes] $key]
@@ -925,17 +925,8 @@ proc lumtas::layout::side_load {} {
 }
 
 proc lumtas::layout::check_cell {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    set box [box values]
+    set n [drc_count $cell]
     puts [format "%-12s drc %d" $cell $n]
-    if {$n > 0} {
-        puts [drc listall why]
-    }
     return $n
 }
 
@@ -968,9 +959,7 @@ proc lumtas::layout::write_cells {outdir cells} {
 
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
-    set lumtas_root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-    source [file join $lumtas_root lib lumtas files.tcl]
-    set lumtas_sizes [lumtas::files::read_dict [file join $lumtas_root designs tda_g16 sizes.tcl] sizes "sizes file"]
+    set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
     set cells {lt_hold lt_bias lt_src_1 lt_src_16 lt_src_64 lt_cnode lt_load_side lt_side}
     if {[info exists ::env(LUMTAS_CELLS)]} {
         set cells $::env(LUMTAS_CELLS)
