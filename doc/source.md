@@ -186,6 +186,21 @@ only its loads can differ.
 | code_change_vbp, code_change_settling | 50 mV, 5 us (stretch) | datasheet figures (DR19); the specification sets no limit |
 | window_16, window_64 | 0.92 to 1.08 | the switch control's 8 % of the window. Code 16, where toff_in_place is read and the rate rule binds, uses the 16-unit source alone, and code 64, where the range rule binds, the 64-unit source alone |
 | window_1 | 0.75 to 1.25 (stretch) | the one-unit sources are group 0, which is in neither code 16 nor code 64 and carries at most 3 units of any code, so its window binds no row. It is held to the whole window tolerance as a datasheet figure |
+| done_spread_64 | -7 to +7 ps | the logic's 2 % of the window, below |
+| done_0 | -7 to +7 ps | the same share, read as time at I_16 |
+| done_spread_1 | -7 to +7 ps (stretch) | as window_1: group 0 binds no row |
+
+The three done rows were derived before their first run. In the block the window in place is the
+delay line's tap difference plus t_done, the charge the node takes after the dump line rises at
+DONE over the code's current. The tool trims the tap by t_done at code 16, so at code 16 it
+costs nothing, and at any other code the window moves by t_done(N) - t_done(16). That difference
+comes from each source's own gates and the node's voltage at DONE, which differ between codes,
+while the line and the shared generator do not. The per-source gates are the only logic between
+the taps and the switches that is not common to every code, so the difference takes the logic's
+share of the ±25 % of toff_in_place, 2 % of 350 ps or 7 ps. A source outside the code should
+put nothing on X, and whatever it does put lands at every code, as Q_0 / I_N; at code 16, where
+toff_in_place is read, that is done_0 itself, so it is held to the same 7 ps. At code 64 the
+two add, with the code-0 part a quarter as large.
 
 ## How the benches read the figures
 
