@@ -5,7 +5,7 @@ MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
 # The steered source (doc/source.md): lt_mbb drawn by hand (xschem/source/), the rest written
 # by `make schematic` into designs/tda_g16/.
-SOURCE   := lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
+SOURCE   := lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
 ARRAY    := lt_array lt_cpair
 # The gain encoder (doc/encoder.md), drawn by hand in xschem/encoder/.

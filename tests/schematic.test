@@ -138,8 +138,8 @@ proc same {a b} {
 # mult} for devices (W, L in um), name -> {nodes cell} for subcells.
 proc expected {} {
     set s [sizes]
-    foreach key {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
-                 nbias_W nbias_L mim_side bias_diode_units mim_units decap_W decap_L decap_units} {
+    foreach key {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L hold_dummy_W vbpc_W
+                 vbpc_L nbias_W nbias_L mim_side bias_diode_units mim_units decap_W decap_L decap_units} {
         set $key [dict get $s $key]
     }
     set p sky130_fd_pr__pfet_g5v0d10v5
@@ -155,24 +155,28 @@ proc expected {} {
         Xmb1     [list {B B VDD VDD} $p $vbpc_W $vbpc_L 1] \
         Xmvbpc   [list {VBPC VBPC B VDD} $p $cascode_W $cascode_L 1] \
         Xmdecap  [list {VDD VBPC VDD VDD} $p $decap_W $decap_L $decap_units]]
-    foreach units {1 16 64} {
-        # The switch: the width of the source with N units, B02's for N = 1.
-        if {$units == 1} {
-            set switch [dict get $switches B02]
-        } else {
-            foreach {name count} $sources {
-                if {$count == $units} {
-                    set switch [dict get $switches $name]
-                    break
-                }
-            }
+    set per {}
+    foreach {name count} $sources {
+        # each value of the source with N units, B02's for N = 1
+        if {$name ne "B02" && $count == [dict get $sources B02]} continue
+        foreach key {switches selects pullups gates} {
+            dict set per $count $key [dict get $s $key $name]
         }
-        dict set cells lt_src_$units [dict create \
+    }
+    dict for {units values} $per {
+        dict with values {}
+        set src [dict create \
             Xmunit   [list {S VBP VDD VDD} $p $unit_W $unit_L $units] \
-            Xmcasc   [list {K VBPC S VDD} $p $cascode_W $cascode_L $units] \
-            Xmcharge [list {X GC K K} $p $switch $switch_L 1] \
-            Xmdump   [list {VSS GD K K} $p $switch $switch_L 1] \
-            xmbb     [list {D PH GC GD VDD VSS} lt_mbb]]
+            Xmcasc   [list {K CG S VDD} $p $cascode_W $cascode_L $units] \
+            Xmsel    [list {CG D VBPC VSS} $n $selects $select_L 1] \
+            Xmselp   [list {CG D VDD VDD} $p $pullups $select_L 1] \
+            Xmcharge [list {X GC K K} $p $switches $switch_L 1] \
+            Xmdump   [list {VSS GD K K} $p $switches $switch_L 1]]
+        for {set i 1} {$i <= $gates} {incr i} {
+            dict set src xgc$i [list {D CH GC VDD VSS} lt_nand2_1]
+            dict set src xgd$i [list {D DM GD VDD VSS} lt_nand2_1]
+        }
+        dict set cells lt_src_$units $src
     }
     dict set cells lt_hold [dict create \
         Xmhold  [list {X HOLD VSS VSS} $n $hold_W $hold_L 1] \
@@ -193,30 +197,47 @@ proc expected {} {
     dict set cells lt_cpair [dict create \
         Xc1 [list {X1 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units] \
         Xc2 [list {X2 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
-    # The rest of the block: both sides' units less lt_side's five sources.
-    set all 0
-    foreach {name count} $sources {incr all $count}
-    set load [expr {2 * $all - [dict get $sources B02] - [dict get $sources D0]
-                    - [dict get $sources D6] - 2 * [dict get $sources D9]}]
+    # The other side's fingers outside its D9.
+    set side 0
+    foreach {name count} $sources {incr side $count}
+    set load [expr {$side - [dict get $sources D9]}]
     set bias {VBP VBPC VDD VSS}
-    dict set cells lt_side [dict create \
+    set test [dict create \
         xbias [list $bias lt_bias] \
-        xb02  [list [list VDD PB X {*}$bias] lt_src_1] \
-        xs0   [list [list D0 PH1 X {*}$bias] lt_src_1] \
-        xs6   [list [list D6 PH1 X {*}$bias] lt_src_16] \
-        xs9   [list [list D9 PH1 X {*}$bias] lt_src_64] \
-        xt9   [list [list D9 PH2 X2 {*}$bias] lt_src_64] \
+        xph1  [list {PH1 CH1 DM1 VDD VSS} lt_phase_side] \
+        xphb  [list {PB CHB DMB VDD VSS} lt_phase_b02] \
+        xph2  [list {PH2 CH2 DM2 VDD VSS} lt_phase_side] \
+        xb02  [list [list VDD CHB DMB X {*}$bias] lt_src_1] \
+        xt9   [list [list D9 CH2 DM2 X2 {*}$bias] lt_src_64] \
         xhold [list {X HOLD VDD VSS} lt_hold] \
         xcap  [list {XC VSS} lt_cnode] \
-        Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L $load] \
-        Xmcasc [list {VDD VBPC VDD VDD} $p $cascode_W $cascode_L $load]]
-    # lt_mbb from its table in doc/source.md: gate inputs A (B), output Y.
-    set mbb {}
-    foreach row [doc_rows {instance gate inputs output}] {
-        lassign $row name gate inputs output
-        dict set mbb $name [list [list {*}[split [string map {" " ""} $inputs] ,] $output VDD VSS] $gate]
+        Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L $load]]
+    foreach {name count} $sources {
+        if {$name eq "B02"} continue
+        dict set test xs[string range $name 1 end] [list [list $name CH1 DM1 X {*}$bias] lt_src_$count]
     }
-    dict set cells lt_mbb $mbb
+    dict set cells lt_side $test
+    # The generators from their table in doc/source.md: gate inputs A (B), output Y; an
+    # instance NAME_1 ... NAME_ch (or _dm) repeats as the sizes' phase gives.
+    foreach generator {side b02} {
+        set drivers [dict get $s phase $generator]
+        set gates {}
+        foreach row [doc_rows {instance gate inputs output}] {
+            lassign $row names gate inputs output
+            if {[regexp {^(\S+)_1 \.\.\. \S+_(ch|dm)$} $names -> base line]} {
+                set names {}
+                for {set i 1} {$i <= [dict get $drivers $line]} {incr i} {
+                    lappend names ${base}_$i
+                }
+            } else {
+                set names [split [string map {" " ""} $names] ,]
+            }
+            foreach name $names {
+                dict set gates $name [list [list {*}[split [string map {" " ""} $inputs] ,] $output VDD VSS] $gate]
+            }
+        }
+        dict set cells lt_phase_$generator $gates
+    }
     return $cells
 }
 
@@ -321,19 +342,19 @@ test schematic-first-line {every written file's first line says who wrote it} -b
     join $lines \n
 } -result {}
 
-test schematic-cli {bin/lumtas schematic writes the 9 cells beside the sizes} -body {
+test schematic-cli {bin/lumtas schematic writes the 12 cells beside the sizes} -body {
     set copy [sizes_with]
     set output [exec tclsh [file join $root bin lumtas] schematic $copy]
     list [llength [regexp -all -inline -line {^wrote } $output]] \
         [llength [glob -directory [file dirname $copy] *.sch]] \
         [llength [glob -directory [file dirname $copy] *.sym]]
-} -result {18 9 9}
+} -result {24 12 12}
 
 # The netlists
 
-test schematic-doc-cells {doc/source.md tables 10 cells, each netlisted} -body {
+test schematic-doc-cells {doc/source.md tables 13 cells, each netlisted} -body {
     dict keys [doc_ports]
-} -result {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_cpair lt_side}
+} -result {lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_cpair lt_side}
 
 test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     set lines {}
@@ -346,16 +367,17 @@ test schematic-ports {each netlist's .subckt has the doc's port order} -body {
     join $lines \n
 } -result {}
 
-foreach cell {lt_mbb lt_bias lt_src_1 lt_src_16 lt_src_64 lt_hold lt_cnode lt_array lt_cpair lt_side} {
+foreach cell {lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_src_64 lt_hold lt_cnode
+              lt_array lt_cpair lt_side} {
     test schematic-devices-$cell "$cell's devices: nets, and W, L and mult equal to the sizes" -body {
         join [differences $cell] \n
     } -result {}
 }
 
-test schematic-load {lt_side's load is the rest of 2 x 256 units: 366} -body {
+test schematic-load {lt_side's load is the other side's 256 units less its D9: 192} -body {
     lassign [dict get [subckt lt_side] devices Xmload] - - params
     param $params mult
-} -result 366
+} -result 192
 
 test schematic-mim-top {the MiM's top plate (c0, first on the device line) is XC} -body {
     set symbol [lumtas::schematic::find_symbol sky130_fd_pr/cap_mim_m3_1.sym [lumtas::schematic::library]]
@@ -366,12 +388,12 @@ test schematic-mim-top {the MiM's top plate (c0, first on the device line) is XC
 # The writer's checks
 
 test schematic-missing-key {a sizes file without a key: the writer names it and writes no schematic} -body {
-    lmap key {unit_W cascode_L switch_L hold_W nbias_L mim_side bias_diode_units mim_units
-              switch_well sources switches} {
+    lmap key {unit_W cascode_L switch_L select_L hold_W nbias_L mim_side bias_diode_units mim_units
+              switch_well sources switches selects pullups gates phase} {
         lassign [writes [sizes_with $key -]] message - left
         expr {[string match "*$key*" $message] && $left == 0 ? "ok" : "$key: $message ($left written)"}
     }
-} -result {ok ok ok ok ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
 
 test schematic-garbled {a garbled value: the writer names its key} -body {
     lmap {key value} {unit_L 4e-06x cascode_W {} unit_W 2.17 mim_units 4.5 bias_diode_units 0
@@ -396,9 +418,22 @@ test schematic-switch-widths {sources of the same units with two switch widths} 
     lindex [writes [sizes_with switches $switches]] 0
 } -match glob -result {*switches*16 units*}
 
-test schematic-mbb-pin-missing {lt_mbb.sym without its pin PH: the writer names the pin} -body {
-    writes $sizes_file -library [without_pin source/lt_mbb.sym PH]
-} -match glob -result {*source/lt_mbb.sym*no pin PH*schematics 0}
+test schematic-gate-units {sources of the same units with two gate sizes, in both orders} -body {
+    list [lindex [writes [sizes_with gates [dict replace [dict get [sizes] gates] D10 5]]] 0] \
+        [lindex [writes [sizes_with gates [dict replace [dict get [sizes] gates] D9 5]]] 0]
+} -match glob -result {{*gates*64 units two values (5 for D10, 4 before it)*} {*gates*64 units two values (4 for D10, 5 before it)*}}
+
+test schematic-garbled-drive {garbled drive sizes: the writer names the key and the source} -body {
+    list [lindex [writes [sizes_with selects [dict replace [dict get [sizes] selects] D3 1.5]]] 0] \
+        [lindex [writes [sizes_with gates [dict replace [dict get [sizes] gates] D3 0]]] 0] \
+        [lindex [writes [sizes_with pullups [dict remove [dict get [sizes] pullups] D11]]] 0] \
+        [lindex [writes [sizes_with phase {side {ch 2}}]] 0] \
+        [lindex [writes [sizes_with phase {side {ch 2 dm 2}}]] 0]
+} -match glob -result {{*selects D3*not a length*} {*gates D3*not a count*} {*pullups has no value for source D11*} {*phase side has no dm*} {*phase has no generator b02*}}
+
+test schematic-gate-pin-missing {lt_nand2_1.sym without its pin B: the writer names the pin} -body {
+    writes $sizes_file -library [without_pin gates/lt_nand2_1.sym B]
+} -match glob -result {*gates/lt_nand2_1.sym*no pin B*schematics 0}
 
 test schematic-kit-pin-missing {the kit's pfet symbol without its body: the writer names the pin} -body {
     writes $sizes_file -library [without_pin sky130_fd_pr/pfet_g5v0d10v5.sym B]

@@ -277,6 +277,85 @@ test size-g16-area-hand {the arrays by hand: 2 x (18 (L + 0.645) + 15) x (18 (W 
     near [dict get [base] predictions arrays] [expr {2 * $x * $y * 1e-12}] 1e-9
 } -result ok
 
+# The drive of the steered sources
+
+# The drive of tda_g16's switches with the rules changed by KEY VALUE pairs, restored after.
+proc drive_with {args} {
+    set saved $lumtas::size::rules
+    try {
+        foreach {key value} $args {
+            dict set lumtas::size::rules $key $value
+        }
+        set s [dict get [base] sizes]
+        set points [lumtas::size::points [spec] [tables]]
+        return [lumtas::size::drive [tables] $points [spec] [dict get $s switches] [dict get $s cascode_W]]
+    } finally {
+        set lumtas::size::rules $saved
+    }
+}
+
+# A record's value and limit.
+proc record {drive name} {
+    foreach r [dict get $drive records] {
+        if {[lindex $r 0] eq $name} {return [lrange $r 2 3]}
+    }
+    error "no record $name"
+}
+
+test size-drive-g16 {gates, selects and generator drivers of tda_g16} -body {
+    set s [dict get [base] sizes]
+    list [dict get $s gates D9] [dict get $s gates D6] [dict get $s gates D0] [dict get $s gates B02] \
+        [dict get $s phase] [format %.2f [expr {[dict get $s selects D9] * 1e6}]] \
+        [format %.2f [expr {[dict get $s selects D6] * 1e6}]] [dict get $s pullups D9]
+} -result {4 1 1 1 {side {ch 2 dm 2} b02 {ch 1 dm 1}} 15.22 3.82 0.42e-6}
+
+test size-drive-gate-hand {the 64-unit gate by hand: R_on W 9819 ohm um, 0.939 fF/um, 46.12 um, 4 x 2.8 um} -body {
+    lassign [record [drive_with] gate] value limit
+    list [near $value [expr {9819.0 / (4 * 2.8) * 0.939e-15 * 46.12}] 0.01] [format %.4g $limit]
+} -result {ok 4.375e-11}
+
+test size-drive-gate-past {a gate share just under what four units give needs five for the 64-unit sources} -body {
+    lassign [record [drive_with] gate] value
+    set share [expr {$value / [lumtas::size::rule t_off]}]
+    list [dict get [drive_with gate_share [expr {$share * 0.999}]] gates D9] \
+        [dict get [drive_with gate_share [expr {$share * 1.001}]] gates D9]
+} -result {5 4}
+
+test size-drive-select-past {the select meets its R_on C exactly, and a shorter share widens it} -body {
+    set wide [dict get [drive_with gate_share 0.1] selects D9]
+    set chosen [dict get [base] sizes selects D9]
+    lassign [record [drive_with] select] value limit
+    list [expr {$wide > $chosen}] [expr {$value <= $limit * (1 + 1e-9)}] \
+        [expr {$value > $limit * 0.99}]
+} -result {1 1 1}
+
+test size-drive-phase-past {a line share just under what two lt_inv_4 give needs three} -body {
+    lassign [record [drive_with] phase_side] value
+    set share [expr {$value / [lumtas::size::rule t_off]}]
+    list [dict get [drive_with line_share [expr {$share * 0.999}]] phase side] \
+        [dict get [drive_with line_share [expr {$share * 1.001}]] phase side]
+} -match glob -result {{ch 3 dm 3} {ch 2 dm 2}}
+
+test size-drive-vgs-missing {a select VGS under the tables' sweeps is an error naming the table} -body {
+    drive_with select_vgs 0.5
+} -returnCodes error -match glob -result {*nfet_g5v0d10v5_*.csv: no VDS sweep at or under VGS 0.5 V*}
+
+test size-done-no-tap {t_done as long as t_off leaves the line no tap difference} -body {
+    set saved $lumtas::size::rules
+    try {
+        dict set lumtas::size::rules done_time 0.35e-9
+        fails [spec]
+    } finally {
+        set lumtas::size::rules $saved
+    }
+} -result {{LUMTAS SIZE RULE} {window in place: t_done 0.350 ns leaves the delay line no tap difference within t_off 0.350 ns}}
+
+test size-done-tap {the tap difference is t_off less t_done, and the window in place is t_off} -body {
+    set s [dict get [base] sizes]
+    list [near [expr {[dict get $s tap_difference] + [dict get $s t_done]}] 0.35e-9 1e-9] \
+        [near [dict get $s t_done] [lumtas::size::rule done_time] 1e-12]
+} -result {ok ok}
+
 # Specifications just past each limit
 
 test size-rate-inside {5.67 MHz still sizes (the window closes near 5.69 MHz)} -body {

@@ -21,12 +21,13 @@ dict set sizes C_c_max 4.76905e-15
 dict set sizes unit_W 1.97e-06
 dict set sizes unit_L 4e-06
 
-# cascode and steering pair, per unit
+# cascode and steering pair, per unit; the select's length
 dict set sizes cascode_W 2.57e-06
 dict set sizes cascode_L 5e-07
 dict set sizes switch_W 7.2e-07
 dict set sizes switch_L 5e-07
 dict set sizes switch_well K
+dict set sizes select_L 5e-07
 
 # bias cell
 dict set sizes bias_diode_units 2
@@ -44,6 +45,15 @@ dict set sizes hold_L 5e-07
 dict set sizes hold_dummy_W 8.02e-06
 dict set sizes dump VSS
 
-# units of each source of a side, and its switch width
+# window in place: t_done and the delay line's tap difference
+dict set sizes t_done 2.37e-10
+dict set sizes tap_difference 1.13e-10
+
+# each source of a side: its units, switch width, select NMOS and pull-up PMOS widths,
+# lt_nand2_1 units of each switch's gate; lt_inv_4 units of each phase generator's lines
 dict set sizes sources {D0 1 D1 1 D2 1 D3 4 D4 4 D5 4 D6 16 D7 16 D8 16 D9 64 D10 64 D11 64 B02 1}
 dict set sizes switches {D0 7.2e-7 D1 7.2e-7 D2 7.2e-7 D3 2.92e-6 D4 2.92e-6 D5 2.92e-6 D6 1.152e-5 D7 1.152e-5 D8 1.152e-5 D9 4.612e-5 D10 4.612e-5 D11 4.612e-5 B02 7.2e-7}
+dict set sizes selects {D0 4.2e-7 D1 4.2e-7 D2 4.2e-7 D3 9.7e-7 D4 9.7e-7 D5 9.7e-7 D6 3.82e-6 D7 3.82e-6 D8 3.82e-6 D9 1.522e-5 D10 1.522e-5 D11 1.522e-5 B02 4.2e-7}
+dict set sizes pullups {D0 4.2e-7 D1 4.2e-7 D2 4.2e-7 D3 4.2e-7 D4 4.2e-7 D5 4.2e-7 D6 4.2e-7 D7 4.2e-7 D8 4.2e-7 D9 4.2e-7 D10 4.2e-7 D11 4.2e-7 B02 4.2e-7}
+dict set sizes gates {D0 1 D1 1 D2 1 D3 1 D4 1 D5 1 D6 1 D7 1 D8 1 D9 4 D10 4 D11 4 B02 1}
+dict set sizes phase {side {ch 2 dm 2} b02 {ch 1 dm 1}}

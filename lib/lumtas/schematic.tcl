@@ -11,27 +11,32 @@ namespace eval lumtas::schematic {
     variable pfet sky130_fd_pr/pfet_g5v0d10v5.sym
     variable nfet sky130_fd_pr/nfet_g5v0d10v5.sym
     variable mim sky130_fd_pr/cap_mim_m3_1.sym
-    variable mbb source/lt_mbb.sym
+    variable inv1 gates/lt_inv_1.sym
     variable inv4 gates/lt_inv_4.sym
+    variable nand2 gates/lt_nand2_1.sym
     # Ports of each cell in doc/source.md's order, with their direction (lt_src: every lt_src_N).
     variable ports {
         lt_bias  {VBP out VBPC out VDD inout VSS inout}
-        lt_src   {D in PH in X out VBP in VBPC in VDD inout VSS inout}
+        lt_src   {D in CH in DM in X out VBP in VBPC in VDD inout VSS inout}
+        lt_phase {PH in CH out DM out VDD inout VSS inout}
         lt_hold  {X inout HOLD in VDD inout VSS inout}
         lt_cnode {XC inout VSS inout}
         lt_array {S0 out S1 out S2 out S3 out S4 out S5 out S6 out S7 out S8 out S9 out S10 out
                   S11 out SB out VBP in VDD inout}
         lt_cpair {X1 inout X2 inout VSS inout}
-        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D6 in D9 in
-                  VBP out VBPC out VDD inout VSS inout}
+        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D1 in D2 in D3 in
+                  D4 in D5 in D6 in D7 in D8 in D9 in D10 in D11 in VBP out VBPC out VDD inout
+                  VSS inout}
     }
     # Keys of the sizes file: lengths in m, unit counts, nets.
-    variable lengths {unit_W unit_L cascode_W cascode_L switch_L hold_W hold_L hold_dummy_W vbpc_W vbpc_L
-                      nbias_W nbias_L mim_side decap_W decap_L}
+    variable lengths {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L
+                      hold_dummy_W vbpc_W vbpc_L nbias_W nbias_L mim_side decap_W decap_L}
     variable counts {bias_diode_units mim_units decap_units}
-    # The sources lt_side draws: B02 and D0 (lt_src_N of their units), D6, D9 and the other
-    # side's D9.
-    variable drawn {B02 D0 D6 D9}
+    # The sources lt_side draws: a whole side, and the other side's D9.
+    variable drawn {B02 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11}
+    # The phase generators: lt_phase_side for a side's twelve switched sources, lt_phase_b02
+    # for I_B02's pair.
+    variable phases {side b02}
     # Placement: grid pitch beyond a symbol's pins (room for the labels), in xschem units.
     variable margin_x 280
     variable margin_y 160
@@ -95,6 +100,7 @@ proc lumtas::schematic::check {sizes} {
     variable lengths
     variable counts
     variable drawn
+    variable phases
     set checked {}
     foreach key $lengths {
         dict set checked $key [Length $key [Key $sizes $key]]
@@ -112,35 +118,59 @@ proc lumtas::schematic::check {sizes} {
         Fail VALUE "sizes: dump is '$dump'; the cells draw the dump switch's drain on VSS only"
     }
     set sources [Pairs sources [Key $sizes sources]]
-    set switches [Pairs switches [Key $sizes switches]]
-    dict for {name units} $sources {
-        Count "sources $name" $units
-        if {![dict exists $switches $name]} {
-            Fail KEY "sizes: switches has no width for source $name"
-        }
-        Length "switches $name" [dict get $switches $name]
-    }
+    dict set checked sources $sources
     foreach name $drawn {
         if {![dict exists $sources $name]} {
             Fail KEY "sizes: sources has no $name"
         }
     }
-    dict set checked sources $sources
-    dict set checked switches $switches
-    # lt_src_N's switch: the width of the sources with N units, one width (N = 1: B02's).
-    set widths {}
     dict for {name units} $sources {
-        set width [dict get $switches $name]
-        if {$units == [dict get $sources B02]} {
-            if {$name eq "B02"} {dict set widths $units $width}
-            continue
-        }
-        if {[dict exists $widths $units] && $width != [dict get $widths $units]} {
-            Fail VALUE "sizes: switches gives sources of $units units two widths ($width for $name, [dict get $widths $units] before it)"
-        }
-        dict set widths $units $width
+        Count "sources $name" $units
     }
-    dict set checked widths $widths
+
+    # lt_src_N's switch, select and gate: those of the sources with N units, one value each
+    # (N = 1: B02's).
+    foreach {key kind} {switches length selects length pullups length gates count} {
+        set values [Pairs $key [Key $sizes $key]]
+        set per {}
+        dict for {name units} $sources {
+            if {![dict exists $values $name]} {
+                Fail KEY "sizes: $key has no value for source $name"
+            }
+            set value [dict get $values $name]
+            if {$kind eq "length"} {
+                Length "$key $name" $value
+            } else {
+                Count "$key $name" $value
+            }
+            if {$units == [dict get $sources B02]} {
+                if {$name eq "B02"} {dict set per $units $value}
+                continue
+            }
+            if {[dict exists $per $units] && $value != [dict get $per $units]} {
+                Fail VALUE "sizes: $key gives sources of $units units two values ($value for $name, [dict get $per $units] before it)"
+            }
+            dict set per $units $value
+        }
+        dict set checked $key $values
+        dict set checked per_$key $per
+    }
+
+    # Drivers of each phase generator, in lt_inv_4 units
+    set phase [Pairs phase [Key $sizes phase]]
+    foreach name $phases {
+        if {![dict exists $phase $name]} {
+            Fail KEY "sizes: phase has no generator $name"
+        }
+        set drivers [Pairs "phase $name" [dict get $phase $name]]
+        foreach line {ch dm} {
+            if {![dict exists $drivers $line]} {
+                Fail KEY "sizes: phase $name has no $line"
+            }
+            Count "phase $name $line" [dict get $drivers $line]
+        }
+        dict set checked phase $name $drivers
+    }
     return $checked
 }
 
@@ -177,8 +207,9 @@ proc lumtas::schematic::Cell {name symbol conns} {
 proc lumtas::schematic::cells {sizes design} {
     variable ports
     variable mim
-    variable mbb
+    variable inv1
     variable inv4
+    variable nand2
     set s [check $sizes]
     dict with s {}
     set cells {}
@@ -196,17 +227,64 @@ mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against t
         [Mos mvbpc pfet $cascode_W $cascode_L 1 {D VBPC G VBPC S B B VDD}] \
         [Mos mdecap pfet $decap_W $decap_L $decap_units {D VDD G VBPC S VDD B VDD}]]]
 
-    foreach units [lsort -integer -unique [lmap name {B02 D0 D6 D9} {dict get $sources $name}]] {
+    # Steered sources: fingers, cascode behind its select, the pair and a gate for each switch.
+    # The select is an inverter of D whose pull-down passes VBPC, so the cascode's gate sits on
+    # VBPC while D is high and on VDD while it is low, and D needs no complement. Both switches'
+    # gates are NAND2 of D and the side's phase, so a source outside the code keeps both off and
+    # still: a dump line shared by the whole side would pump the floating K of every source
+    # outside the code and kick VBP through their fingers (doc/source.md).
+    foreach units [lsort -integer -unique [dict values $sources]] {
+        set width [dict get $per_switches $units]
+        set gate_units [dict get $per_gates $units]
+        set instances [list \
+            [Mos munit pfet $unit_W $unit_L $units {D S G VBP S VDD B VDD}] \
+            [Mos mcasc pfet $cascode_W $cascode_L $units {D K G CG S S B VDD}] \
+            [Mos msel nfet [dict get $per_selects $units] $select_L 1 {D CG G D S VBPC B VSS}] \
+            [Mos mselp pfet [dict get $per_pullups $units] $select_L 1 {D CG G D S VDD B VDD}] \
+            [Mos mcharge pfet $width $switch_L 1 [list D X G GC S K B $switch_well]] \
+            [Mos mdump pfet $width $switch_L 1 [list D VSS G GD S K B $switch_well]]]
+        for {set i 1} {$i <= $gate_units} {incr i} {
+            lappend instances [Cell xgc$i $nand2 {A D B CH Y GC VDD VDD VSS VSS}]
+        }
+        for {set i 1} {$i <= $gate_units} {incr i} {
+            lappend instances [Cell xgd$i $nand2 {A D B DM Y GD VDD VDD VSS VSS}]
+        }
         dict set cells lt_src_$units [dict create ports [dict get $ports lt_src] text \
             "lt_src_$units: steered source of $units units.
-munit: $units unit fingers on S. mcasc: $units cascode units, S to K.
-mcharge (gate GC) steers K to X, mdump (gate GD) to VSS; both wells on $switch_well.
-xmbb drives GC and GD from D and PH, make before break." instances [list \
-            [Mos munit pfet $unit_W $unit_L $units {D S G VBP S VDD B VDD}] \
-            [Mos mcasc pfet $cascode_W $cascode_L $units {D K G VBPC S S B VDD}] \
-            [Mos mcharge pfet [dict get $widths $units] $switch_L 1 [list D X G GC S K B $switch_well]] \
-            [Mos mdump pfet [dict get $widths $units] $switch_L 1 [list D VSS G GD S K B $switch_well]] \
-            [Cell xmbb $mbb {D D PH PH GC GC GD GD VDD VDD VSS VSS}]]]
+munit: $units unit fingers on S. mcasc: $units cascode units, S to K, gate CG.
+msel, mselp: CG on VBPC while D is high, on VDD while D is low.
+mcharge (gate GC) steers K to X, mdump (gate GD) to VSS; wells on $switch_well.
+xgc, xgd ($gate_units lt_nand2_1 each): GC = NAND(D, CH), GD = NAND(D, DM)." \
+            instances $instances]
+    }
+
+    # Phase generators: make before break from PH. CH is high while the charge switches may
+    # conduct and DM while the dump switches may. Each half takes the other's line back before
+    # it lets go, so a switch turns off only after the other has been told to conduct.
+    dict for {name drivers} $phase {
+        set ch [dict get $drivers ch]
+        set dm [dict get $drivers dm]
+        set instances {}
+        foreach i {1 2 3 4} {
+            lappend instances [Cell xi$i $inv1 {A PH Y PHN VDD VDD VSS VSS}]
+        }
+        foreach i {1 2} {
+            lappend instances [Cell xib$i $inv4 {A PHN Y PHB VDD VDD VSS VSS}]
+        }
+        lappend instances [Cell xc2 $nand2 {A PHN B DM Y c2 VDD VDD VSS VSS}] \
+            [Cell xc3 $inv1 {A c2 Y c3 VDD VDD VSS VSS}]
+        for {set i 1} {$i <= $ch} {incr i} {
+            lappend instances [Cell xc4_$i $inv4 {A c3 Y CH VDD VDD VSS VSS}]
+        }
+        lappend instances [Cell xd2 $nand2 {A PHB B CH Y d2 VDD VDD VSS VSS}] \
+            [Cell xd3 $inv1 {A d2 Y d3 VDD VDD VSS VSS}]
+        for {set i 1} {$i <= $dm} {incr i} {
+            lappend instances [Cell xd4_$i $inv4 {A d3 Y DM VDD VDD VSS VSS}]
+        }
+        dict set cells lt_phase_$name [dict create ports [dict get $ports lt_phase] text \
+            "lt_phase_$name: make-before-break phase generator for the sources' gates.
+CH = PH OR NOT DM (xc4, $ch lt_inv_4), DM = NOT (PH AND CH) (xd4, $dm lt_inv_4).
+Each is the other's condition, so CH falls only after DM has risen and DM falls only after CH has." instances $instances]
     }
 
     dict set cells lt_hold [dict create ports [dict get $ports lt_hold] text \
@@ -254,36 +332,36 @@ mdummy: the $dummies fingers of the ring, every terminal on VDD." instances $fin
 c1 on X1, c2 on X2: top plate c0 on the node, bottom plate c1 on VSS.
 The layout's dummy units, both plates on VSS, are not drawn here." instances $pair]
 
-    # The block's fingers and cascodes that lt_side does not steer: both sides' units less
-    # those of its five sources.
-    set total [expr {2 * [tcl::mathop::+ {*}[dict values $sources]]}]
-    set steered [expr {[dict get $sources B02] + [dict get $sources D0] + [dict get $sources D6]
-                       + 2 * [dict get $sources D9]}]
-    set load [expr {$total - $steered}]
+    # The block's fingers that lt_side does not hold: the other side's, less its D9. Their
+    # cascodes sit outside the code with their gates on VDD, so they load neither VBP nor VBPC.
+    set side [tcl::mathop::+ {*}[dict values $sources]]
+    set load [expr {$side - [dict get $sources D9]}]
     if {$load < 1} {
-        Fail VALUE "sizes: sources leave lt_side no load ($total units in all, $steered steered)"
+        Fail VALUE "sizes: sources leave lt_side no load ($side units a side, [dict get $sources D9] in D9)"
     }
-    set src [lmap name {B02 D0 D6 D9} {
-        string cat $design/lt_src_[dict get $sources $name].sym
-    }]
-    lassign $src b02 d0 d6 d9
     set bias {VBP VBP VBPC VBPC VDD VDD VSS VSS}
-    dict set cells lt_side [dict create ports [dict get $ports lt_side] text \
-        "lt_side: one side of the block on the real bias and VBP load.
-xb02: I_B02 (D on VDD, PH = PB). xs0, xs6, xs9: D0, D6, D9 on PH1 to X.
-xt9: the other side's D9 on PH2 to X2. xhold on X, xcap on XC.
-mload, mcasc: the block's other $load fingers and cascodes ($total - $steered), all on VDD." \
-        instances [list \
+    set instances [list \
         [Cell xbias $design/lt_bias.sym $bias] \
-        [Cell xb02 $b02 [list D VDD PH PB X X {*}$bias]] \
-        [Cell xs0 $d0 [list D D0 PH PH1 X X {*}$bias]] \
-        [Cell xs6 $d6 [list D D6 PH PH1 X X {*}$bias]] \
-        [Cell xs9 $d9 [list D D9 PH PH1 X X {*}$bias]] \
-        [Cell xt9 $d9 [list D D9 PH PH2 X X2 {*}$bias]] \
+        [Cell xph1 $design/lt_phase_side.sym {PH PH1 CH CH1 DM DM1 VDD VDD VSS VSS}] \
+        [Cell xphb $design/lt_phase_b02.sym {PH PB CH CHB DM DMB VDD VDD VSS VSS}] \
+        [Cell xph2 $design/lt_phase_side.sym {PH PH2 CH CH2 DM DM2 VDD VDD VSS VSS}] \
+        [Cell xb02 $design/lt_src_[dict get $sources B02].sym [list D VDD CH CHB DM DMB X X {*}$bias]]]
+    dict for {name units} $sources {
+        if {$name eq "B02"} continue
+        set j [string range $name 1 end]
+        lappend instances [Cell xs$j $design/lt_src_$units.sym [list D $name CH CH1 DM DM1 X X {*}$bias]]
+    }
+    lappend instances \
+        [Cell xt9 $design/lt_src_[dict get $sources D9].sym [list D D9 CH CH2 DM DM2 X X2 {*}$bias]] \
         [Cell xhold $design/lt_hold.sym {X X HOLD HOLD VDD VDD VSS VSS}] \
         [Cell xcap $design/lt_cnode.sym {XC XC VSS VSS}] \
-        [Mos mload pfet $unit_W $unit_L $load {D VDD G VBP S VDD B VDD}] \
-        [Mos mcasc pfet $cascode_W $cascode_L $load {D VDD G VBPC S VDD B VDD}]]]
+        [Mos mload pfet $unit_W $unit_L $load {D VDD G VBP S VDD B VDD}]
+    dict set cells lt_side [dict create ports [dict get $ports lt_side] text \
+        "lt_side: one side of the block with its phase generators, on the real bias and VBP load.
+xph1 drives the side's twelve sources xs0 ... xs11 from PH1; xphb drives I_B02 (xb02, D on VDD) from PB.
+xt9: the other side's D9, with its own generator xph2 on PH2, to X2. xhold on X, xcap on XC.
+mload: the other side's $load fingers outside xt9, all on VDD but their gates." \
+        instances $instances]
     return $cells
 }
 

@@ -51,6 +51,14 @@ namespace eval lumtas::size {
         share_target    0.25
         coupling_share  0.01
         mim_wiring      8.4e-15
+        gate_share      0.125
+        line_share      0.125
+        select_L        0.5e-6
+        select_vgs      2.0
+        nand_p          2.8e-6
+        nand_n          1.4e-6
+        inv4_p          11.2e-6
+        done_time       2.37e-10
     }
     # Blocks not sized yet, from the plan's first numbers (architecture section 4).
     variable allowance_supply {comparators 40e-6 ladder 10e-6 delay 20e-6 logic 40e-6}
@@ -167,10 +175,10 @@ proc lumtas::size::at_current {tables device corner T L id_w} {
     set cache($key) [lumtas::gmid::at_vgs $table $T $L $vgs]
 }
 
-# On-resistance times width (ohm m) of the NMOS at L, its VGS the table's nearest at or under
-# vgs, from the first point of the VDS sweep.
-proc lumtas::size::on_resistance {tables corner T L vgs} {
-    set table [dict get $tables nfet $corner]
+# On-resistance times width (ohm m) of the NMOS (or the given device) at L, its VGS the table's
+# nearest at or under vgs, from the first point of the VDS sweep.
+proc lumtas::size::on_resistance {tables corner T L vgs {device nfet}} {
+    set table [dict get $tables $device $corner]
     lassign [Key $table $T $L] temp length
     set best ""
     dict for {key curve} [dict get $table vds] {
@@ -243,13 +251,26 @@ proc lumtas::size::unit_current {spec} {
         [expr {[dict get $spec supply] * 1e6}] [expr {$limit * 1e6}] [expr {($total - $limit) * 1e6}]]
 }
 
+# The window in place (D5, DR20): the delay line's tap difference plus t_done, the charge the
+# node takes after the dump line rises at DONE, as time at the code's current, which the source
+# bench measures (done_time, at tt, code 16). The tap is trimmed by it, so the window stays t_off.
+proc lumtas::size::in_place {} {
+    set t_done [rule done_time]
+    set tap [expr {[rule t_off] - $t_done}]
+    if {$tap <= 0} {
+        Fail RULE [format "window in place: t_done %.3f ns leaves the delay line no tap difference within t_off %.3f ns" \
+            [expr {$t_done * 1e9}] [expr {[rule t_off] * 1e9}]]
+    }
+    dict create tap $tap t_done $t_done t_off [expr {$tap + $t_done}]
+}
+
 # V_Href C / I_u from both ends: the range rules at C low, V_Href low and t_off long, and the
 # rate rule at C high, V_Href high and t_off short.
 proc lumtas::size::window {spec} {
     set nominal [expr {([dict get $spec vdd_min] + [dict get $spec vdd_max]) / 2.0}]
     set low [expr {(1.0 - [rule c_tolerance]) * [dict get $spec vdd_min] / $nominal}]
     set high [expr {(1.0 + [rule c_tolerance]) * [dict get $spec vdd_max] / $nominal}]
-    set t_off [rule t_off]
+    set t_off [dict get [in_place] t_off]
     set long [expr {$t_off * (1.0 + [rule t_off_tolerance])}]
     set short [expr {$t_off * (1.0 - [rule t_off_tolerance])}]
     set hold [expr {[rule hold_share] * $t_off}]
@@ -500,6 +521,83 @@ proc lumtas::size::design {tables points spec window I_u L_s w_c} {
     list $best $tried
 }
 
+# The drive of the steered sources (D11): each switch's gate and each cascode's select an R_on C
+# within gate_share of t_off at its worst point, and the phase generators' lines within line_share.
+# A gate is lt_nand2_1 units in parallel, whose pull-up turns its switch off; a select's NMOS
+# passes VBPC to the cascode's gate; a generator line is lt_inv_4 units into the NAND2 inputs
+# of a side's gates. Returns the sizes and the rule records.
+proc lumtas::size::drive {tables points spec switches cascode_W} {
+    set vdd_min [dict get $spec vdd_min]
+    set tau [expr {[rule gate_share] * [rule t_off]}]
+    set L [rule switch_L]
+    foreach device {pfet nfet} vgs [list $vdd_min [rule select_vgs]] {
+        set ron {}
+        foreach point $points {
+            lassign $point corner T
+            dict set ron "$corner $T C" [lindex [on_resistance $tables $corner $T $L $vgs $device] 0]
+        }
+        set worst_$device [worst $ron max]
+    }
+    lassign $worst_pfet p_where p_ron
+    lassign $worst_nfet n_where n_ron
+
+    # gate capacitance a metre of width, tt 27 C: switches and inputs at VDD_min, cascodes where
+    # they sit, about 1.3 V
+    set cg_p [dict get [lumtas::gmid::at_vgs [dict get $tables pfet tt] 27 $L $vdd_min] cgg_w]
+    set cg_n [dict get [lumtas::gmid::at_vgs [dict get $tables nfet tt] 27 $L $vdd_min] cgg_w]
+    set cg_c [dict get [lumtas::gmid::at_vgs [dict get $tables pfet tt] 27 [rule cascode_L] 1.3] cgg_w]
+    set nand_in [expr {[rule nand_p] * $cg_p + [rule nand_n] * $cg_n}]
+
+    set gates {}
+    set selects {}
+    set pullups {}
+    set line 0.0
+    set worst_gate 0.0
+    set worst_select 0.0
+    dict for {name units} [sources] {
+        set C_sw [expr {$cg_p * [dict get $switches $name]}]
+        set n [expr {max(1, int(ceil($p_ron * $C_sw / ([rule nand_p] * $tau) - 1e-9)))}]
+        dict set gates $name $n
+        set worst_gate [expr {max($worst_gate, $p_ron / ($n * [rule nand_p]) * $C_sw)}]
+        if {$name ne "B02"} {
+            set line [expr {$line + $n * $nand_in}]
+        }
+        set C_cg [expr {$cg_c * $units * $cascode_W}]
+        set W [Snap [expr {max([rule width_min], $n_ron * $C_cg / $tau)}]]
+        dict set selects $name $W
+        dict set pullups $name [rule width_min]
+        set worst_select [expr {max($worst_select, $n_ron / $W * $C_cg)}]
+    }
+    # each line also feeds the other half's NAND2 in its own generator
+    set lines [dict create side [expr {$line + $nand_in}] \
+        b02 [expr {[dict get $gates B02] * $nand_in + $nand_in}]]
+    set phase {}
+    set line_records {}
+    set r_inv4 [expr {$p_ron / [rule inv4_p]}]
+    set tau_line [expr {[rule line_share] * [rule t_off]}]
+    dict for {name C} $lines {
+        set n [expr {max(1, int(ceil($r_inv4 * $C / $tau_line - 1e-9)))}]
+        dict set phase $name [list ch $n dm $n]
+        lappend line_records [list phase_$name "R_on C of lt_phase_${name}'s lines ($n lt_inv_4 each)" \
+            [expr {$r_inv4 / $n * $C}] $tau_line s "$p_where, VGS $vdd_min V"]
+    }
+    set records [list \
+        [list gate "R_on C of a switch's gate (lt_nand2_1 units)" $worst_gate $tau s "$p_where, VGS $vdd_min V"] \
+        [list select "R_on C of a cascode's select" $worst_select $tau s "$n_where, VGS [rule select_vgs] V"] \
+        {*}$line_records]
+    set row [expr {7.2e-6 * 0.96e-6}]
+    set area 0.0
+    dict for {name n} $gates {
+        set area [expr {$area + 2 * 2 * $n * 3 * $row}]
+    }
+    dict for {name drivers} $phase {
+        set columns [expr {4 + 2 * 4 + 2 + 1 + 2 + 1 + 4 * ([dict get $drivers ch] + [dict get $drivers dm])}]
+        set area [expr {$area + 2 * $columns * 2 * $row}]
+    }
+    dict create gates $gates selects $selects pullups $pullups phase $phase records $records \
+        line_side [dict get $lines side] area $area
+}
+
 # The whole sizing of a specification: a dict of sizes, rule records and predictions, or an
 # error naming the rule that fails and by how much.
 proc lumtas::size::size {spec tables} {
@@ -567,6 +665,7 @@ proc lumtas::size::size {spec tables} {
     }
     set node [dict get $chosen node]
     set w_sw [dict get $stack w_sw]
+    set drive [drive $tables $points $spec [dict get $node switches] $w_c]
     lappend records [list sigma_gain "sigma(G)/G at code $code, unit W [format %.2f [expr {$W_s * 1e6}]] um L [format %g [expr {$L_s * 1e6}]] um" \
         $sigma $target 1 "tt, 27 C, gm/ID [format %.2f [dict get $op gm_id]] /V, A_VT and A_beta in phase"]
     set m [dict get $stack margins]
@@ -578,6 +677,8 @@ proc lumtas::size::size {spec tables} {
         lassign [dict get $m $key] where value
         lappend records [list $name $what $value 0 V $where]
     }
+
+    lappend records {*}[dict get $drive records]
 
     # reference and node
     set ratio [dict get $node ratio]
@@ -650,7 +751,10 @@ proc lumtas::size::size {spec tables} {
         decap_units [expr {int(ceil([rule vbpc_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
         hold_W [dict get $node W_hold] hold_L [rule hold_L] \
         hold_dummy_W [Snap [expr {[rule hold_dummy] * [dict get $node W_hold]}]] \
-        dump VSS sources [sources] switches [dict get $node switches]]
+        dump VSS sources [sources] switches [dict get $node switches] \
+        select_L [rule select_L] selects [dict get $drive selects] pullups [dict get $drive pullups] \
+        gates [dict get $drive gates] phase [dict get $drive phase] \
+        t_done [dict get [in_place] t_done] tap_difference [dict get [in_place] tap]]
     set predictions [dict create \
         sigma_gain $sigma sigma_unit $sigma_unit gm_id [dict get $op gm_id] \
         offset $offset offset_lo_only $offset_lo_only sigma_c $sigma_c \
@@ -662,7 +766,8 @@ proc lumtas::size::size {spec tables} {
         others $others area $area budget_arrays [dict get $budgets arrays] budget_mim [dict get $budgets mim] \
         K_max [dict get $node K_max] K_max_where [dict get $node K_max_where] K_tt [dict get $node K_tt] \
         range_code [dict get $window range_code] range_top [dict get $window range_top] \
-        t_msus [dict get $window t_msus] X_min [dict get $window X_min] X_max [dict get $window X_max]]
+        t_msus [dict get $window t_msus] X_min [dict get $window X_min] X_max [dict get $window X_max] \
+        drive_area [dict get $drive area] t_done [dict get [in_place] t_done] tap [dict get [in_place] tap]]
     dict create sizes $sizes records $records predictions $predictions spec $spec
 }
 
@@ -680,9 +785,10 @@ proc lumtas::size::sizes_text {result command} {
     set groups {
         "unit and window" {code I_u ibias bias_ratio t_off t_d V_Href_ratio V_Href C C_mim mim_units mim_side C_c_max}
         "unit finger" {unit_W unit_L}
-        "cascode and steering pair, per unit" {cascode_W cascode_L switch_W switch_L switch_well}
+        "cascode and steering pair, per unit; the select's length" {cascode_W cascode_L switch_W switch_L switch_well select_L}
         "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L decap_W decap_L decap_units}
         "hold switch and dump node" {hold_W hold_L hold_dummy_W dump}
+        "window in place: t_done and the delay line's tap difference" {t_done tap_difference}
     }
     dict for {label keys} $groups {
         lappend lines "# $label"
@@ -695,11 +801,12 @@ proc lumtas::size::sizes_text {result command} {
         }
         lappend lines ""
     }
-    lappend lines "# units of each source of a side, and its switch width"
-    foreach key {sources switches} {
+    lappend lines "# each source of a side: its units, switch width, select NMOS and pull-up PMOS widths," \
+        "# lt_nand2_1 units of each switch's gate; lt_inv_4 units of each phase generator's lines"
+    foreach key {sources switches selects pullups gates phase} {
         set pairs {}
         dict for {name value} [dict get $s $key] {
-            lappend pairs $name [expr {$key eq "sources" ? $value : [Num $value]}]
+            lappend pairs $name [expr {$key in {sources gates phase} ? $value : [Num $value]}]
         }
         lappend lines "dict set sizes $key {$pairs}"
     }
@@ -776,6 +883,8 @@ proc lumtas::size::report {result path} {
     lappend lines [format "  %-26s %s uA; highest code within the limit %d" "supply per code" [join $codes {, }] [dict get $p highest_code]]
     lappend lines [format "  %-26s %.1f fF of %.1f fF (%.1f %%): switch drains %.1f fF, hold %.1f fF; capacitor wiring %.1f fF more; comparator and X routing not included" "parasitics on X" [expr {[dict get $p C_par] * 1e15}] [expr {[dict get $s C] * 1e15}] [expr {100 * [dict get $p share]}] [expr {[dict get $p par_switch] * 1e15}] [expr {[dict get $p par_hold] * 1e15}] [expr {[dict get $p C_wiring] * 1e15}]]
     lappend lines [format "  %-26s arrays %.0f (budget %.0f), steering %.0f, MiM %.0f (budget %.0f), other blocks %.0f: %.0f um2" "area" [expr {[dict get $p arrays] * 1e12}] [expr {[dict get $p budget_arrays] * 1e12}] [expr {[dict get $p steering] * 1e12}] [expr {[dict get $p mim_area] * 1e12}] [expr {[dict get $p budget_mim] * 1e12}] [expr {[dict get $p others] * 1e12}] [expr {[dict get $p area] * 1e12}]]
+    lappend lines [format "  %-26s %.0f um2 of the logic's %.0f um2: two gates a source, four phase generators" "drive area" [expr {[dict get $p drive_area] * 1e12}] [expr {[dict get $lumtas::size::allowance_area logic] * 1e12}]]
+    lappend lines [format "  %-26s t_off %.3f ns = tap difference %.3f ns + t_done %.3f ns (charge after the dump line rises at DONE, source bench, tt, code 16)" "window in place" [expr {([dict get $p tap] + [dict get $p t_done]) * 1e9}] [expr {[dict get $p tap] * 1e9}] [expr {[dict get $p t_done] * 1e9}]]
     lappend lines [format "  %-26s %.3f ns at code %d, %.3f ns at code %d (low corner); t_MSUS %.2f ns (high corner)" "range" [expr {[dict get $p range_code] * 1e9}] [dict get $s code] [expr {[dict get $p range_top] * 1e9}] [lumtas::size::rule top_code] [expr {[dict get $p t_msus] * 1e9}]]
     join $lines \n
 }

@@ -1,10 +1,10 @@
 # The steered source and its bias
 
-This is the first part of the core drawn and signed off on its own: the bias cell, a steered
-source of N units, the hold switch and the node capacitor, with a test cell that stands for one
-side of the amplifier. Every size comes from `designs/tda_g16/sizes.tcl`. The schematics are
-written by `lumtas schematic` and the layouts by the Magic Tcl generators under
-`lib/lumtas/layout/`, both from that file.
+This is the first part of the core drawn and signed off on its own: the bias cell, the steered
+sources with the phase generators that drive them, the hold switch and the node capacitor, with
+a test cell that stands for one side of the amplifier. Every size comes from
+`designs/tda_g16/sizes.tcl`. The schematics are written by `lumtas schematic` and the layouts by
+the Magic Tcl generators under `lib/lumtas/layout/`, both from that file.
 
 ## Cells
 
@@ -14,70 +14,93 @@ bulks on VSS unless the table says otherwise.
 
 | cell | ports | devices |
 |---|---|---|
-| lt_mbb | D PH GC GD VDD VSS | make-before-break driver of one steering pair, from the gate library (below) |
+| lt_phase_side | PH CH DM VDD VSS | make-before-break phase generator of a side's twelve switched sources, from the gate library (below) |
+| lt_phase_b02 | PH CH DM VDD VSS | the same for I_B02's pair, with drivers for its one source |
 | lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD |
-| lt_src_N (N = 1, 16, 64) | D PH X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate VBPC, drain K. Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. One lt_mbb (D, PH to GC, GD). Switch width: the sizes' width of the source with N units (N = 1: B02) |
+| lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc1 ... (gates units of lt_nand2_1, A = D, B = CH, Y = GC) and xgd1 ... (A = D, B = DM, Y = GD). Each value is the sizes' value of the source with N units (N = 1: B02) |
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
 | lt_array | S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 SB VBP VDD | one side's unit fingers in common centroid (doc/centroid.md): source D_j's fingers on drain S_j, B02's on SB, gates on VBP, sources and wells on VDD; the ring's dummy fingers with every terminal on VDD |
 | lt_cpair | X1 X2 VSS | both nodes' MiM units in one cross-quad (doc/cpair.md): c1, mim_units of mim_side square, top plate X1; c2 the same on X2; bottom plates on VSS. The layout's dummy units have both plates on VSS and are not in the schematic |
-| lt_side | X XC X2 HOLD PH1 PH2 PB D0 D6 D9 VBP VBPC VDD VSS | the test cell (below) |
+| lt_side | X XC X2 HOLD PH1 PH2 PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 VBP VBPC VDD VSS | the test cell (below) |
 
-lt_mbb turns a code bit D and a phase PH into the two switch gates (PMOS, low is on):
+## The drive
 
-    GC = NAND(D, PH OR GD)        charge on for D AND PH
-    GD = NAND(D, NOT PH OR GC)    dump on for D AND NOT PH
+A side's twelve switched sources share one phase generator, and I_B02 has one of its own. The
+generator turns the side's phase PH into two lines, both high while their switches may conduct:
 
-Each half takes the other's gate back from the inverter ahead of its last stage (c4 is NOT GC,
-d4 is NOT GD), so a switch turns off only three stages after the other's gate has started to
-fall: the pair makes before it breaks, and both are off while D is low. The loop is kept that
-short because K sags while both switches are fully on and overshoots when the second one lets go;
-the first draft, which fed back GC and GD themselves through a NOR2 and an inverter, sagged K by
-0.42 V and settled 0.2 ns later (runs/2026-12-21-source.md).
+    CH = PH OR NOT DM          charge phase
+    DM = NOT (PH AND CH)       dump phase
 
-The d half takes PH through PHN and PHB, two stages the c half does not have, so that the window
-the node sees matches the window PH carries (see The window, below). The four lt_inv_1 on PH act
-as one inverter of four units and keep PH on the top track in the layout.
+Each is the other's condition, so CH falls only after DM has risen and DM falls only after CH
+has. Every source then gates both lines with its own code bit in NAND2 sized for its switch
+(PMOS, low is on):
+
+    GC = NAND(D, CH)           charge switch on for D AND CH
+    GD = NAND(D, DM)           dump switch on for D AND DM
+
+This is the old per-source driver lt_mbb cut in two. Its shared part stays in the generator, and
+its two last stages, which were inverters, became each source's gates with D as the second
+input. The paths from PH to the two switches therefore have the same gates as before, one stage
+more on the dump side (PHB), and the pair still makes before it breaks: a switch lets go three
+stages after the other has been told to conduct. A source outside the code keeps both switches
+off and still. We first let the dump switches take DM's complement directly, as the plan had it,
+and at the schematic level VBP then moved by 1.6 mV at tt against the 0.5 mV row (kick_vbp).
+The shared dump line pumped the floating K of every source outside the code by 0.7 V at each
+edge, and K reached VBP through the off cascode, the cascode's gate and the fingers, which sit
+in triode with their drains at VDD. Holding those dump lines still took VBP to 0.89 mV, and the
+select below to 0.26 mV (runs/2026-12-22-drive.md).
+
+The code selects a source at its cascode's gate CG. The select is an inverter of D whose pull-down
+NMOS passes VBPC: CG sits on VBPC while D is high and on VDD while D is low, so a source outside
+the code carries no current. D's complement is not needed anywhere, so no device makes it, and
+the encoder's outputs stay as they are. The NMOS is sized so that CG follows VBPC within the
+switches' edge: the cascode's gate-drain capacitance hands it K's step at each steering edge,
+and a CG that lags lets S, and through the fingers VBP, move with it.
 
 | instance | gate | inputs | output |
 |---|---|---|---|
-| xi | lt_inv_1 | PH | PHN |
-| xi2 | lt_inv_1 | PH | PHN |
-| xi3 | lt_inv_1 | PH | PHN |
-| xi4 | lt_inv_1 | PH | PHN |
-| xib | lt_inv_4 | PHN | PHB |
-| xib2 | lt_inv_4 | PHN | PHB |
-| xc2 | lt_nand2_1 | PHN, d4 | c2 |
-| xc3 | lt_nand2_1 | D, c2 | c3 |
-| xc4 | lt_inv_1 | c3 | c4 |
-| xc5 | lt_inv_4 | c4 | GC |
-| xd2 | lt_nand2_1 | PHB, c4 | d2 |
-| xd3 | lt_nand2_1 | D, d2 | d3 |
-| xd4 | lt_inv_4 | d3 | d4 |
-| xd5 | lt_inv_4 | d4 | GD |
+| xi1, xi2, xi3, xi4 | lt_inv_1 | PH | PHN |
+| xib1, xib2 | lt_inv_4 | PHN | PHB |
+| xc2 | lt_nand2_1 | PHN, DM | c2 |
+| xc3 | lt_inv_1 | c2 | c3 |
+| xc4_1 ... xc4_ch | lt_inv_4 | c3 | CH |
+| xd2 | lt_nand2_1 | PHB, CH | d2 |
+| xd3 | lt_inv_1 | d2 | d3 |
+| xd4_1 ... xd4_dm | lt_inv_4 | d3 | DM |
+
+ch and dm are the generator's driver counts in the sizes (`phase`). After merging, a source
+brings fourteen devices (fingers, cascode, the select's two, the pair, and two NAND2 of four),
+and a 64-unit source twenty-six, because the series NMOS of its four parallel NAND2 units sit on
+four different inner nodes and do not merge. A generator brings twenty. The block's sources and
+generators then come to 20 x 14 + 6 x 26 + 4 x 20 = 516 MOS, against about 780 with a driver a
+source (26 lt_mbb of 26 MOS beside the sources' own four).
 
 ## The test cell
 
-Until the arrays exist, lt_side stands for one side of the block on the real bias and the real
-VBP load:
+lt_side stands for one side of the block with its generators, on the real bias and the whole
+block's VBP load:
 
 | part | instance | connections |
 |---|---|---|
 | bias | xbias | lt_bias |
-| I_B02 | xb02 | lt_src_1, D tied to VDD, PH = PB, to X |
-| D0 | xs0 | lt_src_1, D0, PH1, to X |
-| D6 | xs6 | lt_src_16, D6, PH1, to X |
-| D9 | xs9 | lt_src_64, D9, PH1, to X |
-| the other side's D9 | xt9 | lt_src_64, D9, PH2, to X2 |
+| the side's generator | xph1 | lt_phase_side, PH1 to CH1 and DM1 |
+| I_B02's generator | xphb | lt_phase_b02, PB to CHB and DMB |
+| the other side's generator | xph2 | lt_phase_side, PH2 to CH2 and DM2 |
+| I_B02 | xb02 | lt_src_1, D tied to VDD, CHB, DMB, to X |
+| D0 ... D11 | xs0 ... xs11 | lt_src_N of D_j's units, D_j, CH1, DM1, to X |
+| the other side's D9 | xt9 | lt_src_64, D9, CH2, DM2, to X2 |
 | hold | xhold | lt_hold on X |
 | node capacitor | xcap | lt_cnode on XC |
-| the rest of the block's fingers | mload | 512 - 146 = 366 unit fingers, gate VBP, drain, source and bulk on VDD |
-| the rest of the block's cascodes | mcasc | 366 cascode units, gate VBPC, drain, source and bulk on VDD |
+| the other side's fingers | mload | 256 - 64 = 192 unit fingers, gate VBP, drain, source and bulk on VDD |
 
 X (the switch drains and the hold) and XC (the capacitor) are separate ports so that a bench can
 read the node's current through a 0 V source between them; in the block they are one net. The
 other side's node X2 has neither hold nor capacitor, and the benches hold it at a fixed voltage.
-The benches drive X2 themselves, so lt_side carries no second hold or capacitor.
+The other side's cascodes outside xt9 sit outside the code in every bench, with their gates on
+VDD, so they load neither VBP nor VBPC and are not drawn. Its generator drives one source
+instead of twelve, so its edges are faster than in the block, which if anything makes its share
+of the kick on VBP larger.
 
 ## Floor plan
 
