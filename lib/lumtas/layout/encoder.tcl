@@ -1,7 +1,7 @@
 # lt_encoder, the gain encoder, from the gate library in one row (Magic Tcl).
 
 source [file join [file dirname [info script]] row.tcl]
-lumtas::layout::require mbb.tcl
+lumtas::layout::require gates.tcl
 
 namespace eval lumtas::layout {
     # Row order, left to right: instance, gate, inputs, output. A group takes its high bit on

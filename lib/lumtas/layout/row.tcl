@@ -177,6 +177,42 @@ proc lumtas::layout::poly_bar {k1 k2} {
     rect poly [expr {[xg $k1] - $hl}] [expr {$y - 0.2}] [expr {[xg $k2] + $hl}] [expr {$y + 0.2}]
 }
 
+# A met2 wire of width 0.26 um between two points on one axis.
+proc lumtas::layout::m2_wire {x1 y1 x2 y2} {
+    set h 0.13
+    rect metal2 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Landing metal for a via1 at (x, y): 0.26 um square plus 0.03 um along the given axis (via.5a,
+# met2.5). Painted before the cuts, because painting metal over a contact would replace it.
+proc lumtas::layout::via1_pads {x y m1_axis m2_axis} {
+    foreach layer {metal1 metal2} axis [list $m1_axis $m2_axis] {
+        if {$axis eq "v"} {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        } else {
+            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        }
+    }
+}
+proc lumtas::layout::via1_cut {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc lumtas::layout::gate_columns {gate} {
+    return [dict get {lt_inv_1 1 lt_inv_4 4 lt_nand2_1 2} $gate]
+}
+
+# Pin centres of a library gate in its own coordinates.
+proc lumtas::layout::gate_pins {gate} {
+    set y [t y_mid]
+    switch $gate {
+        lt_inv_1   { return [list A [list [xg 0] $y] Y [list [xc 1] $y]] }
+        lt_inv_4   { return [list A [list [xg 1] $y] Y [list [xc 2] [t y_hi]]] }
+        lt_nand2_1 { return [list A [list [xg 0] $y] B [list [xg 1] $y] Y [list [xc 2] $y]] }
+    }
+    error "gate_pins: unknown gate $gate"
+}
+
 # A label on the given metal at (x, y), made a port in the given order.
 proc lumtas::layout::label_port {name layer x y index} {
     box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
