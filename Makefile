@@ -3,7 +3,7 @@
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
-# The steered source (doc/source.md): lt_mbb drawn by hand (xschem/source/), the rest written
+# The steered sources and their phase generators (doc/source.md), written
 # by `make schematic` into designs/tda_g16/.
 SOURCE   := lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side
 # The matched parts of the core (doc/array.md), written by `make schematic` too.
@@ -55,9 +55,13 @@ layout:
 	@mkdir -p build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/gates.tcl </dev/null > build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/mbb.tcl </dev/null >> build/layout.log 2>&1 \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/phase.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/source.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/src.tcl </dev/null >> build/layout.log 2>&1 \
+	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/side.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/array.tcl </dev/null >> build/layout.log 2>&1 \
 	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }

@@ -21,11 +21,12 @@ VB7 b7 0 PULSE(0 {vdd} {128 * tcode} {tedge} {tedge} {128 * tcode - tedge} {256 
 
 xdut b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 vdd 0 lt_encoder
 
-* Each enable drives the D pin of an lt_mbb on either side, and each D pin is the A input of
-* two lt_nand2_1. A capacitor stands in for both lt_mbb and the wire, because gates as the
-* load doubled the run's time. The deck refuses it if it is lighter than twice the charge that
-* xref1 and xref2, the D pin of one lt_mbb, draw from VREF on its edges before the first code.
-.param cload=60f
+* Each enable drives the D pin of one steered source on either side: its select's two gates and
+* the A inputs of its two NAND2 gates, which the 64-unit sources have four of. A capacitor
+* stands in for both pins and the wire, because gates as the load doubled the run's time. The
+* deck refuses it if it is lighter than twice the charge that xref, the D pin of one 64-unit
+* source, draws from VREF on its edges before the first code.
+.param cload=160f
 .csparam cload={cload}
 cload0 d0 0 {cload}
 cload1 d1 0 {cload}
@@ -40,10 +41,11 @@ cload9 d9 0 {cload}
 cload10 d10 0 {cload}
 cload11 d11 0 {cload}
 
-.include $ROOT/build/cells/lt_nand2_1.spice
+* The reference source is off: VBP at VDD, its phases low, X at VSS.
+.include $ROOT/build/cells/lt_src_64.spice
 VREF ref 0 PWL(0 0 1n 0 {1n + tedge} {vdd} 2.5n {vdd} {2.5n + tedge} 0)
-xref1 ref vdd ref1 vdd 0 lt_nand2_1
-xref2 ref vdd ref2 vdd 0 lt_nand2_1
+VBPC vbpc 0 {vdd / 3}
+xref ref 0 0 0 vdd vbpc vdd 0 lt_src_64
 
 .control
 * The reference's charge comes first, on a fine fixed step, because on the main run's coarse
@@ -126,7 +128,7 @@ print errors_at_half
 print settle_ns
 * errors stays unprinted, so that the row fails, when the run is not what it claims
 if 2 * load_ff gt 1e15 * cload
-  echo "encoder: the stand-in load is lighter than two lt_mbb D pins"
+  echo "encoder: the stand-in load is lighter than two D pins of a 64-unit source"
 else
   if codes ne 256
     echo "encoder: the run did not sample all 256 codes"

@@ -732,8 +732,8 @@ proc lumtas::size::size {spec tables} {
     }
     set sigma_c [lumtas::predict::mim_sigma $mim_side 4]
     set sigma_hi [expr {$sigma_unit / sqrt($code)}]
-    set offset [lumtas::predict::offset_sigma $X $code [rule t_off] $sigma_unit $sigma_c $sigma_hi]
-    set offset_lo_only [lumtas::predict::offset_sigma $X $code [rule t_off] $sigma_unit 0 0]
+    set offset [lumtas::predict::offset_sigma $X $code [dict get [in_place] t_off] $sigma_unit $sigma_c $sigma_hi]
+    set offset_lo_only [lumtas::predict::offset_sigma $X $code [dict get [in_place] t_off] $sigma_unit 0 0]
 
     # The tables tie bulk to source, so the switch wells go on K: with them on VDD, K sits about
     # 0.33 V higher at tt and the cascode margin is gone (runs/2026-12-21-kick.md).

@@ -1,7 +1,7 @@
-# Steered source, bias, hold and node capacitor of the core, drawn from the sizes (Magic Tcl).
+# Bias, hold and node capacitor of the core, and the device helpers the cells share (Magic Tcl).
 
 source [file join [file dirname [info script]] row.tcl]
-lumtas::layout::require mbb.tcl
+lumtas::layout::require gates.tcl
 
 namespace eval lumtas::layout {
     # Source/drain region between gates, and the end regions, um
@@ -533,211 +533,12 @@ proc lumtas::layout::lt_bias {} {
     finish_cuts
 }
 
-# Charge and dump switches, each m fingers: X K VSS K X ... with GC gates below, GD above.
-proc lumtas::layout::switch_terms {m} {
-    set terms {}
-    set sides {}
-    for {set k 0} {$k <= 2 * $m} {incr k} {
-        lappend terms [lindex {X K VSS K} [expr {$k % 4}]]
-    }
-    for {set k 0} {$k < 2 * $m} {incr k} {
-        lappend sides [lindex {b t t b} [expr {$k % 4}]]
-    }
-    list $terms $sides
-}
-
-# lt_src_N: N unit fingers, the cascode, the steering pair in its own well on K, and lt_mbb.
-proc lumtas::layout::lt_src {units} {
-    set cell lt_src_$units
-    new_cell $cell
-    set uw [size_um unit_W]
-    set ul [size_um unit_L]
-    set cw [size_um cascode_W]
-    set cl [size_um cascode_L]
-
-    # driver
-    lassign [mbb_size] dw dh
-    box 0 0 0 0
-    getcell lt_mbb child 0 0 parent 0 0
-    identify xmbb
-    set pins [mbb_pins]
-
-    # steering pair beside the driver, in a well of its own, so its gates never cross the fingers
-    lassign [fingers [um [dict get [dict get [sizes] switches] [switch_name $units]]] 5.0] m ws
-    lassign [switch_terms $m] terms sides
-    set x_gc [expr {$dw + 1.0}]
-    set x_gd [expr {$dw + 2.2}]
-    set xs0 [expr {$dw + 3.6}]
-    set ys0 1.6
-    set gs [mos p $xs0 $ys0 $ws [size_um switch_L] $terms $sides]
-    set kx [expr {[dict get $gs x2] + 0.8}]
-    set kh [expr {max($ws, 1.2)}]
-    set ky [expr {$ys0 + $ws / 2.0 - $kh / 2.0}]
-    tap_column n $kx $ky [expr {$ky + $kh}]
-    set k_top [expr {max($ys0 + $ws, $ky + $kh) + 0.6}]
-    set k_left $xs0
-    # a long pair needs a tap at each end to keep its diffusion within 15 um of one (LU.3)
-    set kx_left [expr {$xs0 - 0.8}]
-    set long [expr {[dict get $gs x2] - $xs0 > 14.0}]
-    if {$long} {
-        tap_column n $kx_left $ky [expr {$ky + $kh}]
-        set k_left [expr {$kx_left - 0.2}]
-    }
-    rect nwell [expr {$k_left - 0.6}] [expr {min($ys0, $ky) - 0.6}] [expr {$kx + 0.6}] $k_top
-
-    # unit rows and the cascode above, in the VDD well
-    set per_row [expr {min($units, 16)}]
-    set rows [expr {$units / $per_row}]
-    set x0 3.0
-    set y [expr {max($dh, $k_top + 0.8) + 2.0 + 1.6}]
-    set unit_rows {}
-    for {set r 0} {$r < $rows} {incr r} {
-        lappend unit_rows [prow $x0 $y $uw $ul [alternate VDD S $per_row] [repeat b $per_row]]
-        set y [expr {$y + [row_pitch $uw]}]
-    }
-    set gc [prow $x0 $y $cw $cl [alternate S K $units] [repeat b $units]]
-    set ytop [expr {$y + $cw}]
-
-    set xr [dict get $gs x2]
-    foreach g [concat $unit_rows [list $gc]] {
-        set xr [expr {max($xr, [dict get $g x2])}]
-    }
-    set xtap [expr {max($xr, $kx) + 0.8}]
-    set x_s [expr {$xtap + 1.2}]
-    set x_k [expr {$xtap + 2.4}]
-    set x_vss [expr {$xtap + 3.6}]
-    set yu0 [dict get [lindex $unit_rows 0] y0]
-    tap_column n $xtap [expr {$yu0 - 1.5}] $ytop
-    join_taps [concat $unit_rows [list $gc]] $xtap
-    rect nwell [expr {$x0 - 0.6}] [expr {$yu0 - 2.1}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
-    # joined to the driver's well, which is on VDD too, where the pair's well is far enough away
-    rect nwell [expr {$x0 - 0.6}] [expr {$dh - 0.5}] $dw [expr {$yu0 - 2.0}]
-
-    # unit rows: VDD and S buses; VBP bars joined at the left
-    set s_ys {}
-    set bar_ys {}
-    foreach g $unit_rows {
-        lassign [bus_ys $g 2] yv ys
-        bus $g VDD $yv 1.8 $xtap
-        via1_at $xtap $yv
-        bus $g S $ys $x0 $x_s
-        lappend s_ys $ys
-        lassign [dict get $g bar_b] xa yc xb
-        rect metal1 0.13 [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
-        lappend bar_ys $yc
-    }
-    if {[llength $bar_ys] > 1} {
-        rect metal1 0.4 [expr {[lindex $bar_ys 0] - 0.165}] 0.7 [expr {[lindex $bar_ys end] + 0.165}]
-    }
-
-    # VDD of the rows down to the driver's rail, on met3 across the node's wire
-    set yv0 [lindex [bus_ys [lindex $unit_rows 0] 2] 0]
-    set yrail [expr {$dh - [t rail] / 2.0}]
-    via2_at 1.8 $yv0
-    m3_wire 1.8 $yrail 1.8 $yv0
-    via1_at 1.8 $yrail h h
-    via2_at 1.8 $yrail
-
-    # cascode: S and K buses; VBPC bar out to the left
-    lassign [bus_ys $gc 2] ycs yck
-    bus $gc S $ycs $x0 $x_s
-    bus $gc K $yck $x0 $x_k
-    lappend s_ys $ycs
-    lassign [dict get $gc bar_b] xa ycb xb
-    rect metal1 0.13 [expr {$ycb - 0.165}] $xa [expr {$ycb + 0.165}]
-    right_line $x_s $s_ys
-
-    # steering pair: K up to the cascode, VSS down to the driver's rail, X up and out to the left
-    set x_out [expr {max($dh, $k_top) + 0.6}]
-    if {$ws >= 1.5} {
-        lassign [bus_ys $gs 3] ysx ysk ysv
-        bus $gs X $ysx [expr {$xs0 - 0.3}] [dict get $gs x2]
-        bus $gs K $ysk [expr {$long ? $kx_left : $xs0}] $x_k
-        if {$long} {
-            via1_at $kx_left $ysk
-        }
-        bus $gs VSS $ysv $xs0 $x_vss
-        set xx [expr {$xs0 - 0.3}]
-    } else {
-        # one finger each: X, K and VSS in a line, so K leaves upwards
-        set ysx [expr {$ys0 + $ws / 2.0}]
-        set ysv $ysx
-        lassign [dict get $gs terms] - tx - tk - tv
-        via1_at $tx $ysx
-        set xx [expr {$tx - 0.6}]
-        m2_wire $xx $ysx $tx $ysx
-        via1_at $tv $ysv
-        m2_wire $tv $ysv $x_vss $ysv
-        via1_at $tk $ysx v v
-        set ysk [expr {$k_top + 0.3}]
-        m2_wire $tk $ysx $tk $ysk
-        m2_wire $tk $ysk $x_k $ysk
-        if {$ysk > $ky + $kh} {
-            rect metal1 [expr {$kx - 0.115}] [expr {$ky + $kh - 0.1}] [expr {$kx + 0.115}] [expr {$ysk + 0.1}]
-        }
-    }
-    via1_at $kx $ysk
-    right_line $x_k [list $yck $ysk]
-    via2_at $x_vss $ysv
-    m3_wire $x_vss [expr {[t rail] / 2.0}] $x_vss $ysv
-    rect metal1 $dw 0 [expr {$x_vss + 0.16}] [t rail]
-    via1_at $x_vss [expr {[t rail] / 2.0}] h h
-    via2_at $x_vss [expr {[t rail] / 2.0}]
-    via2_at $xx $ysx
-    m3_wire $xx $ysx $xx $x_out
-    via2_at $xx $x_out
-    m2_wire 0.13 $x_out $xx $x_out
-
-    # gates of the pair from the driver
-    lassign [dict get $gs bar_b] xa yb_gc xb
-    lassign [dict get $gs bar_t] xa2 yb_gd xb2
-    rect metal1 [expr {$x_gc - 0.16}] [expr {$yb_gc - 0.165}] $xa [expr {$yb_gc + 0.165}]
-    rect metal1 [expr {$x_gd - 0.16}] [expr {$yb_gd - 0.165}] $xa2 [expr {$yb_gd + 0.165}]
-    foreach net {GC GD} x [list $x_gc $x_gd] ybar [list $yb_gc $yb_gd] {
-        lassign [dict get $pins $net] layer px py
-        m2_wire $px $py $x $py
-        via2_at $x $py
-        m3_wire $x $py $x $ybar
-        via2_at $x $ybar
-        via1_at $x $ybar h h
-    }
-
-    # labels of the inner nets the benches probe
-    label_at K metal2 [expr {$x0 + 0.2}] $yck
-    label_at S metal2 [expr {$x0 + 0.2}] $ycs
-
-    # ports
-    lassign [dict get $pins D] - dx dy
-    lassign [dict get $pins PH] - phx phy
-    port_at $cell D metal1 $dx $dy 1
-    port_at $cell PH metal1 $phx $phy 2
-    port_at $cell X metal2 0.2 $x_out 3
-    port_at $cell VBP metal1 0.2 [lindex $bar_ys 0] 4
-    port_at $cell VBPC metal1 0.2 $ycb 5
-    port_at $cell VDD metal1 0.2 $yrail 6
-    port_at $cell VSS metal1 0.2 [expr {[t rail] / 2.0}] 7
-    finish_cuts
-}
-
 # A label on a net that is not a port.
 proc lumtas::layout::label_at {name layer x y} {
     box [format %.3fum [expr {$x - 0.05}]] [format %.3fum [expr {$y - 0.05}]] \
         [format %.3fum [expr {$x + 0.05}]] [format %.3fum [expr {$y + 0.05}]]
     label $name c $layer
 }
-
-proc lumtas::layout::switch_name {units} {
-    foreach {name n} [dict get [sizes] sources] {
-        if {$n == $units} {
-            return [expr {$units == 1 ? "B02" : $name}]
-        }
-    }
-    error "no source of $units units"
-}
-
-proc lumtas::layout::lt_src_1 {} { lt_src 1 }
-proc lumtas::layout::lt_src_16 {} { lt_src 16 }
-proc lumtas::layout::lt_src_64 {} { lt_src 64 }
 
 # lt_cnode: the node's MiM units in a square, top plates (met4) on XC, bottom plate (met3) on VSS.
 proc lumtas::layout::lt_cnode {} {
@@ -770,62 +571,6 @@ proc lumtas::layout::lt_cnode {} {
     finish_cuts
 }
 
-# lt_load: the rest of the block's unit fingers and cascode units, off, on VBP and VBPC.
-proc lumtas::layout::lt_load {fingers} {
-    new_cell lt_load
-    set uw [size_um unit_W]
-    set ul [size_um unit_L]
-    set cw [size_um cascode_W]
-    set cl [size_um cascode_L]
-    set x0 3.0
-    set y 2.5
-    set geometries {}
-    foreach {w l per_row gate} [list $uw $ul 16 VBP $cw $cl 64 VBPC] {
-        set left $fingers
-        while {$left > 0} {
-            set nf [expr {min($left, $per_row)}]
-            set g [prow $x0 $y $w $l [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
-            dict set g gate $gate
-            lappend geometries $g
-            set left [expr {$left - $nf}]
-            set y [expr {$y + [row_pitch $w]}]
-        }
-    }
-    set xr 0
-    foreach g $geometries {
-        set xr [expr {max($xr, [dict get $g x2])}]
-    }
-    set xtap [expr {$xr + 0.8}]
-    set y0 [dict get [lindex $geometries 0] y0]
-    set ytop [dict get [lindex $geometries end] y1]
-    tap_column n $xtap [expr {$y0 - 1.5}] $ytop
-    join_taps $geometries $xtap
-    rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 2.1}] [expr {$xtap + 0.6}] [expr {$ytop + 0.6}]
-    set bars [dict create VBP {} VBPC {}]
-    set vdd_ys {}
-    foreach g $geometries {
-        set yv [lindex [bus_ys $g 1] 0]
-        bus $g VDD $yv $x0 $xtap
-        via1_at $xtap $yv
-        lappend vdd_ys $yv
-        lassign [dict get $g bar_b] xa yc xb
-        rect metal1 0.13 [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
-        dict lappend bars [dict get $g gate] $yc
-    }
-    foreach gate {VBP VBPC} x {0.5 1.5} {
-        set ys [dict get $bars $gate]
-        rect metal1 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.165}]
-    }
-    m2_wire 0.13 [lindex $vdd_ys 0] $x0 [lindex $vdd_ys 0]
-    set yb [lindex [dict get $bars VBP] 0]
-    via1_at 0.5 $yb v h
-    m2_wire 0.13 $yb 0.5 $yb
-    port_at lt_load VBP metal2 0.2 $yb 1
-    port_at lt_load VBPC metal1 1.5 [lindex [dict get $bars VBPC] 0] 2
-    port_at lt_load VDD metal2 0.2 [lindex $vdd_ys 0] 3
-    finish_cuts
-}
-
 # Bounding box of a drawn cell, um.
 proc lumtas::layout::bbox {cell} {
     load $cell
@@ -834,113 +579,33 @@ proc lumtas::layout::bbox {cell} {
     lmap v [box values] {expr {$v * $scale}}
 }
 
-# lt_side: the test cell. Children in a column at x = 0; every net a met3 line at the left.
-proc lumtas::layout::lt_side {} {
-    variable ports
-    variable track
-    set parts {
-        xcap  lt_cnode  {XC XC VSS VSS}
-        xhold lt_hold   {X X HOLD HOLD VDD VDD VSS VSS}
-        xb02  lt_src_1  {D VDD PH PB X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xs0   lt_src_1  {D D0 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xs6   lt_src_16 {D D6 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xs9   lt_src_64 {D D9 PH PH1 X X VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xt9   lt_src_64 {D D9 PH PH2 X X2 VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xbias lt_bias   {VBP VBP VBPC VBPC VDD VDD VSS VSS}
-        xload lt_load   {VBP VBP VBPC VBPC VDD VDD}
-    }
-    # The node's lines sit between VSS and VDD, away from the bias lines; a spare track keeps
-    # VBPC clear of the other side's node.
-    set order {VSS X XC VDD VBP VBPC - X2 HOLD PH1 PH2 PB D0 D6 D9}
-    set top_order {X XC X2 HOLD PH1 PH2 PB D0 D6 D9 VBP VBPC VDD VSS}
-    set boxes [dict create]
-    foreach {inst cell map} $parts {
-        if {![dict exists $boxes $cell]} {
-            dict set boxes $cell [bbox $cell]
-        }
-    }
-
-    new_cell lt_side
-    set y 0.0
-    set reach [dict create]
-    foreach {inst cell map} $parts {
-        lassign [dict get $boxes $cell] bx1 by1 bx2 by2
-        set oy [snap [expr {$y - $by1}]]
-        box 0 0 0 0
-        getcell $cell child 0 0 parent 0 [format %.3fum $oy]
-        identify $inst
-        foreach {pin net} $map {
-            lassign [dict get $ports $cell $pin] layer px py
-            set py [expr {$py + $oy}]
-            set x [expr {-1.5 - [lsearch $order $net] * $track}]
-            switch $layer {
-                metal1 {
-                    if {$px > 0.5} {
-                        via1_at $px $py v h
-                        m2_wire $x $py $px $py
-                    } else {
-                        m1_wire $x $py $px $py
-                        via1_at $x $py h h
-                    }
-                    via2_at $x $py
-                }
-                metal2 {
-                    m2_wire $x $py $px $py
-                    via2_at $x $py
-                }
-                metal3 {
-                    m3_wire $x $py $px $py
-                }
-                metal4 {
-                    rect metal4 $x [expr {$py - 0.3}] $px [expr {$py + 0.3}]
-                    via3_at $x $py
-                }
-            }
-            dict lappend reach $net $py
-        }
-        set y [expr {$oy + $by2 + 4.0}]
-    }
-    set ytop [expr {$y + 1.0}]
-    set index 0
-    foreach net $top_order {
-        set x [expr {-1.5 - [lsearch $order $net] * $track}]
-        set ys [dict get $reach $net]
-        m3_wire $x [tcl::mathfunc::min {*}$ys] $x $ytop
-        port_at lt_side $net metal3 $x $ytop [incr index]
-    }
-    finish_cuts
-}
-
-proc lumtas::layout::lt_load_side {} {
-    lt_load [side_load]
-}
-
-# Unit fingers of the block not in lt_side's five sources.
-proc lumtas::layout::side_load {} {
-    set total 0
-    foreach {name units} [dict get [sizes] sources] {
-        incr total $units
-    }
-    expr {2 * $total - (1 + 1 + 16 + 64 + 64)}
-}
-
 proc lumtas::layout::check_cell {cell} {
     set n [drc_count $cell]
     puts [format "%-12s drc %d" $cell $n]
     return $n
 }
 
+
+# One line a cell: its size and Magic's DRC count. Returns the count.
+proc lumtas::layout::report_cell {cell} {
+    set n [drc_count $cell]
+    lassign [bbox $cell] x1 y1 x2 y2
+    puts [format "%-12s width %.2f um  height %.2f um  drc %d" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] $n]
+    return $n
+}
+
+# Draw the gates and the given cells, report each cell, and write every cell drawn as .mag and
+# the given ones as GDS. Returns the number of cells with DRC errors.
 proc lumtas::layout::write_cells {outdir cells} {
-    file mkdir [file join $outdir mag] [file join $outdir gds]
+    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
+        $gate
+    }
     set bad 0
-    lt_mbb
     foreach cell $cells {
         $cell
-        if {$cell eq "lt_load_side"} {
-            set cell lt_load
-        }
-        incr bad [expr {[check_cell $cell] > 0}]
+        incr bad [expr {[report_cell $cell] > 0}]
     }
+    file mkdir [file join $outdir mag] [file join $outdir gds]
     set here [pwd]
     cd [file join $outdir mag]
     foreach cell [cellname list allcells] {
@@ -950,7 +615,6 @@ proc lumtas::layout::write_cells {outdir cells} {
     }
     cd $here
     foreach cell $cells {
-        if {$cell eq "lt_load_side"} continue
         load $cell
         gds write [file join $outdir gds $cell.gds]
     }
@@ -960,7 +624,7 @@ proc lumtas::layout::write_cells {outdir cells} {
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
     set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
-    set cells {lt_hold lt_bias lt_src_1 lt_src_16 lt_src_64 lt_cnode lt_load_side lt_side}
+    set cells {lt_hold lt_bias lt_cnode}
     if {[info exists ::env(LUMTAS_CELLS)]} {
         set cells $::env(LUMTAS_CELLS)
     }

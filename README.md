@@ -17,8 +17,8 @@ finding here.
 | `make` | the main job: sweeps the tables, sizes the code-16 core, netlists the hand-drawn cells, draws their layouts, signs off every configuration and prints what is not built yet (`signoff/pending`) |
 | `make test` | the tcltest suite (`tests/all.tcl`), then `signoff run` on every configuration, then `signoff/pending`, then one line `N passed, N failed` |
 
-Today `make` builds and signs off the thick-oxide gates, the steered source with its bias,
-hold switch and node capacitor (`signoff/source.toml`), the common-centroid source arrays with
+Today `make` builds and signs off the thick-oxide gates, the steered sources with the phase
+generators they share, their bias, the hold switch and the node capacitor (`signoff/source.toml`), the common-centroid source arrays with
 the MiM capacitor pair (`signoff/array.toml`, doc/array.md, doc/cpair.md) and the gain encoder
 (the `encoder` row of `signoff/tda.toml`, doc/encoder.md), and checks the guard rings (`make
 rings`, doc/rings.md); `bin/lumtas opoint` reproduces the published operating point; `make gmid`
@@ -75,8 +75,8 @@ Tables, lookups, plots and the fitted figures: `doc/gmid.md`.
 ## Sizing the core
 
 `bin/lumtas size specs/tda_g16.tcl` (`make size`) sizes the unit current, V_Href, C, the unit
-finger, each source's cascode and steering pair, the bias cell and the hold switch from the
-tables, checks every rule at every corner and temperature, prints each size beside the rule and
+finger, each source's cascode, steering pair, gates and select, the phase generators, the bias
+cell and the hold switch from the tables, checks every rule at every corner and temperature, prints each size beside the rule and
 table point that set it with its predictions (sigma(G)/G, offset, supply per code, device
 capacitance on the node, area), and writes `designs/tda_g16/sizes.tcl`. A rule that cannot be
 met stops it with the rule and the amount it misses by. At code 16 it gives I_u = 5 uA, V_Href =
@@ -108,7 +108,7 @@ while `signoff/pending` holds a row.
 | config | cells | limits |
 |---|---|---|
 | `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
-| `signoff/source.toml` | lt_mbb, lt_bias, lt_src_1, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
+| `signoff/source.toml` | the phase generators lt_phase_side and lt_phase_b02, lt_bias, lt_src_1, lt_src_4, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side (one side with its generators) | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
 | `signoff/array.toml` | lt_array (one side's source array) and lt_cpair (the node capacitor pair) | the project's own, `signoff/array.limits.toml`, derived in `doc/array.md` and `doc/cpair.md` |
 | `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
 | `signoff/tda.toml` | lt_tda (not drawn yet) and the gain encoder lt_encoder (doc/encoder.md) | the specification's, locked: `signoff/tda.limits.toml` |

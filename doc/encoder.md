@@ -50,11 +50,12 @@ every enable has the same driver. The cell holds 80 MOS, 20 a group (LVS merges 
 fingers of each lt_nor2_1's pull-down and counts 72). B[2k+1] drives three gate inputs and B[2k]
 two.
 
-Each enable drives the D pin of one lt_mbb on each side of the amplifier, and that pin is the A
-input of two lt_nand2_1 (doc/source.md). The bench measures one such pin at 13.1 to 14.5 fF over
-the corners. An lt_inv_1 is enough for both pins and their wire, because the code only changes
-between measurements. After a code change the sources' bias takes far longer to settle than the
-1.3 ns that the slowest enable needs.
+Each enable drives the D pin of one steered source on each side of the amplifier: the gates of
+its select and the A inputs of its two NAND2 gates (doc/source.md). A 64-unit source has a
+15.22 um select and four lt_nand2_1 in each gate, and its pin takes 64 to 75 fF over the corners
+(the schematic netlist at tt, ss -40 C 3.0 V and ff 125 C 3.6 V). An lt_inv_1 is enough for both
+pins and their wire, because the code only changes between measurements. After a code change the
+sources' bias takes far longer to settle than the slowest enable needs.
 
 ## Layout
 
@@ -89,15 +90,16 @@ these figures:
 | errors | (code, enable) pairs that are wrong at the last 20 ps point of the code's 4 ns, out of 256 x 12 |
 | errors_at_half | the same, sampled 2 ns after the code's edges |
 | settle_ns | the latest time after a code's edges at which any enable is still wrong |
-| load_ff | the charge that the D pin of one lt_mbb takes on an edge, over VDD |
+| load_ff | the charge that the D pin of one 64-unit source takes on an edge, over VDD |
 | codes, last_code | the codes sampled (256) and the last one (255) |
 
-Each enable carries 60 fF to ground. This stands in for two lt_mbb D pins and the wire to them,
-because real gates as the load doubled the run's time. Before the first code, the deck drives two
-real lt_nand2_1 A inputs (one lt_mbb's D pin) from VREF and integrates its current on a fixed
-5 ps step. It prints no errors figure, so that the row fails, if 60 fF is less than twice that
-charge over VDD, or if the run sampled fewer than 256 codes. The row `encoder` of the locked
-limits asks for errors = 0 at tt, ss, ff, sf and fs, each at VDD 3.0 and 3.6 V and -40 and 125 C.
+Each enable carries 160 fF to ground. This stands in for two D pins of a 64-unit source and the
+wire to them, because real gates as the load doubled the run's time. Before the first code, the
+deck drives the D pin of one real lt_src_64 (off, its VBP on VDD) from VREF and integrates its
+current on a fixed 5 ps step. It prints no errors figure, so that the row fails, if 160 fF is
+less than twice that charge over VDD, or if the run sampled fewer than 256 codes. The row
+`encoder` of the locked limits asks for errors = 0 at tt, ss, ff, sf and fs, each at VDD 3.0 and
+3.6 V and -40 and 125 C.
 
 We chose the 4 ns period for the slowest corner. The enables settle within 1.26 ns at worst (ss,
 125 C, 3.0 V), so the sample comes more than three times that late, and errors_at_half is zero at

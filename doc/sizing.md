@@ -26,9 +26,16 @@ them on the present sizes at every test run.
 | hold | hold switch and its dummy | R_on C at most 20 % of t_off at the worst point, VGS = VDD_min; a dummy of 0.365 W on X, driven from HOLD by an inverter | W 21.97 um, dummy 8.02 um, fs 125 C |
 | parasitics | (check) | the device share of C on X stays within 25 % when the switch width is picked, and under a third always | 24.5 % |
 | area | (check) | arrays, steering, MiM and the other blocks' allowances within the specified area | 35,497 um2 against 40,000 |
+| gate | each switch's gate, in lt_nand2_1 units | the gate's pull-up R_on (pfet, VDD_min, worst point) times the switch's gate capacitance within an eighth of t_off, in whole units | 4 units for the 64-unit switches and 1 for the rest, 38 ps against 44 ps at ss 125 C |
+| select | each cascode's select NMOS | R_on at VGS 2.0 V (VDD_min less VBPC, less the body effect) times the cascode's gate capacitance within an eighth of t_off; the pull-up PMOS at the least width | 15.22, 3.82, 0.97 and 0.42 um for 64, 16, 4 and 1 unit, 44 ps at fs 125 C |
+| phase | each generator's CH and DM drivers, in lt_inv_4 units | R_on of the drivers' pull-up times the NAND2 inputs they feed (the side's gates, or I_B02's) within an eighth of t_off | 2 for a side (37 ps), 1 for I_B02 (7 ps) |
+| window in place | the delay line's tap difference | t_off less t_done, the charge the node takes after the dump line rises at DONE as time at I_16, measured on the test cell at tt (doc/source.md) | 0.237 ns of t_done, 0.113 ns of tap |
 
 t_off (0.35 ns) is a target: the window the delay element and the switch control must deliver
-(within 25 %). t_d (3.5 ns) is the measured settling of the steered source to 0.2 %, 2.88 ns at
+(within 25 %). In place it is the delay line's tap difference plus t_done, so the tool prints
+both and writes the tap difference for the delay element. t_done is a measured constant of the
+tool (rule done_time), like the hold's dummy ratio, and is replaced whenever the source bench
+moves it. t_d (3.5 ns) is the measured settling of the steered source to 0.2 %, 2.88 ns at
 worst on the extracted test cell, with some margin. The hold's rule and its dummy ratio also come
 from that bench: a hold at 10 % of t_off was 43 um wide and left 64 fC on X at release, which
 would have added 13 ns to t_MSUS(16); at 20 % and with a dummy the charge stays within
