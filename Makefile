@@ -12,7 +12,7 @@ ARRAY    := lt_array lt_cpair
 ENCODER  := lt_encoder
 # Cells whose guard rings `make rings` checks, as CELL:KIND: n for PMOS diffusion inside a ring
 # of N+ taps, p for NMOS diffusion inside a ring of P+ taps.
-RINGS    := lt_bias:p lt_array:n
+RINGS    := lt_bias:p lt_lineload:p lt_array:n
 CONFIGS  := signoff/cells.toml signoff/source.toml signoff/array.toml signoff/delay.toml signoff/tda.toml
 
 .PHONY: all cells schematic layout rings merged gmid gmid-plots size centroid signoff test test-opoint unit pending clean

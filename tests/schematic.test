@@ -197,24 +197,36 @@ proc expected {} {
     dict set cells lt_cpair [dict create \
         Xc1 [list {X1 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units] \
         Xc2 [list {X2 VSS} sky130_fd_pr__cap_mim_m3_1 $mim_side $mim_side $mim_units]]
-    # The other side's fingers outside its D9.
+    # The block's fingers outside the sources drawn, and the NAND2 inputs (W, L of
+    # xschem/gates/lt_nand2_1.sch) of the side's sources left out on CH1 and DM1.
+    set drawn {B02 D0 D6 D9}
     set side 0
-    foreach {name count} $sources {incr side $count}
-    set load [expr {$side - [dict get $sources D9]}]
+    set held [dict get $sources D9]
+    set inputs 0
+    foreach {name count} $sources {
+        incr side $count
+        if {$name in $drawn} {
+            incr held $count
+        } else {
+            incr inputs [dict get $s gates $name]
+        }
+    }
     set bias {VBP VBPC VDD VSS}
     set test [dict create \
         xbias [list $bias lt_bias] \
         xph1  [list {PH1 CH1 DM1 VDD VSS} lt_phase_side] \
         xphb  [list {PB CHB DMB VDD VSS} lt_phase_b02] \
-        xph2  [list {PH2 CH2 DM2 VDD VSS} lt_phase_side] \
         xb02  [list [list VDD CHB DMB X {*}$bias] lt_src_1] \
         xt9   [list [list D9 CH2 DM2 X2 {*}$bias] lt_src_64] \
         xhold [list {X HOLD VDD VSS} lt_hold] \
         xcap  [list {XC VSS} lt_cnode] \
-        Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L $load]]
-    foreach {name count} $sources {
-        if {$name eq "B02"} continue
-        dict set test xs[string range $name 1 end] [list [list $name CH1 DM1 X {*}$bias] lt_src_$count]
+        Xmload [list {VDD VBP VDD VDD} $p $unit_W $unit_L [expr {2 * $side - $held}]] \
+        Xmlcp [list {VDD CH1 VDD VDD} $p 2.8e-6 0.5e-6 $inputs] \
+        Xmlcn [list {VSS CH1 VSS VSS} $n 1.4e-6 0.5e-6 $inputs] \
+        Xmldp [list {VDD DM1 VDD VDD} $p 2.8e-6 0.5e-6 $inputs] \
+        Xmldn [list {VSS DM1 VSS VSS} $n 1.4e-6 0.5e-6 $inputs]]
+    foreach name {D0 D6 D9} {
+        dict set test xs[string range $name 1 end] [list [list $name CH1 DM1 X {*}$bias] lt_src_[dict get $sources $name]]
     }
     dict set cells lt_side $test
     # The generators from their table in doc/source.md: gate inputs A (B), output Y; an
@@ -374,10 +386,18 @@ foreach cell {lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_
     } -result {}
 }
 
-test schematic-load {lt_side's load is the other side's 256 units less its D9: 192} -body {
+test schematic-load {lt_side's load is both sides' 512 units less the 146 drawn: 366} -body {
     lassign [dict get [subckt lt_side] devices Xmload] - - params
     param $params mult
-} -result 192
+} -result 366
+
+test schematic-line-load {CH1 and DM1 each carry the 15 NAND2 inputs of D1 ... D5, D7, D8, D10, D11} -body {
+    lmap name {Xmlcp Xmlcn Xmldp Xmldn} {
+        lassign [dict get [subckt lt_side] devices $name] - - params
+        param $params mult
+    }
+} -result {15 15 15 15}
+
 
 test schematic-mim-top {the MiM's top plate (c0, first on the device line) is XC} -body {
     set symbol [lumtas::schematic::find_symbol sky130_fd_pr/cap_mim_m3_1.sym [lumtas::schematic::library]]

@@ -24,16 +24,18 @@ namespace eval lumtas::schematic {
         lt_array {S0 out S1 out S2 out S3 out S4 out S5 out S6 out S7 out S8 out S9 out S10 out
                   S11 out SB out VBP in VDD inout}
         lt_cpair {X1 inout X2 inout VSS inout}
-        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PH2 in PB in D0 in D1 in D2 in D3 in
-                  D4 in D5 in D6 in D7 in D8 in D9 in D10 in D11 in VBP out VBPC out VDD inout
-                  VSS inout}
+        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PB in CH2 in DM2 in D0 in D6 in D9 in
+                  VBP out VBPC out VDD inout VSS inout}
     }
     # Keys of the sizes file: lengths in m, unit counts, nets.
     variable lengths {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L
                       hold_dummy_W vbpc_W vbpc_L nbias_W nbias_L mim_side decap_W decap_L}
     variable counts {bias_diode_units mim_units decap_units}
-    # The sources lt_side draws: a whole side, and the other side's D9.
-    variable drawn {B02 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11}
+    # The sources lt_side draws: one of each size of a side, and the other side's D9
+    variable drawn {B02 D0 D6 D9}
+    # lt_nand2_1's devices on its input B, which the gates put on CH and DM
+    variable nand2_schematic gates/lt_nand2_1.sch
+    variable nand2_input {pfet MPB nfet MNB}
     # The phase generators: lt_phase_side for a side's twelve switched sources, lt_phase_b02
     # for I_B02's pair.
     variable phases {side b02}
@@ -179,6 +181,19 @@ proc lumtas::schematic::Um {value} {
     format %.6g [expr {$value * 1e6}]
 }
 
+# W and L in m of each named MOS of a hand-drawn gate schematic: name -> {W L}
+proc lumtas::schematic::gate_devices {path} {
+    set devices {}
+    set text [lumtas::files::read $path schematic]
+    foreach {- attrs} [regexp -all -inline {\nC \{sky130_fd_pr/[np]fet_g5v0d10v5\.sym\} [^\{]*\{([^\}]*)\}} $text] {
+        if {[regexp {(?:^|\s)name=(\S+)} $attrs -> name]
+                && [regexp {\sW=(\S+)} $attrs -> W] && [regexp {\sL=(\S+)} $attrs -> L]} {
+            dict set devices $name [list [expr {$W * 1e-6}] [expr {$L * 1e-6}]]
+        }
+    }
+    return $devices
+}
+
 # Instances
 
 proc lumtas::schematic::Mos {name kind W L mult conns} {
@@ -205,7 +220,11 @@ proc lumtas::schematic::Cell {name symbol conns} {
 # of name, symbol (as xschem references it), attrs and conns (symbol pin -> net).
 # design: the folder of the sizes file, under which lt_side finds the other cells.
 proc lumtas::schematic::cells {sizes design} {
+    variable root
     variable ports
+    variable drawn
+    variable nand2_schematic
+    variable nand2_input
     variable mim
     variable inv1
     variable inv4
@@ -332,35 +351,65 @@ mdummy: the $dummies fingers of the ring, every terminal on VDD." instances $fin
 c1 on X1, c2 on X2: top plate c0 on the node, bottom plate c1 on VSS.
 The layout's dummy units, both plates on VSS, are not drawn here." instances $pair]
 
-    # The block's fingers that lt_side does not hold: the other side's, less its D9. Their
-    # cascodes sit outside the code with their gates on VDD, so they load neither VBP nor VBPC.
+    # The block's fingers that lt_side does not hold: both sides' units less those of the
+    # sources drawn (xt9 among them). Their cascodes sit outside the code with their gates on
+    # VDD, so they load neither VBP nor VBPC.
     set side [tcl::mathop::+ {*}[dict values $sources]]
-    set load [expr {$side - [dict get $sources D9]}]
-    if {$load < 1} {
-        Fail VALUE "sizes: sources leave lt_side no load ($side units a side, [dict get $sources D9] in D9)"
+    set held [dict get $sources D9]
+    foreach name $drawn {
+        incr held [dict get $sources $name]
     }
+    set load [expr {2 * $side - $held}]
+    if {$load < 1} {
+        Fail VALUE "sizes: sources leave lt_side no load ($side units a side, $held drawn)"
+    }
+
+    # The side's sources that are not drawn still load CH1 and DM1 with their NAND2 inputs
+    set inputs 0
+    set others {}
+    dict for {name units} $sources {
+        if {$name ni $drawn} {
+            incr inputs [dict get $gates $name]
+            lappend others $name
+        }
+    }
+    set nand [gate_devices [file join $root xschem $nand2_schematic]]
+    foreach {kind device} $nand2_input {
+        if {![dict exists $nand $device]} {
+            Fail SYMBOL "$nand2_schematic: no $kind $device on input B"
+        }
+        lassign [dict get $nand $device] ${kind}_W ${kind}_L
+    }
+
     set bias {VBP VBP VBPC VBPC VDD VDD VSS VSS}
     set instances [list \
         [Cell xbias $design/lt_bias.sym $bias] \
         [Cell xph1 $design/lt_phase_side.sym {PH PH1 CH CH1 DM DM1 VDD VDD VSS VSS}] \
         [Cell xphb $design/lt_phase_b02.sym {PH PB CH CHB DM DMB VDD VDD VSS VSS}] \
-        [Cell xph2 $design/lt_phase_side.sym {PH PH2 CH CH2 DM DM2 VDD VDD VSS VSS}] \
         [Cell xb02 $design/lt_src_[dict get $sources B02].sym [list D VDD CH CHB DM DMB X X {*}$bias]]]
-    dict for {name units} $sources {
+    set driven {}
+    foreach name $drawn {
         if {$name eq "B02"} continue
         set j [string range $name 1 end]
-        lappend instances [Cell xs$j $design/lt_src_$units.sym [list D $name CH CH1 DM DM1 X X {*}$bias]]
+        lappend driven xs$j
+        lappend instances [Cell xs$j $design/lt_src_[dict get $sources $name].sym [list D $name CH CH1 DM DM1 X X {*}$bias]]
     }
     lappend instances \
         [Cell xt9 $design/lt_src_[dict get $sources D9].sym [list D D9 CH CH2 DM DM2 X X2 {*}$bias]] \
         [Cell xhold $design/lt_hold.sym {X X HOLD HOLD VDD VDD VSS VSS}] \
         [Cell xcap $design/lt_cnode.sym {XC XC VSS VSS}] \
         [Mos mload pfet $unit_W $unit_L $load {D VDD G VBP S VDD B VDD}]
+    foreach {name line} {c CH1 d DM1} {
+        lappend instances \
+            [Mos ml${name}p pfet $pfet_W $pfet_L $inputs [list D VDD G $line S VDD B VDD]] \
+            [Mos ml${name}n nfet $nfet_W $nfet_L $inputs [list D VSS G $line S VSS B VSS]]
+    }
     dict set cells lt_side [dict create ports [dict get $ports lt_side] text \
-        "lt_side: one side of the block with its phase generators, on the real bias and VBP load.
-xph1 drives the side's twelve sources xs0 ... xs11 from PH1; xphb drives I_B02 (xb02, D on VDD) from PB.
-xt9: the other side's D9, with its own generator xph2 on PH2, to X2. xhold on X, xcap on XC.
-mload: the other side's $load fingers outside xt9, all on VDD but their gates." \
+        "lt_side: one source of each size on the real bias, with the side's generators and the block's VBP load.
+xph1 drives [join $driven {, }] from PH1; xphb drives I_B02 (xb02, D on VDD) from PB.
+xt9: the other side's D9 on the ports CH2 and DM2, to X2. xhold on X, xcap on XC.
+mload: the block's $load unit fingers outside the sources drawn, all on VDD but their gates.
+mlcp, mlcn on CH1 and mldp, mldn on DM1: the inputs of the $inputs lt_nand2_1 of [join $others {, }]." \
         instances $instances]
     return $cells
 }

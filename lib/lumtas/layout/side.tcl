@@ -1,4 +1,4 @@
-# lt_side, the test cell that stands for one side of the block, and its load (Magic Tcl).
+# lt_side, the test cell that stands for one side of the block, and its loads (Magic Tcl).
 
 source [file join [file dirname [info script]] row.tcl]
 lumtas::layout::require source.tcl
@@ -6,14 +6,14 @@ lumtas::layout::require src.tcl
 lumtas::layout::require phase.tcl
 
 namespace eval lumtas::layout {
+    # The side's sources drawn beside I_B02, one of each size
+    variable side_sources {D0 D6 D9}
     # The met3 lines, one a net, from the right-hand column outwards. X runs between VSS and
     # VDD, and the long lines that switch (CH1, DM1) or follow the code (D9) lie beyond the
     # extractor's 8 um halo from X and the bias lines. XC, the capacitor's stub alone, is next
     # to the left-hand column, where it crosses no line.
-    variable side_lines {VSS X VDD VBP VBPC HOLD D0 D1 D2 D3 D4 D5 D6 D7 D8 D10 D11 D9 X2
-                         CHB DMB CH2 DM2 CH1 DM1 PB PH2 PH1 XC}
-    variable side_ports {X XC X2 HOLD PH1 PH2 PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
-                         VBP VBPC VDD VSS}
+    variable side_lines {VSS X VDD VBP VBPC HOLD D0 D6 D9 X2 CHB DMB CH2 DM2 CH1 DM1 PB PH1 XC}
+    variable side_ports {X XC X2 HOLD PH1 PB CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS}
     # Nets whose right-hand stubs cross X and the bias lines on met1 under a met2 lid on VSS
     variable side_shielded {VBP VBPC CHB DMB CH1 DM1}
     # Lines a lid covers: those from X up to this one
@@ -21,16 +21,36 @@ namespace eval lumtas::layout {
     # Clearance between a column and the nearest line, and between parts of a column, um
     variable side_gap 1.5
     variable side_space 2.0
+    # lt_nand2_1's finger widths and length (gates.tcl), um
+    variable side_nand2 {p 2.8 n 1.4 l 0.5}
 }
 
-# Unit fingers of the block that lt_side's sources do not hold: a side's, less the other side's
-# D9 (xt9).
+# Unit fingers of the block that lt_side's sources do not hold: both sides' units less those of
+# I_B02, the side's sources drawn and the other side's D9 (xt9).
 proc lumtas::layout::side_load {} {
+    variable side_sources
+    set sources [dict get [sizes] sources]
     set total 0
-    foreach {name units} [dict get [sizes] sources] {
+    foreach {name units} $sources {
         incr total $units
     }
-    expr {$total - [dict get [sizes] sources D9]}
+    set held [expr {[dict get $sources B02] + [dict get $sources D9]}]
+    foreach name $side_sources {
+        incr held [dict get $sources $name]
+    }
+    expr {2 * $total - $held}
+}
+
+# NAND2 units that the side's sources left out put on each of CH1 and DM1
+proc lumtas::layout::side_inputs {} {
+    variable side_sources
+    set count 0
+    foreach {name units} [dict get [sizes] sources] {
+        if {$name ne "B02" && $name ni $side_sources} {
+            incr count [dict get [sizes] gates $name]
+        }
+    }
+    return $count
 }
 
 # lt_load: those fingers, off, their gates on VBP and the rest on VDD.
@@ -79,12 +99,90 @@ proc lumtas::layout::lt_load {} {
     finish_cuts
 }
 
+# lt_lineload: the NAND2 inputs of the sources left out, all gates on CH or DM. The NMOS rows
+# sit in a ring of substrate taps and the PMOS rows above them in a well of their own; the
+# lines join the rows' bars on met1 at the left, CH outside DM, and hop the ring on met2.
+proc lumtas::layout::lt_lineload {} {
+    variable side_nand2
+    new_cell lt_lineload
+    set nf [side_inputs]
+    set l [dict get $side_nand2 l]
+    set wn [dict get $side_nand2 n]
+    set wp [dict get $side_nand2 p]
+    set x0 3.0
+    set x_ch 0.5
+    set x_dm 1.5
+
+    # NMOS rows, CH below DM
+    set yn 1.5
+    set gnc [mos n $x0 $yn $wn $l [repeat VSS [expr {$nf + 1}]] [repeat b $nf]]
+    set ynd [expr {$yn + [row_pitch $wn]}]
+    set gnd [mos n $x0 $ynd $wn $l [repeat VSS [expr {$nf + 1}]] [repeat b $nf]]
+    set xptap [expr {[dict get $gnc x2] + 0.8}]
+    set ring_top [expr {$ynd + $wn + 0.8}]
+    tap_ring [expr {$x0 - 0.8}] [expr {$yn - 1.45}] $xptap $ring_top
+
+    # PMOS rows, DM below CH
+    set ypd [expr {$ring_top + 3.7}]
+    set gpd [prow $x0 $ypd $wp $l [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+    set ypc [expr {$ypd + [row_pitch $wp]}]
+    set gpc [prow $x0 $ypc $wp $l [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+    set xtap [expr {[dict get $gpc x2] + 0.8}]
+    set ytop [dict get $gpc y1]
+    tap_column n $xtap [expr {$ypd - 1.5}] $ytop
+    join_taps [list $gpd $gpc] $xtap
+    well $x0 [expr {$ypd - 1.6}] $xtap $ytop
+
+    # supplies: VSS from the lower NMOS row's bus and VDD from the upper PMOS row's
+    set y_vss [lindex [bus_ys $gnc 1] 0]
+    bus $gnc VSS $y_vss 0.13 $xptap
+    via1_at $xptap $y_vss
+    set y [lindex [bus_ys $gnd 1] 0]
+    bus $gnd VSS $y $x0 $xptap
+    via1_at $xptap $y
+    set y [lindex [bus_ys $gpd 1] 0]
+    bus $gpd VDD $y $x0 $xtap
+    via1_at $xtap $y
+    set y_vdd [lindex [bus_ys $gpc 1] 0]
+    bus $gpc VDD $y_vdd 0.13 $xtap
+    via1_at $xtap $y_vdd
+
+    # CH and DM: NMOS bars over the ring on met2, PMOS bars on met1
+    set ends [dict create]
+    foreach g [list $gnc $gnd] x [list $x_ch $x_dm] {
+        lassign [dict get $g bar_b] xa yc
+        set xh [expr {$x0 - 0.1}]
+        rect metal1 [expr {$xh - 0.16}] [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
+        via1_at $xh $yc h h
+        m2_wire $x $yc $xh $yc
+        via1_at $x $yc v h
+        dict lappend ends $x $yc
+    }
+    foreach g [list $gpc $gpd] x [list $x_ch $x_dm] {
+        lassign [dict get $g bar_b] xa yc
+        rect metal1 [expr {$x - 0.15}] [expr {$yc - 0.165}] $xa [expr {$yc + 0.165}]
+        dict lappend ends $x $yc
+    }
+    dict for {x ys} $ends {
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+        rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    }
+
+    port_at lt_lineload CH metal1 $x_ch [snap [expr {($y_vss + $ynd) / 2.0}]] 1
+    port_at lt_lineload DM metal1 $x_dm [snap [expr {$ring_top + 0.75}]] 2
+    port_at lt_lineload VDD metal2 0.2 $y_vdd 3
+    port_at lt_lineload VSS metal2 0.2 $y_vss 4
+    finish_cuts
+}
+
 # lt_side's parts, each column stacked from the top down: instance, cell, column and each port's
 # net. The parts on the node X are the right-hand column, so that no stub of X crosses a phase
 # line, and the phase and bias lines cross X under lids; the left column holds the rest,
 # mirrored so that its ports face the lines. lt_bias and lt_hold stay on the right, whose stubs
 # take ports as close as 0.5 um apart.
 proc lumtas::layout::side_parts {} {
+    variable side_sources
     set bias {VBP VBP VBPC VBPC VDD VDD VSS VSS}
     set sources [dict get [sizes] sources]
     set part [dict create \
@@ -92,19 +190,20 @@ proc lumtas::layout::side_parts {} {
         xhold [list lt_hold {X X HOLD HOLD VDD VDD VSS VSS}] \
         xbias [list lt_bias $bias] \
         xload [list lt_load {VBP VBP VDD VDD}] \
+        xlines [list lt_lineload {CH CH1 DM DM1 VDD VDD VSS VSS}] \
         xph1 [list lt_phase_side {PH PH1 CH CH1 DM DM1 VDD VDD VSS VSS}] \
         xphb [list lt_phase_b02 {PH PB CH CHB DM DMB VDD VDD VSS VSS}] \
-        xph2 [list lt_phase_side {PH PH2 CH CH2 DM DM2 VDD VDD VSS VSS}] \
         xb02 [list lt_src_[dict get $sources B02] [list D VDD CH CHB DM DMB X X {*}$bias]] \
         xt9 [list lt_src_[dict get $sources D9] [list D D9 CH CH2 DM DM2 X X2 {*}$bias]]]
-    foreach j {0 1 2 3 4 5 6 7 8 9 10 11} {
-        dict set part xs$j [list lt_src_[dict get $sources D$j] [list D D$j CH CH1 DM DM1 X X {*}$bias]]
+    set right {xhold xb02}
+    foreach name $side_sources {
+        set j [string range $name 1 end]
+        dict set part xs$j [list lt_src_[dict get $sources $name] [list D $name CH CH1 DM DM1 X X {*}$bias]]
+        lappend right xs$j
     }
+    lappend right xbias
     set out {}
-    foreach column {l r} instances {
-        {xcap xph1 xphb xload xph2 xt9}
-        {xhold xb02 xs0 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8 xs9 xs10 xs11 xbias}
-    } {
+    foreach column {l r} instances [list {xcap xph1 xphb xlines xt9 xload} $right] {
         foreach inst $instances {
             lassign [dict get $part $inst] cell map
             lappend out $inst $cell $column $map
@@ -249,7 +348,8 @@ proc lumtas::layout::lt_side {} {
     finish_cuts
 }
 
-# Draw every part quietly, then lt_load and lt_side with their reports.
+# Draw every part quietly, then lt_load, lt_lineload and lt_side with their reports. The ring
+# check reads lt_lineload's own GDS.
 proc lumtas::layout::write_side {outdir} {
     foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
         $gate
@@ -261,10 +361,11 @@ proc lumtas::layout::write_side {outdir} {
         $cell
     }
     set bad 0
-    foreach cell {lt_load lt_side} {
+    foreach cell {lt_load lt_lineload lt_side} {
         $cell
         incr bad [expr {[report_cell $cell] > 0}]
     }
+    save_cells $outdir lt_lineload {}
     save_cells $outdir lt_side [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     return $bad
 }

@@ -405,6 +405,31 @@ proc lumtas::layout::well {x1 y1 x2 y2} {
     rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
 }
 
+# A closed ring of substrate taps on the centre lines x1, x2 and y1, y2, met1 all round
+proc lumtas::layout::tap_ring {x1 y1 x2 y2} {
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect mvpsd [expr {$xa - 0.145}] [expr {$ya - 0.145}] [expr {$xb + 0.145}] [expr {$yb + 0.145}]
+        rect locali [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+        rect metal1 [expr {$xa - 0.145}] [expr {$ya - 0.145}] [expr {$xb + 0.145}] [expr {$yb + 0.145}]
+    }
+    foreach y [list $y1 $y2] {
+        foreach x [centres [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] 0.12] {
+            defer mvpsc $x $y
+        }
+        foreach x [centres $x1 $x2 0.0 0.36] {
+            defer mcon $x $y
+        }
+    }
+    foreach x [list $x1 $x2] {
+        foreach y [centres [expr {$y1 + 0.34}] [expr {$y2 - 0.34}] 0.0] {
+            defer mvpsc $x $y
+        }
+        foreach y [centres [expr {$y1 + 0.36}] [expr {$y2 - 0.36}] 0.0 0.36] {
+            defer mcon $x $y
+        }
+    }
+}
+
 # lt_bias: the VBP diode and its mirror finger, the VBPC stack, the NMOS diode and sink.
 proc lumtas::layout::lt_bias {} {
     new_cell lt_bias
@@ -459,35 +484,7 @@ proc lumtas::layout::lt_bias {} {
 
     # substrate ring around the NMOS diode and sink, on VSS through the bus's via at the right
     set xptap [expr {[dict get $gn x2] + 0.8}]
-    set ring_left [expr {$x0 - 0.8}]
-    set ring_bottom [expr {$yn - 1.45}]
-    set ring_top [expr {$yn + $nw + 0.8}]
-    set sides [list \
-        $ring_left $ring_bottom $xptap $ring_bottom \
-        $ring_left $ring_top $xptap $ring_top \
-        $ring_left $ring_bottom $ring_left $ring_top \
-        $xptap $ring_bottom $xptap $ring_top]
-    foreach {x1 y1 x2 y2} $sides {
-        rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-        rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-        rect metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    }
-    foreach y [list $ring_bottom $ring_top] {
-        foreach x [centres [expr {$ring_left - 0.145}] [expr {$xptap + 0.145}] 0.12] {
-            defer mvpsc $x $y
-        }
-        foreach x [centres $ring_left $xptap 0.0 0.36] {
-            defer mcon $x $y
-        }
-    }
-    foreach x [list $ring_left $xptap] {
-        foreach y [centres [expr {$ring_bottom + 0.34}] [expr {$ring_top - 0.34}] 0.0] {
-            defer mvpsc $x $y
-        }
-        foreach y [centres [expr {$ring_bottom + 0.36}] [expr {$ring_top - 0.36}] 0.0 0.36] {
-            defer mcon $x $y
-        }
-    }
+    tap_ring [expr {$x0 - 0.8}] [expr {$yn - 1.45}] $xptap [expr {$yn + $nw + 0.8}]
 
     # buses
     set x_nb [expr {$xtap + 1.2}]

@@ -11,6 +11,7 @@ at one side, so the rings have a check of their own that reads the drawn GDS.
 | cell | kind | taps | guarded | net |
 |---|---|---|---|---|
 | lt_bias | p | mvpsd ring, contacted all round | NMOS diode and sink, with their gate bar | VSS |
+| lt_lineload | p | the same ring, drawn by the same procedure | the test cell's two NMOS rows of line load | VSS |
 | lt_array | n | mvnsd ring in the N-well, joined to every row's tap | unit and dummy fingers | VDD |
 
 In lt_bias the ring is 0.29 um of mvpsd with a contact row, local interconnect and met1 all the
@@ -18,13 +19,15 @@ way round. Its inner edge is 0.655 um from the mirror's diffusion at the sides a
 0.505 um below the gate bar at the bottom. The right side stands where the single tap column used
 to be, and the VSS bus lands on it through a via there. The NB, VSS and VBPC buses cross the ring
 on met2, so nothing else is drawn in its path. The PMOS rows of lt_bias have an N-well tap under
-each gate bar rather than a ring, so that cell is listed only as kind p. The array's ring is
-described with the array.
+each gate bar rather than a ring, so that cell is listed only as kind p. lt_lineload, the load
+that lt_side puts on its phase lines, rings its NMOS rows the same way, with its CH and DM bars
+crossing the ring on met2. side.tcl writes its GDS beside lt_side's for the check. The array's
+ring is described with the array.
 
 ## The check
 
 `make rings` runs `tclsh lib/lumtas/layout/rings.tcl` on the items of the Makefile's RINGS
-variable, each written CELL:KIND (now `lt_bias:p lt_array:n`), and `make test` runs it too. For
+variable, each written CELL:KIND (now `lt_bias:p lt_lineload:p lt_array:n`), and `make test` runs it too. For
 each item, magic reads build/gds/CELL.gds, flattens the cell and writes the flat cell as a .mag
 under build/rings/. The front end then takes the rectangles of the kind's types from that file:
 

@@ -22,7 +22,7 @@ bulks on VSS unless the table says otherwise.
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
 | lt_array | S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 SB VBP VDD | one side's unit fingers in common centroid (doc/centroid.md): source D_j's fingers on drain S_j, B02's on SB, gates on VBP, sources and wells on VDD; the ring's dummy fingers with every terminal on VDD |
 | lt_cpair | X1 X2 VSS | both nodes' MiM units in one cross-quad (doc/cpair.md): c1, mim_units of mim_side square, top plate X1; c2 the same on X2; bottom plates on VSS. The layout's dummy units have both plates on VSS and are not in the schematic |
-| lt_side | X XC X2 HOLD PH1 PH2 PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 VBP VBPC VDD VSS | the test cell (below) |
+| lt_side | X XC X2 HOLD PH1 PB CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS | the test cell (below) |
 
 ## The drive
 
@@ -78,41 +78,61 @@ source (26 lt_mbb of 26 MOS beside the sources' own four).
 
 ## The test cell
 
-lt_side stands for one side of the block with its generators, on the real bias and the whole
-block's VBP load:
+lt_side stands for one side of the block. It holds one source of each size that a bench steers,
+with the side's generators, on the real bias and the whole block's VBP load. The sources it
+leaves out still load the phase lines, and stand-ins take their place there.
 
 | part | instance | connections |
 |---|---|---|
 | bias | xbias | lt_bias |
 | the side's generator | xph1 | lt_phase_side, PH1 to CH1 and DM1 |
 | I_B02's generator | xphb | lt_phase_b02, PB to CHB and DMB |
-| the other side's generator | xph2 | lt_phase_side, PH2 to CH2 and DM2 |
 | I_B02 | xb02 | lt_src_1, D tied to VDD, CHB, DMB, to X |
-| D0 ... D11 | xs0 ... xs11 | lt_src_N of D_j's units, D_j, CH1, DM1, to X |
-| the other side's D9 | xt9 | lt_src_64, D9, CH2, DM2, to X2 |
+| D0, D6, D9 | xs0, xs6, xs9 | lt_src_1, lt_src_16 and lt_src_64, D_j, CH1, DM1, to X |
+| the other side's D9 | xt9 | lt_src_64, D9, and the ports CH2 and DM2, to X2 |
 | hold | xhold | lt_hold on X |
 | node capacitor | xcap | lt_cnode on XC |
-| the other side's fingers | mload | 256 - 64 = 192 unit fingers, gate VBP, drain, source and bulk on VDD |
+| the block's other fingers | mload | 2 x 256 - 146 = 366 unit fingers, gate VBP, drain, source and bulk on VDD |
+| CH1's load | mlcp, mlcn | gate on CH1, the rest on VDD (PMOS) or VSS (NMOS), m = 15 |
+| DM1's load | mldp, mldn | the same on DM1 |
+
+The 146 units drawn are those of xb02, xs0, xs6, xs9 and xt9. The line loads stand for the gates of
+D1 to D5, D7, D8, D10 and D11, whose NAND2 each put one input on CH1 and one on DM1. A source has
+gates units of lt_nand2_1 (sizes, `gates`), which makes 15 today, so each stand-in has m = 15 and
+the W and L of lt_nand2_1's own devices on that input (PMOS 2.8 um, NMOS 1.4 um, L = 0.5 um). The
+writer takes the count from the sizes and the W and L from the gate's schematic.
 
 X (the switch drains and the hold) and XC (the capacitor) are separate ports so that a bench can
 read the node's current through a 0 V source between them; in the block they are one net. The
 other side's node X2 has neither hold nor capacitor, and the benches hold it at a fixed voltage.
-The other side's cascodes outside xt9 sit outside the code in every bench, with their gates on
-VDD, so they load neither VBP nor VBPC and are not drawn. Its generator drives one source
-instead of twelve, so its edges are faster than in the block, which if anything makes its share
-of the kick on VBP larger.
+The other side's D9 takes its phase lines CH2 and DM2 straight from the bench, with no generator.
+The cascodes of the fingers in mload sit outside the code in every bench, with their gates on
+VDD, so they load neither VBP nor VBPC and are not drawn.
 
 ## Floor plan
 
-Every cell puts its ports on its left edge, and lt_side stacks its parts in one column with a
-met3 line a net to their left. The node's lines (X, XC) run between VSS and VDD, and a spare
-track separates VBPC from the other side's node. In a steered source the driver sits at the origin with the
-steering pair beside it, in its own N-well on K, so the switch gates never cross the fingers. The
-unit rows and the cascode row lie above them, in the VDD well. Each PMOS row has an N-well tap
-under its gate bar, to keep every diffusion within 15 um of a tap (LU.3). A pair longer than
-14 um is tapped at both ends. The node leaves the pair on met3 over the driver's well and runs
-out to the left on met2. VDD reaches the driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS
-mirror sits inside a closed ring of P+ taps on VSS, which `make rings` checks (doc/rings.md).
+Every cell puts its ports on its left edge. lt_side stacks its parts in two columns with a met3
+line a net between them. The parts on X (xhold, xb02, xs0, xs6, xs9 and xbias, top to bottom)
+form the right-hand column, so that no stub of X crosses a phase line. The left-hand column is
+mirrored to face the lines and holds xcap, xph1, xphb, the line loads, xt9 and the VBP load. The
+node's line X runs between VSS and VDD, and CH1, DM1 and D9 lie beyond the extractor's 8 um halo
+from X. The right-hand stubs of VBP, VBPC, CHB, DMB, CH1 and DM1 cross X and the bias lines on met1
+under a met2 lid on VSS, and the left-hand stubs cross the lines on met4. CH2 and DM2 are lines to
+ports, like PH1 and PB. The cell is 178 um wide and 190 um tall.
+
+The line loads are a cell of their own, lt_lineload. Its two NMOS rows sit in a closed ring of P+
+taps, which `make rings` checks, and its two PMOS rows lie above them in an N-well with a tap under
+each gate bar and a tap column at the end. CH's rows are the outer pair and DM's the inner, so the
+two lines join their bars at the left without crossing. The VBP load, lt_load, has 16 fingers a
+row, each row with its own well tap.
+
+In a steered source the driver sits at the origin with the steering pair beside it, in its own
+N-well on K, so the switch gates never cross the fingers. The unit rows and the cascode row lie
+above them, in the VDD well. Each PMOS row has an N-well tap under its gate bar, to keep every
+diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The node
+leaves the pair on met3 over the driver's well and runs out to the left on met2. VDD reaches the
+driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS mirror sits inside a closed ring of P+
+taps on VSS, which `make rings` checks too (doc/rings.md).
 
 ## What the benches changed
 
