@@ -15,30 +15,21 @@ VDD vdd 0 {vdd}
 IBIAS vbp 0 10u
 
 * code 64 on both sides, B02 dumping
-* PH1 and PH2 carry their level after t0 as dc, so the op is the settled state while the
-* transient starts from the pulse's first value.
+* PH1 carries its level after t0 as dc, so the op is the settled state while the transient
+* starts from the pulse's first value. The other side's D9 takes this side's lines, so both
+* steer at the same instant, the worst case for VBP.
 VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
 VD6 d6 0 0
-VD7 d7 0 0
-VD8 d8 0 0
 VD9 d9 0 {vdd}
-VD10 d10 0 0
-VD11 d11 0 0
 VPB pb 0 0
 VHOLD hold 0 0
 VPH1 ph1 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} {t_fall-t0-t_edge} 1)
-VPH2 ph2 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} {t_fall-t0-t_edge} 1)
 
 * nodes held at 0 V, currents are I_hi
 VX x 0 0
 VX2 x2 0 0
 
-xdut x x x2 hold ph1 ph2 pb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 vbp vbpc vdd 0 lt_side
+xdut x x x2 hold ph1 pb ch1 dm1 ch1 dm1 d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
 op
@@ -64,8 +55,6 @@ let ihi_err_pct = 100 * abs(ihi_window / $ihi_settled - 1)
 * settling, up to the falling edge
 let deviation = abs(i(vx) / $ihi_settled - 1)
 meas tran deviation_end find deviation at=$&t_fall
-meas tran t_out when deviation=0.002 cross=last from=$&t0 to=$&t_fall
-let settle_ns = 1e9 * (t_out - t0)
 
 * K over both edges
 meas tran k_peak_v max v(xdut.xs9.k) from=$&t0 to=$&t_stop
@@ -73,7 +62,10 @@ let cascode_vsd = v(xdut.xs9.s) - v(xdut.xs9.k)
 meas tran k_headroom_v min cascode_vsd from=$&t0 to=$&t_stop
 
 print vbp_kick_mv ihi_err_pct
+* A current that never settles prints no settle_ns, which fails its row and leaves the others read.
 if deviation_end < 0.002
+  meas tran t_out when deviation=0.002 cross=last from=$&t0 to=$&t_fall
+  let settle_ns = 1e9 * (t_out - t0)
   print settle_ns
 else
   echo "I_hi has not settled by the falling edge"

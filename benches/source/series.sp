@@ -12,31 +12,21 @@
 VDD vdd 0 {vdd}
 IBIAS vbp 0 10u
 
-* D9, PH1 and PH2 rise together at t0, B02 dumping
+* D9 and PH1 rise together at t0, B02 dumping; the other side's D9 takes this side's lines
 * Each source carries its level after t0 as dc, so the op is the settled state while the
 * transient starts from the pulse's first value.
 VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
 VD6 d6 0 0
-VD7 d7 0 0
-VD8 d8 0 0
 VD9 d9 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} 1 2)
-VD10 d10 0 0
-VD11 d11 0 0
 VPB pb 0 0
 VHOLD hold 0 0
 VPH1 ph1 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} 1 2)
-VPH2 ph2 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} 1 2)
 
 * nodes held at 0 V, currents are I_hi
 VX x 0 0
 VX2 x2 0 0
 
-xdut x x x2 hold ph1 ph2 pb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 vbp vbpc vdd 0 lt_side
+xdut x x x2 hold ph1 pb ch1 dm1 ch1 dm1 d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
 op

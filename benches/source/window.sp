@@ -21,20 +21,12 @@ IBIAS vbp 0 10u
 
 * one source at a time, B02 dumping, hold off
 VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 0
 VD6 d6 0 0
-VD7 d7 0 0
-VD8 d8 0 0
 VD9 d9 0 0
-VD10 d10 0 0
-VD11 d11 0 0
 VPB pb 0 0
 VHOLD hold 0 0
-VPH2 ph2 0 0
+VCH2 ch2 0 0
+VDM2 dm2 0 {vdd}
 
 * PH1 high for t_d + t_off between its midpoints, as the lagging side's phase in the block.
 * A lone 350 ps pulse never lets the dump go, because lt_mbb's make-before-break loop is longer
@@ -46,7 +38,7 @@ VPH1 ph1 0 dc {vdd} PULSE(0 {vdd} {t0} {t_edge} {t_edge} {t_d+t_off-t_edge} 1)
 VX x 0 {0.1*vdd}
 VX2 x2 0 0
 
-xdut x x x2 hold ph1 ph2 pb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 vbp vbpc vdd 0 lt_side
+xdut x x x2 hold ph1 pb ch1 dm1 ch2 dm2 d0 d6 d9 vbp vbpc vdd 0 lt_side
 
 .control
 set units = ( 1 16 64 )
