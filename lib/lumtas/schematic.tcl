@@ -24,8 +24,8 @@ namespace eval lumtas::schematic {
         lt_array {S0 out S1 out S2 out S3 out S4 out S5 out S6 out S7 out S8 out S9 out S10 out
                   S11 out SB out VBP in VDD inout}
         lt_cpair {X1 inout X2 inout VSS inout}
-        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PB in CH2 in DM2 in D0 in D6 in D9 in
-                  VBP out VBPC out VDD inout VSS inout}
+        lt_side  {X inout XC inout X2 inout HOLD in PH1 in PB in CH1 out DM1 out CH2 in DM2 in
+                  D0 in D6 in D9 in VBP out VBPC out VDD inout VSS inout}
     }
     # Keys of the sizes file: lengths in m, unit counts, nets.
     variable lengths {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L

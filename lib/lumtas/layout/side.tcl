@@ -13,7 +13,7 @@ namespace eval lumtas::layout {
     # extractor's 8 um halo from X and the bias lines. XC, the capacitor's stub alone, is next
     # to the left-hand column, where it crosses no line.
     variable side_lines {VSS X VDD VBP VBPC HOLD D0 D6 D9 X2 CHB DMB CH2 DM2 CH1 DM1 PB PH1 XC}
-    variable side_ports {X XC X2 HOLD PH1 PB CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS}
+    variable side_ports {X XC X2 HOLD PH1 PB CH1 DM1 CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS}
     # Nets whose right-hand stubs cross X and the bias lines on met1 under a met2 lid on VSS
     variable side_shielded {VBP VBPC CHB DMB CH1 DM1}
     # Lines a lid covers: those from X up to this one
