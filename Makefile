@@ -2,7 +2,7 @@
 
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1
+GATES    := lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4 lt_nor2_1
 # The steered sources and their phase generators (doc/source.md), written
 # by `make schematic` into designs/tda_g16/.
 SOURCE   := lt_phase_side lt_phase_b02 lt_bias lt_src_1 lt_src_4 lt_src_16 lt_src_64 lt_hold lt_cnode lt_side

@@ -172,10 +172,9 @@ proc expected {} {
             Xmselp   [list {CG D VDD VDD} $p $pullups $select_L 1] \
             Xmcharge [list {X GC K K} $p $switches $switch_L 1] \
             Xmdump   [list {VSS GD K K} $p $switches $switch_L 1]]
-        for {set i 1} {$i <= $gates} {incr i} {
-            dict set src xgc$i [list {D CH GC VDD VSS} lt_nand2_1]
-            dict set src xgd$i [list {D DM GD VDD VSS} lt_nand2_1]
-        }
+        set gate [expr {$gates == 4 ? "lt_nand2_4" : "lt_nand2_1"}]
+        dict set src xgc [list {D CH GC VDD VSS} $gate]
+        dict set src xgd [list {D DM GD VDD VSS} $gate]
         dict set cells lt_src_$units $src
     }
     dict set cells lt_hold [dict create \
@@ -442,6 +441,14 @@ test schematic-gate-units {sources of the same units with two gate sizes, in bot
     list [lindex [writes [sizes_with gates [dict replace [dict get [sizes] gates] D10 5]]] 0] \
         [lindex [writes [sizes_with gates [dict replace [dict get [sizes] gates] D9 5]]] 0]
 } -match glob -result {{*gates*64 units two values (5 for D10, 4 before it)*} {*gates*64 units two values (4 for D10, 5 before it)*}}
+
+test schematic-gate-size {a gate of other than one or four units: the writer names the source} -body {
+    set gates [dict get [sizes] gates]
+    foreach name {D9 D10 D11} {
+        dict set gates $name 2
+    }
+    lindex [writes [sizes_with gates $gates]] 0
+} -match glob -result {*gates D9 is '2'*one lt_nand2_1 or one lt_nand2_4 only*}
 
 test schematic-garbled-drive {garbled drive sizes: the writer names the key and the source} -body {
     list [lindex [writes [sizes_with selects [dict replace [dict get [sizes] selects] D3 1.5]]] 0] \

@@ -10,6 +10,7 @@ namespace eval lumtas::gatepost {
         lt_inv_1   {logic inv  inputs {a}}
         lt_inv_4   {logic inv  inputs {a}}
         lt_nand2_1 {logic nand inputs {a b}}
+        lt_nand2_4 {logic nand inputs {a b}}
         lt_nor2_1  {logic nor  inputs {a b}}
     }
     # plain decimal numbers only (no nan, no inf)

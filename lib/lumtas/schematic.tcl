@@ -14,6 +14,7 @@ namespace eval lumtas::schematic {
     variable inv1 gates/lt_inv_1.sym
     variable inv4 gates/lt_inv_4.sym
     variable nand2 gates/lt_nand2_1.sym
+    variable nand2_4 gates/lt_nand2_4.sym
     # Ports of each cell in doc/source.md's order, with their direction (lt_src: every lt_src_N).
     variable ports {
         lt_bias  {VBP out VBPC out VDD inout VSS inout}
@@ -157,6 +158,11 @@ proc lumtas::schematic::check {sizes} {
         dict set checked $key $values
         dict set checked per_$key $per
     }
+    dict for {name value} [dict get $checked gates] {
+        if {$value ni {1 4}} {
+            Fail VALUE "sizes: gates $name is '$value'; the cells draw a switch's gate as one lt_nand2_1 or one lt_nand2_4 only"
+        }
+    }
 
     # Drivers of each phase generator, in lt_inv_4 units
     set phase [Pairs phase [Key $sizes phase]]
@@ -229,6 +235,7 @@ proc lumtas::schematic::cells {sizes design} {
     variable inv1
     variable inv4
     variable nand2
+    variable nand2_4
     set s [check $sizes]
     dict with s {}
     set cells {}
@@ -262,18 +269,15 @@ mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against t
             [Mos mselp pfet [dict get $per_pullups $units] $select_L 1 {D CG G D S VDD B VDD}] \
             [Mos mcharge pfet $width $switch_L 1 [list D X G GC S K B $switch_well]] \
             [Mos mdump pfet $width $switch_L 1 [list D VSS G GD S K B $switch_well]]]
-        for {set i 1} {$i <= $gate_units} {incr i} {
-            lappend instances [Cell xgc$i $nand2 {A D B CH Y GC VDD VDD VSS VSS}]
-        }
-        for {set i 1} {$i <= $gate_units} {incr i} {
-            lappend instances [Cell xgd$i $nand2 {A D B DM Y GD VDD VDD VSS VSS}]
-        }
+        set gate [expr {$gate_units == 4 ? $nand2_4 : $nand2}]
+        lappend instances [Cell xgc $gate {A D B CH Y GC VDD VDD VSS VSS}] \
+            [Cell xgd $gate {A D B DM Y GD VDD VDD VSS VSS}]
         dict set cells lt_src_$units [dict create ports [dict get $ports lt_src] text \
             "lt_src_$units: steered source of $units units.
 munit: $units unit fingers on S. mcasc: $units cascode units, S to K, gate CG.
 msel, mselp: CG on VBPC while D is high, on VDD while D is low.
 mcharge (gate GC) steers K to X, mdump (gate GD) to VSS; wells on $switch_well.
-xgc, xgd ($gate_units lt_nand2_1 each): GC = NAND(D, CH), GD = NAND(D, DM)." \
+xgc, xgd (one [file rootname [file tail $gate]] each): GC = NAND(D, CH), GD = NAND(D, DM)." \
             instances $instances]
     }
 

@@ -83,6 +83,49 @@ proc lumtas::layout::lt_nand2_1 {} {
     return $w
 }
 
+# lt_nand2_4: columns A A A A B B B B, each input one poly bar. The NMOS row runs
+# N1 VSS N1 VSS N1 Y N1 Y N1, and a met1 strap at y_lo joins the five N1 terminals into one
+# stack node, so that extraction can merge the fingers. None of the cell's met1 lies below
+# y_lo, where lt_src runs its CH and DM tracks.
+proc lumtas::layout::lt_nand2_4 {} {
+    new_cell lt_nand2_4
+    set w [cell_width 8]
+    frame $w
+    set s [devices 8 1.4 2.8 {N1 VSS N1 VSS N1 Y N1 Y N1} {VDD Y VDD Y VDD Y VDD Y VDD}]
+    foreach k {1 3} {
+        to_rail $s n$k
+    }
+
+    # stack node
+    foreach k {0 2 4 6 8} {
+        to_rail $s p$k
+        li_strip $s n$k [t y_lo] [t y_lo]
+        mcon_at [xc $k] [t y_lo] 0.115 0.145
+    }
+    m1_wire [xc 0] [t y_lo] [xc 8] [t y_lo]
+
+    # Y: NMOS drains straight up in li, PMOS drains on met1
+    set y_out [nand2_4_y_out]
+    foreach k {1 3 5 7} {
+        li_strip $s p$k $y_out $y_out
+        mcon_at [xc $k] $y_out 0.115 0.145
+    }
+    foreach k {5 7} {
+        li_strip $s n$k [lindex [dict get $s p$k] 0] [lindex [dict get $s p$k] 0]
+    }
+    m1_wire [xc 1] $y_out [xc 7] $y_out
+
+    poly_bar 0 3
+    poly_bar 4 7
+    gate_pin 0
+    gate_pin 4
+    pin A [xg 0] [t y_mid] 1
+    pin B [xg 4] [t y_mid] 2
+    pin Y [xc 7] $y_out 3
+    rail_pins $w 4 5
+    return $w
+}
+
 # lt_nor2_1: columns A B B A; two series PMOS stacks, four parallel NMOS fingers.
 # B's gates are joined by a poly bar; A's two pins by met1 over the PMOS row.
 proc lumtas::layout::lt_nor2_1 {} {
@@ -135,7 +178,7 @@ proc lumtas::layout::write_gates {outdir cells} {
 # Magic's own DRC count is printed as the cells are drawn, for the designer; the gate is
 # `signoff run signoff/cells.toml`, whose drc check runs the kit's decks on the GDS.
 if {[info exists ::argv0] && [file tail [info script]] eq "gates.tcl" && ![info exists ::lumtas_no_main]} {
-    set cells {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nor2_1}
+    set cells {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4 lt_nor2_1}
     if {[info exists ::env(LUMTAS_CELLS)]} {
         set cells $::env(LUMTAS_CELLS)
     }

@@ -198,8 +198,13 @@ proc lumtas::layout::via1_cut {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# lt_nand2_4's met1 track joining its PMOS drains, the height of lt_src's GC track.
+proc lumtas::layout::nand2_4_y_out {} {
+    return 4.60
+}
+
 proc lumtas::layout::gate_columns {gate} {
-    return [dict get {lt_inv_1 1 lt_inv_4 4 lt_nand2_1 2} $gate]
+    return [dict get {lt_inv_1 1 lt_inv_4 4 lt_nand2_1 2 lt_nand2_4 8} $gate]
 }
 
 # Pin centres of a library gate in its own coordinates.
@@ -209,6 +214,7 @@ proc lumtas::layout::gate_pins {gate} {
         lt_inv_1   { return [list A [list [xg 0] $y] Y [list [xc 1] $y]] }
         lt_inv_4   { return [list A [list [xg 1] $y] Y [list [xc 2] [t y_hi]]] }
         lt_nand2_1 { return [list A [list [xg 0] $y] B [list [xg 1] $y] Y [list [xc 2] $y]] }
+        lt_nand2_4 { return [list A [list [xg 0] $y] B [list [xg 4] $y] Y [list [xc 7] [nand2_4_y_out]]] }
     }
     error "gate_pins: unknown gate $gate"
 }

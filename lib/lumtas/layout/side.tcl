@@ -351,7 +351,7 @@ proc lumtas::layout::lt_side {} {
 # Draw every part quietly, then lt_load, lt_lineload and lt_side with their reports. The ring
 # check reads lt_lineload's own GDS.
 proc lumtas::layout::write_side {outdir} {
-    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
+    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4} {
         $gate
     }
     foreach name [dict keys [dict get [sizes] phase]] {

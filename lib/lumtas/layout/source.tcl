@@ -594,7 +594,7 @@ proc lumtas::layout::report_cell {cell} {
 # Draw the gates and the given cells, report each cell, and write every cell drawn as .mag and
 # the given ones as GDS. Returns the number of cells with DRC errors.
 proc lumtas::layout::write_cells {outdir cells} {
-    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1} {
+    foreach gate {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4} {
         $gate
     }
     set bad 0

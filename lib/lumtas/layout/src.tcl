@@ -38,59 +38,73 @@ proc lumtas::layout::switch_terms {m} {
     list $terms $sides
 }
 
-# The switches' gates abutted from the origin on the row template: xgc1..n (A = D, B = CH,
-# Y = GC), then xgd1..n (A = D, B = DM, Y = GD). Returns the row's width and the x of each
-# half's first output.
+# The switches' gates abutted from the origin on the row template: xgc (A = D, B = CH,
+# Y = GC), then xgd (A = D, B = DM, Y = GD), each one lt_nand2_1 (n = 1) or one lt_nand2_4
+# (n = 4). Returns the row's width and the x of each half's output.
 proc lumtas::layout::src_gates {n} {
     variable src_y
-    set w [cell_width [gate_columns lt_nand2_1]]
-    set pins [gate_pins lt_nand2_1]
+    if {![dict exists {1 lt_nand2_1 4 lt_nand2_4} $n]} {
+        error "src_gates: a switch's gate of $n units; one lt_nand2_1 or one lt_nand2_4 only"
+    }
+    set gate [dict get {1 lt_nand2_1 4 lt_nand2_4} $n]
+    set w [cell_width [gate_columns $gate]]
+    set pins [gate_pins $gate]
     set x 0.0
     set at [dict create]
     foreach half {c d} {
-        for {set i 1} {$i <= $n} {incr i} {
-            box 0 0 0 0
-            getcell lt_nand2_1 child 0 0 parent [format %.3fum $x] 0
-            identify xg$half$i
-            dict for {pin xy} $pins {
-                dict lappend at $half$pin [expr {$x + [lindex $xy 0]}]
-            }
-            set x [expr {$x + $w}]
+        box 0 0 0 0
+        getcell $gate child 0 0 parent [format %.3fum $x] 0
+        identify xg$half
+        dict for {pin xy} $pins {
+            dict set at $half$pin [list [expr {$x + [lindex $xy 0]}] [lindex $xy 1]]
         }
+        set x [expr {$x + $w}]
     }
     select clear
     set r [t rail]
     set h [t height]
     rect metal1 0 0 $x $r
     rect metal1 0 [expr {$h - $r}] $x $h
-    set ym [t y_mid]
 
-    # D: every A pin up to met2
+    # D: both A pins up to met2
     set yd [dict get $src_y d]
-    foreach px [concat [dict get $at cA] [dict get $at dA]] {
-        m1_wire $px $ym $px $yd
+    foreach half {c d} {
+        lassign [dict get $at ${half}A] px py
+        m1_wire $px $py $px $yd
         via1_at $px $yd
     }
-    m2_wire 0.13 $yd [lindex [dict get $at dA] end] $yd
+    m2_wire 0.13 $yd [lindex [dict get $at dA] 0] $yd
 
-    # CH and DM: the B pins down to their tracks
+    # CH and DM: the B pins down to their tracks. lt_nand2_4's stack strap lies across the way
+    # down on met1, so its B pins go down on met2.
     foreach half {c d} track {ch dm} {
         set y [dict get $src_y $track]
-        foreach px [dict get $at ${half}B] {
-            m1_wire $px $ym $px $y
+        lassign [dict get $at ${half}B] px py
+        if {$gate eq "lt_nand2_4"} {
+            via1_at $px $py
+            m2_wire $px $py $px $y
+            via1_at $px $y
+        } else {
+            m1_wire $px $py $px $y
         }
-        m1_wire 0.115 $y [lindex [dict get $at ${half}B] end] $y
+        m1_wire 0.115 $y $px $y
     }
 
-    # GC up and GD down from the outputs to met2
-    foreach half {c d} track {gc gd} {
-        set y [dict get $src_y $track]
-        foreach px [dict get $at ${half}Y] {
-            m1_wire $px $ym $px $y
-            via1_at $px $y
-        }
+    # GC up and GD down from the outputs to met2. lt_nand2_4's Y pin sits on the GC track;
+    # GD leaves it from the NMOS drain at column 7, below the stack strap.
+    lassign [dict get $at cY] xgc py
+    m1_wire $xgc $py $xgc [dict get $src_y gc]
+    via1_at $xgc [dict get $src_y gc]
+    lassign [dict get $at dY] xgd py
+    set ygd [dict get $src_y gd]
+    if {$gate eq "lt_nand2_4"} {
+        set xgd [expr {$w + [xc 7]}]
+        mcon_at $xgd $ygd 0.115 0.145
+    } else {
+        m1_wire $xgd $py $xgd $ygd
     }
-    dict create width $x gc [lindex [dict get $at cY] 0] gd [lindex [dict get $at dY] 0]
+    via1_at $xgd $ygd
+    dict create width $x gc $xgc gd $xgd
 }
 
 # lt_src_N: the switches' gates, the steering pair in its own well on K, the unit rows, the

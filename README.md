@@ -107,7 +107,7 @@ while `signoff/pending` holds a row.
 
 | config | cells | limits |
 |---|---|---|
-| `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
+| `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nand2_4, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
 | `signoff/source.toml` | the phase generators lt_phase_side and lt_phase_b02, lt_bias, lt_src_1, lt_src_4, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side (one side with its generators) | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
 | `signoff/array.toml` | lt_array (one side's source array) and lt_cpair (the node capacitor pair) | the project's own, `signoff/array.limits.toml`, derived in `doc/array.md` and `doc/cpair.md` |
 | `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
@@ -124,6 +124,7 @@ copies (`signoff lock` compares them) and may only drop or narrow locked rows of
 | lt_inv_1 | 1.0/0.5 | 2.8/0.5 | 1.92 x 7.20 |
 | lt_inv_4 | 4 x 1.0/0.5 | 4 x 2.8/0.5 | 4.32 x 7.20 |
 | lt_nand2_1 | 1.4/0.5 in series | 2.8/0.5 in parallel | 2.88 x 7.20 |
+| lt_nand2_4 | 4 x 1.4/0.5 in series, one stack node | 8 x 2.8/0.5 in parallel | 7.68 x 7.20 |
 | lt_nor2_1 | 2 x 0.65/0.5 a input, in parallel | two stacks of 2.8/0.5 in series | 4.32 x 7.20 |
 
 All share one row template: height 7.20 um, VSS and VDD rails on met1 (0.48 um), a substrate tap

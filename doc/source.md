@@ -17,7 +17,7 @@ bulks on VSS unless the table says otherwise.
 | lt_phase_side | PH CH DM VDD VSS | make-before-break phase generator of a side's twelve switched sources, from the gate library (below) |
 | lt_phase_b02 | PH CH DM VDD VSS | the same for I_B02's pair, with drivers for its one source |
 | lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD |
-| lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc1 ... (gates units of lt_nand2_1, A = D, B = CH, Y = GC) and xgd1 ... (A = D, B = DM, Y = GD). Each value is the sizes' value of the source with N units (N = 1: B02) |
+| lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc (A = D, B = CH, Y = GC) and xgd (A = D, B = DM, Y = GD), each one lt_nand2_1 where gates is 1 and one lt_nand2_4 where it is 4. Each value is the sizes' value of the source with N units (N = 1: B02) |
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
 | lt_array | S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 SB VBP VDD | one side's unit fingers in common centroid (doc/centroid.md): source D_j's fingers on drain S_j, B02's on SB, gates on VBP, sources and wells on VDD; the ring's dummy fingers with every terminal on VDD |
@@ -129,7 +129,8 @@ row, each row with its own well tap.
 In a steered source the driver sits at the origin with the steering pair beside it, in its own
 N-well on K, so the switch gates never cross the fingers. The unit rows and the cascode row lie
 above them, in the VDD well. Each PMOS row has an N-well tap under its gate bar, to keep every
-diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The node
+diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The 64-unit source's driver is two lt_nand2_4, whose stack node
+strap lies on met1 across the way down, so their B pins reach CH and DM on met2. The node
 leaves the pair on met3 over the driver's well and runs out to the left on met2. VDD reaches the
 driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS mirror sits inside a closed ring of P+
 taps on VSS, which `make rings` checks too (doc/rings.md).
