@@ -90,15 +90,14 @@ proc lumtas::layout::src_gates {n} {
         m1_wire 0.115 $y $px $y
     }
 
-    # GC up and GD down from the outputs to met2. lt_nand2_4's Y pin sits on the GC track;
-    # GD leaves it from the NMOS drain at column 7, below the stack strap.
+    # GC up and GD down from the outputs to met2. lt_nand2_4's Y pin sits on the GC track, so
+    # GD leaves from the NMOS drain's li under the pin, below the stack strap.
     lassign [dict get $at cY] xgc py
     m1_wire $xgc $py $xgc [dict get $src_y gc]
     via1_at $xgc [dict get $src_y gc]
     lassign [dict get $at dY] xgd py
     set ygd [dict get $src_y gd]
     if {$gate eq "lt_nand2_4"} {
-        set xgd [expr {$w + [xc 7]}]
         mcon_at $xgd $ygd 0.115 0.145
     } else {
         m1_wire $xgd $py $xgd $ygd
