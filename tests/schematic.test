@@ -139,7 +139,8 @@ proc same {a b} {
 proc expected {} {
     set s [sizes]
     foreach key {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L hold_dummy_W vbpc_W
-                 vbpc_L nbias_W nbias_L mim_side bias_diode_units mim_units decap_W decap_L decap_units} {
+                 vbpc_L nbias_W nbias_L mim_side bias_diode_units mim_units decap_W decap_L decap_units
+                 vbp_decap_units} {
         set $key [dict get $s $key]
     }
     set p sky130_fd_pr__pfet_g5v0d10v5
@@ -154,7 +155,8 @@ proc expected {} {
         Xmsink   [list {VBPC NB VSS VSS} $n $nbias_W $nbias_L 1] \
         Xmb1     [list {B B VDD VDD} $p $vbpc_W $vbpc_L 1] \
         Xmvbpc   [list {VBPC VBPC B VDD} $p $cascode_W $cascode_L 1] \
-        Xmdecap  [list {VDD VBPC VDD VDD} $p $decap_W $decap_L $decap_units]]
+        Xmdecap  [list {VDD VBPC VDD VDD} $p $decap_W $decap_L $decap_units] \
+        Xmvbpdecap [list {VDD VBP VDD VDD} $p $decap_W $decap_L $vbp_decap_units]]
     set per {}
     foreach {name count} $sources {
         # each value of the source with N units, B02's for N = 1
@@ -175,6 +177,10 @@ proc expected {} {
         set gate [expr {$gates == 4 ? "lt_nand2_4" : "lt_nand2_1"}]
         dict set src xgc [list {D CH GC VDD VSS} $gate]
         dict set src xgd [list {D DM GD VDD VSS} $gate]
+        if {[dict exists [dict get $s k_pads] $units]} {
+            set pad [dict get $s k_pads $units]
+            dict set src Xcpad [list {K VSS} sky130_fd_pr__cap_mim_m3_1 $pad $pad 1]
+        }
         dict set cells lt_src_$units $src
     }
     dict set cells lt_hold [dict create \
@@ -397,6 +403,17 @@ test schematic-line-load {CH1 and DM1 each carry the 15 NAND2 inputs of D1 ... D
     }
 } -result {15 15 15 15}
 
+
+test schematic-k-pad {the 16- and 64-unit sources have K's MiM, top plate on K, of the sizes' side; the others none} -body {
+    set out {}
+    foreach units {1 4 16 64} {
+        if {[dict exists [subckt lt_src_$units] devices Xcpad]} {
+            lassign [dict get [subckt lt_src_$units] devices Xcpad] conns - params
+            lappend out $units $conns [param $params W]
+        }
+    }
+    return $out
+} -result {16 {K VSS} 1.87 64 {K VSS} 6.02}
 
 test schematic-mim-top {the MiM's top plate (c0, first on the device line) is XC} -body {
     set symbol [lumtas::schematic::find_symbol sky130_fd_pr/cap_mim_m3_1.sym [lumtas::schematic::library]]

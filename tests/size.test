@@ -340,6 +340,32 @@ test size-drive-vgs-missing {a select VGS under the tables' sweeps is an error n
     drive_with select_vgs 0.5
 } -returnCodes error -match glob -result {*nfet_g5v0d10v5_*.csv: no VDS sweep at or under VGS 0.5 V*}
 
+test size-k-pad {each pad's MiM, 2 fF/um2 over its side grown by 0.15 um, holds its k_pads value within one width step} -body {
+    set step [lumtas::size::rule width_step]
+    set out {}
+    foreach {units c} [lumtas::size::rule k_pads] {
+        set side [dict get [base] sizes k_pads $units]
+        set held [expr {2e-3 * ($side + 0.15e-6) ** 2}]
+        set less [expr {2e-3 * ($side - $step + 0.15e-6) ** 2}]
+        lappend out $units [format %.2f [expr {$side * 1e6}]] [expr {$held >= $c && $less < $c}]
+    }
+    return $out
+} -result {16 1.87 1 64 6.02 1}
+
+test size-k-pad-past {a pad just past a step's capacitance takes the next step, just under it the same} -body {
+    set saved $lumtas::size::rules
+    try {
+        set side [dict get [lumtas::size::k_pad_sides] 64]
+        set c [expr {2e-3 * ($side + 0.15e-6) ** 2}]
+        dict set lumtas::size::rules k_pads [list 64 [expr {$c * 1.0001}]]
+        set wider [dict get [lumtas::size::k_pad_sides] 64]
+        dict set lumtas::size::rules k_pads [list 64 [expr {$c * 0.9999}]]
+        list [expr {$wider > $side}] [expr {[dict get [lumtas::size::k_pad_sides] 64] == $side}]
+    } finally {
+        set lumtas::size::rules $saved
+    }
+} -result {1 1}
+
 test size-done-no-tap {t_done as long as t_off leaves the line no tap difference} -body {
     set saved $lumtas::size::rules
     try {

@@ -38,6 +38,7 @@ dict set sizes nbias_L 2e-06
 dict set sizes decap_W 5e-06
 dict set sizes decap_L 5e-06
 dict set sizes decap_units 29
+dict set sizes vbp_decap_units 43
 
 # hold switch and dump node
 dict set sizes hold_W 2.197e-05
@@ -46,8 +47,8 @@ dict set sizes hold_dummy_W 8.02e-06
 dict set sizes dump VSS
 
 # window in place: t_done and the delay line's tap difference
-dict set sizes t_done 2.37e-10
-dict set sizes tap_difference 1.13e-10
+dict set sizes t_done 3.27e-10
+dict set sizes tap_difference 2.3e-11
 
 # each source of a side: its units, switch width, select NMOS and pull-up PMOS widths,
 # lt_nand2_1 units of each switch's gate; lt_inv_4 units of each phase generator's lines
@@ -57,3 +58,6 @@ dict set sizes selects {D0 4.2e-7 D1 4.2e-7 D2 4.2e-7 D3 9.7e-7 D4 9.7e-7 D5 9.7
 dict set sizes pullups {D0 4.2e-7 D1 4.2e-7 D2 4.2e-7 D3 4.2e-7 D4 4.2e-7 D5 4.2e-7 D6 4.2e-7 D7 4.2e-7 D8 4.2e-7 D9 4.2e-7 D10 4.2e-7 D11 4.2e-7 B02 4.2e-7}
 dict set sizes gates {D0 1 D1 1 D2 1 D3 1 D4 1 D5 1 D6 1 D7 1 D8 1 D9 4 D10 4 D11 4 B02 1}
 dict set sizes phase {side {ch 2 dm 2} b02 {ch 1 dm 1}}
+
+# MiM on K: units of the sources that carry one, and its side (rule k_pads)
+dict set sizes k_pads {16 1.87e-06 64 6.02e-06}

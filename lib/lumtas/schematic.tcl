@@ -31,7 +31,7 @@ namespace eval lumtas::schematic {
     # Keys of the sizes file: lengths in m, unit counts, nets.
     variable lengths {unit_W unit_L cascode_W cascode_L switch_L select_L hold_W hold_L
                       hold_dummy_W vbpc_W vbpc_L nbias_W nbias_L mim_side decap_W decap_L}
-    variable counts {bias_diode_units mim_units decap_units}
+    variable counts {bias_diode_units mim_units decap_units vbp_decap_units}
     # The sources lt_side draws: one of each size of a side, and the other side's D9
     variable drawn {B02 D0 D6 D9}
     # lt_nand2_1's devices on its input B, which the gates put on CH and DM
@@ -122,6 +122,12 @@ proc lumtas::schematic::check {sizes} {
     }
     set sources [Pairs sources [Key $sizes sources]]
     dict set checked sources $sources
+    set pads {}
+    dict for {units side} [Pairs k_pads [Key $sizes k_pads]] {
+        Count "k_pads units" $units
+        dict set pads $units [Length "k_pads $units" $side]
+    }
+    dict set checked k_pads $pads
     foreach name $drawn {
         if {![dict exists $sources $name]} {
             Fail KEY "sizes: sources has no $name"
@@ -244,14 +250,16 @@ proc lumtas::schematic::cells {sizes design} {
         "lt_bias: VBP and VBPC of the steered sources.
 mvbp: the VBP diode, $bias_diode_units unit fingers. mmirror: one unit finger into NB.
 mndiode, msink: NMOS mirror, the sink draws VBPC down. mb1: diode from VDD to B.
-mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against the cascodes' kick." instances [list \
+mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against the cascodes' kick.
+mvbpdecap: VBP held to VDD against the steering edges' kick through S." instances [list \
         [Mos mvbp pfet $unit_W $unit_L $bias_diode_units {D VBP G VBP S VDD B VDD}] \
         [Mos mmirror pfet $unit_W $unit_L 1 {D NB G VBP S VDD B VDD}] \
         [Mos mndiode nfet $nbias_W $nbias_L 1 {D NB G NB S VSS B VSS}] \
         [Mos msink nfet $nbias_W $nbias_L 1 {D VBPC G NB S VSS B VSS}] \
         [Mos mb1 pfet $vbpc_W $vbpc_L 1 {D B G B S VDD B VDD}] \
         [Mos mvbpc pfet $cascode_W $cascode_L 1 {D VBPC G VBPC S B B VDD}] \
-        [Mos mdecap pfet $decap_W $decap_L $decap_units {D VDD G VBPC S VDD B VDD}]]]
+        [Mos mdecap pfet $decap_W $decap_L $decap_units {D VDD G VBPC S VDD B VDD}] \
+        [Mos mvbpdecap pfet $decap_W $decap_L $vbp_decap_units {D VDD G VBP S VDD B VDD}]]]
 
     # Steered sources: fingers, cascode behind its select, the pair and a gate for each switch.
     # The select is an inverter of D whose pull-down passes VBPC, so the cascode's gate sits on
@@ -272,12 +280,19 @@ mvbpc: the VBPC diode, one cascode unit on B. mdecap: VBPC held to VDD against t
         set gate [expr {$gate_units == 4 ? $nand2_4 : $nand2}]
         lappend instances [Cell xgc $gate {A D B CH Y GC VDD VDD VSS VSS}] \
             [Cell xgd $gate {A D B DM Y GD VDD VDD VSS VSS}]
+        set pad ""
+        if {[dict exists $k_pads $units]} {
+            set side [dict get $k_pads $units]
+            lappend instances [dict create name cpad symbol $mim conns {c0 K c1 VSS} attrs \
+                "name=cpad model=cap_mim_m3_1 W=[Um $side] L=[Um $side] MF=1 spiceprefix=X"]
+            set pad "\ncpad: MiM from K to VSS, which trims the charge K hands the node at DONE."
+        }
         dict set cells lt_src_$units [dict create ports [dict get $ports lt_src] text \
             "lt_src_$units: steered source of $units units.
 munit: $units unit fingers on S. mcasc: $units cascode units, S to K, gate CG.
 msel, mselp: CG on VBPC while D is high, on VDD while D is low.
 mcharge (gate GC) steers K to X, mdump (gate GD) to VSS; wells on $switch_well.
-xgc, xgd (one [file rootname [file tail $gate]] each): GC = NAND(D, CH), GD = NAND(D, DM)." \
+xgc, xgd (one [file rootname [file tail $gate]] each): GC = NAND(D, CH), GD = NAND(D, DM).$pad" \
             instances $instances]
     }
 
@@ -288,19 +303,19 @@ xgc, xgd (one [file rootname [file tail $gate]] each): GC = NAND(D, CH), GD = NA
         set ch [dict get $drivers ch]
         set dm [dict get $drivers dm]
         set instances {}
-        foreach i {1 2 3 4} {
+        foreach i {1 2 3 4 5} {
             lappend instances [Cell xi$i $inv1 {A PH Y PHN VDD VDD VSS VSS}]
         }
         foreach i {1 2} {
             lappend instances [Cell xib$i $inv4 {A PHN Y PHB VDD VDD VSS VSS}]
         }
         lappend instances [Cell xc2 $nand2 {A PHN B DM Y c2 VDD VDD VSS VSS}] \
-            [Cell xc3 $inv1 {A c2 Y c3 VDD VDD VSS VSS}]
+            [Cell xc3 $inv4 {A c2 Y c3 VDD VDD VSS VSS}]
         for {set i 1} {$i <= $ch} {incr i} {
             lappend instances [Cell xc4_$i $inv4 {A c3 Y CH VDD VDD VSS VSS}]
         }
         lappend instances [Cell xd2 $nand2 {A PHB B CH Y d2 VDD VDD VSS VSS}] \
-            [Cell xd3 $inv1 {A d2 Y d3 VDD VDD VSS VSS}]
+            [Cell xd3 $inv4 {A d2 Y d3 VDD VDD VSS VSS}]
         for {set i 1} {$i <= $dm} {incr i} {
             lappend instances [Cell xd4_$i $inv4 {A d3 Y DM VDD VDD VSS VSS}]
         }

@@ -31,6 +31,7 @@ namespace eval lumtas::size {
         hold_share      0.2
         hold_dummy      0.365
         vbpc_decap      2e-12
+        vbp_decap       3e-12
         decap_side      5e-6
         decap_cox       2.84e-3
         margin_source   0.1
@@ -58,7 +59,10 @@ namespace eval lumtas::size {
         nand_p          2.8e-6
         nand_n          1.4e-6
         inv4_p          11.2e-6
-        done_time       2.37e-10
+        done_time       3.27e-10
+        k_pads          {16 8e-15 64 7.5e-14}
+        mim_density     2e-3
+        mim_grow        0.15e-6
     }
     # Blocks not sized yet, from the plan's first numbers (architecture section 4).
     variable allowance_supply {comparators 40e-6 ladder 10e-6 delay 20e-6 logic 40e-6}
@@ -249,6 +253,18 @@ proc lumtas::size::unit_current {spec} {
     Fail RULE [format "supply: even I_u = %.3g uA (the smallest unit) needs %.1f uA at code %d, over %.0f %% of the %.0f uA limit (%.1f uA) by %.1f uA" \
         [expr {$I_u * 1e6}] [expr {$total * 1e6}] $code [expr {100 * [rule supply_share]}] \
         [expr {[dict get $spec supply] * 1e6}] [expr {$limit * 1e6}] [expr {($total - $limit) * 1e6}]]
+}
+
+# The side of each MiM square on K (rule k_pads: units and capacitance). K's wiring and well do
+# not grow with a source, and K's charge reaches the node at DONE, so the pads trim t_done at 16
+# and 64 units to one value. The pads were set on the done bench, enough of them to hold K's dip
+# at the steering edge within the kick row (runs/2026-12-22-source.md).
+proc lumtas::size::k_pad_sides {} {
+    set sides {}
+    foreach {units c} [rule k_pads] {
+        dict set sides $units [Snap [expr {sqrt($c / [rule mim_density]) - [rule mim_grow]}]]
+    }
+    return $sides
 }
 
 # The window in place (D5, DR20): the delay line's tap difference plus t_done, the charge the
@@ -591,7 +607,7 @@ proc lumtas::size::drive {tables points spec switches cascode_W} {
         set area [expr {$area + 2 * 2 * $n * 3 * $row}]
     }
     dict for {name drivers} $phase {
-        set columns [expr {4 + 2 * 4 + 2 + 1 + 2 + 1 + 4 * ([dict get $drivers ch] + [dict get $drivers dm])}]
+        set columns [expr {4 + 2 * 4 + 2 + 4 + 2 + 4 + 4 * ([dict get $drivers ch] + [dict get $drivers dm])}]
         set area [expr {$area + 2 * $columns * 2 * $row}]
     }
     dict create gates $gates selects $selects pullups $pullups phase $phase records $records \
@@ -749,12 +765,14 @@ proc lumtas::size::size {spec tables} {
         nbias_W $W_nbias nbias_L [rule nbias_L] \
         decap_W [rule decap_side] decap_L [rule decap_side] \
         decap_units [expr {int(ceil([rule vbpc_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
+        vbp_decap_units [expr {int(ceil([rule vbp_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
         hold_W [dict get $node W_hold] hold_L [rule hold_L] \
         hold_dummy_W [Snap [expr {[rule hold_dummy] * [dict get $node W_hold]}]] \
         dump VSS sources [sources] switches [dict get $node switches] \
         select_L [rule select_L] selects [dict get $drive selects] pullups [dict get $drive pullups] \
         gates [dict get $drive gates] phase [dict get $drive phase] \
-        t_done [dict get [in_place] t_done] tap_difference [dict get [in_place] tap]]
+        t_done [dict get [in_place] t_done] tap_difference [dict get [in_place] tap] \
+        k_pads [k_pad_sides]]
     set predictions [dict create \
         sigma_gain $sigma sigma_unit $sigma_unit gm_id [dict get $op gm_id] \
         offset $offset offset_lo_only $offset_lo_only sigma_c $sigma_c \
@@ -786,7 +804,7 @@ proc lumtas::size::sizes_text {result command} {
         "unit and window" {code I_u ibias bias_ratio t_off t_d V_Href_ratio V_Href C C_mim mim_units mim_side C_c_max}
         "unit finger" {unit_W unit_L}
         "cascode and steering pair, per unit; the select's length" {cascode_W cascode_L switch_W switch_L switch_well select_L}
-        "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L decap_W decap_L decap_units}
+        "bias cell" {bias_diode_units vbpc_W vbpc_L nbias_W nbias_L decap_W decap_L decap_units vbp_decap_units}
         "hold switch and dump node" {hold_W hold_L hold_dummy_W dump}
         "window in place: t_done and the delay line's tap difference" {t_done tap_difference}
     }
@@ -810,6 +828,12 @@ proc lumtas::size::sizes_text {result command} {
         }
         lappend lines "dict set sizes $key {$pairs}"
     }
+    set pairs {}
+    dict for {units side} [dict get $s k_pads] {
+        lappend pairs $units [Num $side]
+    }
+    lappend lines "" "# MiM on K: units of the sources that carry one, and its side (rule k_pads)" \
+        "dict set sizes k_pads {$pairs}"
     return [join $lines \n]\n
 }
 
@@ -859,7 +883,7 @@ proc lumtas::size::report {result path} {
             "gm/ID [lumtas::size::rule cascode_gm_id] /V at tt 27 C" \
         "steering pair" [format "W %s um a unit, L %g um, dump to %s, N-well on %s" [apply $um [dict get $s switch_W]] [expr {[dict get $s switch_L] * 1e6}] [dict get $s dump] [dict get $s switch_well]] \
             [format "least area with the device share of C within %.0f %%; K up to %.3f V (%s)" [expr {100 * [lumtas::size::rule share_target]}] [dict get $p K_max] [dict get $p K_max_where]] \
-        "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; VBPC decap %d x W %s um L %s um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [dict get $s decap_units] [apply $um [dict get $s decap_W]] [apply $um [dict get $s decap_L]] [expr {[dict get $p bias_current] * 1e6}]] \
+        "bias cell" [format "VBP diode of %d unit fingers; VBPC stack W %s um L %g um over a cascode unit; NMOS diode and sink W %s um L %g um; VBPC decap %d and VBP decap %d x W %s um L %s um; %.1f uA" [dict get $s bias_diode_units] [apply $um [dict get $s vbpc_W]] [expr {[dict get $s vbpc_L] * 1e6}] [apply $um [dict get $s nbias_W]] [expr {[dict get $s nbias_L] * 1e6}] [dict get $s decap_units] [dict get $s vbp_decap_units] [apply $um [dict get $s decap_W]] [apply $um [dict get $s decap_L]] [expr {[dict get $p bias_current] * 1e6}]] \
             "stack balances the source and cascode margins; NMOS at gm/ID [lumtas::size::rule nbias_gm_id] /V, tt 27 C" \
         "hold switch" [format "nfet_g5v0d10v5 W %s um, L %g um, dummy W %s um" [apply $um [dict get $s hold_W]] [expr {[dict get $s hold_L] * 1e6}] [apply $um [dict get $s hold_dummy_W]]] \
             "hold rule at [apply $at hold]; dummy [lumtas::size::rule hold_dummy] of W, as the source bench measured"]

@@ -18,17 +18,17 @@ namespace eval lumtas::layout {
 # Row order, left to right: instance, gate, inputs, output; ch and dm lt_inv_4 drive CH and DM.
 proc lumtas::layout::phase_row {ch dm} {
     set row {}
-    foreach i {1 2 3 4} {
+    foreach i {1 2 3 4 5} {
         lappend row xi$i lt_inv_1 {PH} PHN
     }
     foreach i {1 2} {
         lappend row xib$i lt_inv_4 {PHN} PHB
     }
-    lappend row xc2 lt_nand2_1 {PHN DM} c2 xc3 lt_inv_1 {c2} c3
+    lappend row xc2 lt_nand2_1 {PHN DM} c2 xc3 lt_inv_4 {c2} c3
     for {set i 1} {$i <= $ch} {incr i} {
         lappend row xc4_$i lt_inv_4 {c3} CH
     }
-    lappend row xd2 lt_nand2_1 {PHB CH} d2 xd3 lt_inv_1 {d2} d3
+    lappend row xd2 lt_nand2_1 {PHB CH} d2 xd3 lt_inv_4 {d2} d3
     for {set i 1} {$i <= $dm} {incr i} {
         lappend row xd4_$i lt_inv_4 {d3} DM
     }

@@ -471,15 +471,25 @@ proc lumtas::layout::lt_bias {} {
         set left [expr {$left - $nf}]
         set y [expr {$y + [row_pitch $dw]}]
     }
+    # VBP decap: the same rows above, gate VBP
+    set vbp_decaps {}
+    set left [dict get [sizes] vbp_decap_units]
+    while {$left > 0} {
+        set nf [expr {min($left, 10)}]
+        lappend vbp_decaps [prow $x0 $y $dw [size_um decap_L] [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+        set left [expr {$left - $nf}]
+        set y [expr {$y + [row_pitch $dw]}]
+    }
+    set decaps_all [concat $decaps $vbp_decaps]
 
     set xr 0
-    foreach g [concat [list $gn $ga $gb $gc] $decaps] {
+    foreach g [concat [list $gn $ga $gb $gc] $decaps_all] {
         set xr [expr {max($xr, [dict get $g x2])}]
     }
     set xtap [expr {$xr + 0.8}]
-    set ytop [dict get [lindex $decaps end] y1]
+    set ytop [dict get [lindex $decaps_all end] y1]
     tap_column n $xtap [expr {$ya - 1.5}] $ytop
-    join_taps [concat [list $ga $gb $gc] $decaps] $xtap
+    join_taps [concat [list $ga $gb $gc] $decaps_all] $xtap
     well $x0 [expr {$ya - 1.6}] $xtap $ytop
 
     # substrate ring around the NMOS diode and sink, on VSS through the bus's via at the right
@@ -522,6 +532,22 @@ proc lumtas::layout::lt_bias {} {
     via2_at 1.2 [lindex $bars 0]
     m3_wire 1.2 $yn_c 1.2 [lindex $bars 0]
     via2_at 1.2 $yn_c
+
+    # VBP decap rows: the same, down to VBP's bus on a met3 line of their own
+    set bars {}
+    foreach g $vbp_decaps {
+        set yv [lindex [bus_ys $g 1] 0]
+        bus $g VDD $yv $x0 $xtap
+        via1_at $xtap $yv
+        lassign [dict get $g bar_b] xa yb xb
+        rect metal1 0.4 [expr {$yb - 0.165}] $xa [expr {$yb + 0.165}]
+        lappend bars $yb
+    }
+    rect metal1 0.4 [expr {[lindex $bars 0] - 0.165}] 0.7 [expr {[lindex $bars end] + 0.165}]
+    via1_at 2.0 [lindex $bars 0] h h
+    via2_at 2.0 [lindex $bars 0]
+    m3_wire 2.0 $ya_vbp 2.0 [lindex $bars 0]
+    via2_at 2.0 $ya_vbp
 
     port_at lt_bias VBP metal2 0.2 $ya_vbp 1
     port_at lt_bias VBPC metal2 0.2 $yn_c 2

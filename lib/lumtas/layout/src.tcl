@@ -179,7 +179,9 @@ proc lumtas::layout::lt_src {units} {
     }
     set xtap [expr {max($xr, $kx) + 0.8}]
     set x_s [expr {$xtap + 1.2}]
-    set x_k [expr {$xtap + 2.4}]
+    # K's line rises beside the pair rather than at the right edge, because K's wiring does
+    # not grow with the source and its charge reaches the node at DONE
+    set x_k [expr {$kx + 1.2}]
     set x_vss [expr {$xtap + 3.6}]
     set yu0 [dict get [lindex $unit_rows 0] y0]
     tap_column n $xtap [expr {$yu0 - 1.5}] [expr {$yp + $pw}]
@@ -217,7 +219,7 @@ proc lumtas::layout::lt_src {units} {
     # cascode: S and K buses
     lassign [bus_ys $cascode 2] ycs yck
     bus $cascode S $ycs $x0 $x_s
-    bus $cascode K $yck $x0 $x_k
+    bus $cascode K $yck $x0 [expr {max($x_k, [dict get $cascode x2])}]
     lappend s_ys $ycs
     right_line $x_s $s_ys
 
@@ -302,6 +304,21 @@ proc lumtas::layout::lt_src {units} {
     m3_wire $xx $ysx $xx $y_node
     via2_at $xx $y_node
     m2_wire 0.13 $y_node $xx $y_node
+
+    # K's MiM beyond the VSS line: the bottom plate is that line's met3, the top plate reaches
+    # K's line on met4
+    if {[dict exists [dict get [sizes] k_pads] $units]} {
+        set side [um [dict get [sizes] k_pads $units]]
+        set yk [expr {($ysk + $yck) / 2.0}]
+        set xm [expr {$x_vss + 1.0}]
+        set ym [expr {$yk - $side / 2.0}]
+        rect metal3 [expr {$x_vss - 0.15}] [expr {$ym - 0.5}] [expr {$xm + $side + 0.5}] [expr {$ym + $side + 0.5}]
+        rect mimcap $xm $ym [expr {$xm + $side}] [expr {$ym + $side}]
+        rect metal4 [expr {$xm + 0.1}] [expr {$ym + 0.1}] [expr {$xm + $side - 0.1}] [expr {$ym + $side - 0.1}]
+        rect mimcc [expr {$xm + 0.6}] [expr {$ym + 0.6}] [expr {$xm + $side - 0.6}] [expr {$ym + $side - 0.6}]
+        via3_at $x_k $yk
+        rect metal4 [expr {$x_k - 0.2}] [expr {$yk - 0.15}] [expr {$xm + 0.5}] [expr {$yk + 0.15}]
+    }
 
     # gates of the pair from the gate row
     lassign [dict get $gs bar_b] xa yb_gc xb

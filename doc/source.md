@@ -17,12 +17,12 @@ bulks on VSS unless the table says otherwise.
 | lt_phase_side | PH CH DM VDD VSS | make-before-break phase generator of a side's twelve switched sources, from the gate library (below) |
 | lt_phase_b02 | PH CH DM VDD VSS | the same for I_B02's pair, with drivers for its one source |
 | lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD |
-| lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc (A = D, B = CH, Y = GC) and xgd (A = D, B = DM, Y = GD), each one lt_nand2_1 where gates is 1 and one lt_nand2_4 where it is 4. Each value is the sizes' value of the source with N units (N = 1: B02) |
+| lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc (A = D, B = CH, Y = GC) and xgd (A = D, B = DM, Y = GD), each one lt_nand2_1 where gates is 1 and one lt_nand2_4 where it is 4. K's pad, in the sources of k_pad_units units only: a MiM (cap_mim_m3_1) of k_pad_side square, top plate K, bottom plate VSS. Each value is the sizes' value of the source with N units (N = 1: B02) |
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
 | lt_array | S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 SB VBP VDD | one side's unit fingers in common centroid (doc/centroid.md): source D_j's fingers on drain S_j, B02's on SB, gates on VBP, sources and wells on VDD; the ring's dummy fingers with every terminal on VDD |
 | lt_cpair | X1 X2 VSS | both nodes' MiM units in one cross-quad (doc/cpair.md): c1, mim_units of mim_side square, top plate X1; c2 the same on X2; bottom plates on VSS. The layout's dummy units have both plates on VSS and are not in the schematic |
-| lt_side | X XC X2 HOLD PH1 PB CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS | the test cell (below) |
+| lt_side | X XC X2 HOLD PH1 PB CH1 DM1 CH2 DM2 D0 D6 D9 VBP VBPC VDD VSS | the test cell (below) |
 
 ## The drive
 
@@ -60,13 +60,13 @@ and a CG that lags lets S, and through the fingers VBP, move with it.
 
 | instance | gate | inputs | output |
 |---|---|---|---|
-| xi1, xi2, xi3, xi4 | lt_inv_1 | PH | PHN |
+| xi1, xi2, xi3, xi4, xi5 | lt_inv_1 | PH | PHN |
 | xib1, xib2 | lt_inv_4 | PHN | PHB |
 | xc2 | lt_nand2_1 | PHN, DM | c2 |
-| xc3 | lt_inv_1 | c2 | c3 |
+| xc3 | lt_inv_4 | c2 | c3 |
 | xc4_1 ... xc4_ch | lt_inv_4 | c3 | CH |
 | xd2 | lt_nand2_1 | PHB, CH | d2 |
-| xd3 | lt_inv_1 | d2 | d3 |
+| xd3 | lt_inv_4 | d2 | d3 |
 | xd4_1 ... xd4_dm | lt_inv_4 | d3 | DM |
 
 ch and dm are the generator's driver counts in the sizes (`phase`). After merging, a source
