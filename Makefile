@@ -50,26 +50,25 @@ schematic:
 cells:
 	@bash xschem/netlist.sh build/cells $(GATES) $(SOURCE) $(ARRAY) $(ENCODER)
 
-# Magic Tcl layouts of the gates on the row template: build/mag/*.mag and build/gds/*.gds.
+# Magic Tcl layouts of the gates on the row template and the cells drawn from them, a generator
+# each: build/mag/*.mag and build/gds/*.gds. `make layout-NAME` runs lib/lumtas/layout/NAME.tcl
+# alone, which the planted faults use to redraw only the cell they patch.
+LAYOUTS  := gates phase source src side array cpair encoder
 layout:
 	@mkdir -p build
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/gates.tcl </dev/null > build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/phase.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/source.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/src.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/side.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/array.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/cpair.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/encoder.tcl </dev/null >> build/layout.log 2>&1 \
-	  || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	@: > build/layout.log
+	@for g in $(LAYOUTS); do \
+	  echo "$(MAGIC) lib/lumtas/layout/$$g.tcl"; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/$$g.tcl </dev/null >> build/layout.log 2>&1 \
+	    || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }; \
+	done
 	@grep -E "^(lt_|layout:)" build/layout.log
+
+layout-%:
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/$*.tcl </dev/null > build/layout-$*.log 2>&1 \
+	  || { tail -40 build/layout-$*.log; echo "layout: magic failed, see build/layout-$*.log"; exit 1; }
+	@grep -E "^(lt_|layout:)" build/layout-$*.log
 
 # The guard-ring check on the GDS that `make layout` wrote, a line a cell.
 rings:
