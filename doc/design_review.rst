@@ -1,12 +1,12 @@
 Review table
 ============
 
-Every finding of the design review of the LUMTAS plan (DR1 to DR19) has one row here, with its
+Every finding of the design review of the LUMTAS plan (DR1 to DR22) has one row here, with its
 failing case, the fix the plan now carries and the test or run that shows it fixed. A row is
 closed only by the test or run it names, and a locked row of ``signoff/pending`` keeps it open
 until that row passes. Plan steps below are those of the architecture, section 10.
 
-The review rates DR15 to DR19 itself, and the severities of DR1 to DR14 were assigned by the
+The review rates DR15 to DR22 itself, and the severities of DR1 to DR14 were assigned by the
 project from their failing cases (high where the case breaks the gain, the range, an output or
 another limit of the specification outright, CI time included, medium where it costs margin,
 low where it concerns only records or internal budgets).
@@ -284,6 +284,45 @@ low where it concerns only records or internal budgets).
        ``signoff/source.toml``): from code 16 to 64 VBP moves 51.1 mV and I_hi takes 2.0 us to
        settle to 0.2 %, against the hand estimate of about 40 mV and 1.8 us from the flat-deck
        study's 470 ns time constant. Open: the datasheet that prints it (step 11).
+   * - DR20 A shared charge-gate line swings every switch of a side at DONE
+     - Code 16 at tt, 3.3 V: only D6 is in the code, but all twelve charge switches (184 um a
+       side) have their gates on the shared line, which rises at DONE after the hold has let both
+       nodes go. Their overlap and channel charge, 183 fC in the review's flat deck, land on X:
+       0.5 to 2.3 ns of extra window against t_off = 0.35 ns, and Q/I_hi falls as 1/code.
+     - high
+     - Each source gates the side's phase lines with its own D_j (xgc and xgd, NAND2 of D and CH
+       or DM, doc/source.md), so only the code's switches swing. The dump switches are gated too:
+       with the plan's shared dump line, VBP moved 1.6 mV at tt against the 0.5 mV row
+       (``runs/2026-12-22-drive.md``). The charge at DONE is carried by the tool as t_done in the
+       window in place (rule done_time, 327 ps at tt).
+     - Closed for the source by ``signoff/source.toml`` (``runs/2026-12-22-source.md``): row
+       ``done_0``, the charge of the sources outside the code, 0.9 to 6.8 ps against ±7 ps, and
+       the planted fault ``gate_ignores_code`` (lt_src_16's charge gate on CH alone) fails it by
+       170 to 231 ps. Open: t_done itself is 227 to 577 ps over the corners, so the window in
+       place holds only if the delay element follows the same gates (step 7), and the row
+       ``tda:spec:toff_in_place*`` stays pending.
+   * - DR21 The same charge eats range at high codes
+     - Code 64 at the sized V_Href C / I_u of 62.95 ns: 40 fC over 320 uA adds 0.11 ns to t_off,
+       so range(64) falls from 0.32 to 0.21 ns and the sizing band closes.
+     - medium
+     - As DR20. With the gates per source the charge grows with the code, so its time is the same
+       at every code and the range rules use t_off in place.
+     - ``signoff/source.toml`` row ``done_spread_64``, t_done at 64 units less at 16 units: -5.9
+       to +6.5 ps against ±7 ps, after K's line was moved beside the pair and MiM pads of 8 and
+       75 fF trim K (six attempts in ``runs/2026-12-22-source.md``). The one-unit source reads up
+       to 92 ps more (stretch row ``done_spread_1``, missed). Open: the codes bench's pairs at code
+       64 (step 10).
+   * - DR22 The block's run budget assumed too few points a pair
+     - 25 CPU-s a tran run of eight pairs allows about 125 points a pair, but a pair has about 20
+       event times at about 30 points each. At 450 MOS a point costs 5 to 25 ms, so the block's
+       140 runs would cost 70 to 280 CPU-minutes against 50.
+     - high
+     - Section 8 planned on the machine CI runs on, from a timed pair on the test cell.
+     - ``runs/2026-12-22-cost.md``: about 2 ms a point on the old test cell (the 9 ms of the
+       source's report counted 7 s of model loading a run), 0.7 ms on the new one at 127 MOS,
+       a pair of the test cell 466 points at signoff's settings (67 an event time), and the block
+       planned at 110 CPU-s a tran run and 195 CPU-minutes a sign-off at 700 MOS, over §8's 60 to
+       110. Open: §8's row for the block until its first pair is timed (step 10).
 
 The held node and C_c (DR4)
 ---------------------------
@@ -319,3 +358,11 @@ Sign-off cost so far (DR6)
        2 temperatures and tt, four planted faults), with tda and delay open
      - 7 min 16 s user CPU for the whole ``make test`` (1 min 31 s wall on 8 cores), and 35 to
        103 s of ngspice a bench over its 21 runs
+   * - ``runs/2026-12-22-source.md``
+     - ``signoff run signoff/source.toml`` at f5d0f08: 10 cells, 19 rows over 5 corners, 2 supplies
+       and 2 temperatures on the merged test cell (127 MOS), 20 mismatch samples, 4 planted faults
+     - 13.3 min CPU (2 min 36 s wall on 8 cores when alone); one kick run 1.6 to 1.9 CPU-s
+   * - ``runs/2026-12-22-cost.md``
+     - ``signoff run signoff/tda.toml`` at f620468: the encoder's row over 20 points, its fault,
+       the guard-ring fault and the gain-formula fault
+     - 276 CPU-s (2 min 24 s wall), against 430 CPU-s at bf30868

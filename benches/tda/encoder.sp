@@ -2,8 +2,8 @@
 
 .param tcode=4n
 .param tedge=100p
-* reltol 3e-4 reads every count and settle_ns as 1e-4 does in two thirds of the time; at 1e-3
-* settle_ns moved by 0.16 ns at ss, -40 C, 3.0 V (runs/2026-12-22-cost.md)
+* reltol 3e-4 reads every count as 1e-4 does, and settle_ns within 0.04 ns, in three quarters of
+* the time; at 1e-3 settle_ns moved by 0.16 ns at ss, -40 C, 3.0 V (runs/2026-12-22-cost.md)
 .options reltol=3e-4
 .csparam tcode={tcode}
 .csparam vdd_level={vdd}

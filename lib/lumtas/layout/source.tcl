@@ -430,6 +430,25 @@ proc lumtas::layout::tap_ring {x1 y1 x2 y2} {
     }
 }
 
+# Decap rows of lt_bias: VDD buses to the tap column, the gate bars joined on met1 at the left
+# and taken on a met3 line at x down to the bus at y_net.
+proc lumtas::layout::decap_rows {rows x0 xtap x y_net} {
+    set bars {}
+    foreach g $rows {
+        set yv [lindex [bus_ys $g 1] 0]
+        bus $g VDD $yv $x0 $xtap
+        via1_at $xtap $yv
+        lassign [dict get $g bar_b] xa yb xb
+        rect metal1 0.4 [expr {$yb - 0.165}] $xa [expr {$yb + 0.165}]
+        lappend bars $yb
+    }
+    rect metal1 0.4 [expr {[lindex $bars 0] - 0.165}] 0.7 [expr {[lindex $bars end] + 0.165}]
+    via1_at $x [lindex $bars 0] h h
+    via2_at $x [lindex $bars 0]
+    m3_wire $x $y_net $x [lindex $bars 0]
+    via2_at $x $y_net
+}
+
 # lt_bias: the VBP diode and its mirror finger, the VBPC stack, the NMOS diode and sink.
 proc lumtas::layout::lt_bias {} {
     new_cell lt_bias
@@ -517,37 +536,9 @@ proc lumtas::layout::lt_bias {} {
     right_line $x_b [list $yb_b $yc_b]
     right_line $x_c [list $yn_c $yc_vbpc]
 
-    # decap rows: VDD buses to the tap column; bars joined at the left and down to VBPC on met3
-    set bars {}
-    foreach g $decaps {
-        set yv [lindex [bus_ys $g 1] 0]
-        bus $g VDD $yv $x0 $xtap
-        via1_at $xtap $yv
-        lassign [dict get $g bar_b] xa yb xb
-        rect metal1 0.4 [expr {$yb - 0.165}] $xa [expr {$yb + 0.165}]
-        lappend bars $yb
-    }
-    rect metal1 0.4 [expr {[lindex $bars 0] - 0.165}] 0.7 [expr {[lindex $bars end] + 0.165}]
-    via1_at 1.2 [lindex $bars 0] h h
-    via2_at 1.2 [lindex $bars 0]
-    m3_wire 1.2 $yn_c 1.2 [lindex $bars 0]
-    via2_at 1.2 $yn_c
-
-    # VBP decap rows: the same, down to VBP's bus on a met3 line of their own
-    set bars {}
-    foreach g $vbp_decaps {
-        set yv [lindex [bus_ys $g 1] 0]
-        bus $g VDD $yv $x0 $xtap
-        via1_at $xtap $yv
-        lassign [dict get $g bar_b] xa yb xb
-        rect metal1 0.4 [expr {$yb - 0.165}] $xa [expr {$yb + 0.165}]
-        lappend bars $yb
-    }
-    rect metal1 0.4 [expr {[lindex $bars 0] - 0.165}] 0.7 [expr {[lindex $bars end] + 0.165}]
-    via1_at 2.0 [lindex $bars 0] h h
-    via2_at 2.0 [lindex $bars 0]
-    m3_wire 2.0 $ya_vbp 2.0 [lindex $bars 0]
-    via2_at 2.0 $ya_vbp
+    # decap rows: bars joined at the left and down on met3, VBPC's at x = 1.2 um, VBP's at 2.0
+    decap_rows $decaps $x0 $xtap 1.2 $yn_c
+    decap_rows $vbp_decaps $x0 $xtap 2.0 $ya_vbp
 
     port_at lt_bias VBP metal2 0.2 $ya_vbp 1
     port_at lt_bias VBPC metal2 0.2 $yn_c 2

@@ -31,7 +31,7 @@ Other targets: `make gmid` (gm/ID tables and mismatch fits into build/gmid), `ma
 (designs/tda_g16/sizes.tcl), `make gmid-plots`,
 `make centroid` (the arrays' common-centroid placement, designs/tda_g16/placement.tcl), `make schematic` (the source cells' xschem schematics from the sizes, committed under
 designs/tda_g16), `make cells` (xschem netlists into build/cells), `make layout` (Magic GDS into
-build/gds), `make rings` (the guard-ring check of the drawn GDS), `make merged` (the test cell's extraction with parallel fingers merged, which the
+build/gds; `make layout-NAME` runs lib/lumtas/layout/NAME.tcl alone), `make rings` (the guard-ring check of the drawn GDS), `make merged` (the test cell's extraction with parallel fingers merged, which the
 source benches run on), `make signoff`, `make unit`, `make test-opoint`, `make pending`. The tool itself is
 `bin/lumtas` (`bin/lumtas help` lists its subcommands).
 `bin/lumtas encoder CODE` prints the switch enables D11..D0 of a gain code and their units (doc/encoder.md).
@@ -108,7 +108,7 @@ while `signoff/pending` holds a row.
 | config | cells | limits |
 |---|---|---|
 | `signoff/cells.toml` | lt_inv_1, lt_inv_4, lt_nand2_1, lt_nand2_4, lt_nor2_1 | the project's own, `signoff/cells.limits.toml` |
-| `signoff/source.toml` | the phase generators lt_phase_side and lt_phase_b02, lt_bias, lt_src_1, lt_src_4, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side (one side with its generators) | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
+| `signoff/source.toml` | the phase generators lt_phase_side and lt_phase_b02, lt_bias, lt_src_1, lt_src_4, lt_src_16, lt_src_64, lt_hold, lt_cnode and the test cell lt_side (one source of each size with the side's generators, 127 MOS merged) | the project's own, `signoff/source.limits.toml`, derived in `doc/source.md` |
 | `signoff/array.toml` | lt_array (one side's source array) and lt_cpair (the node capacitor pair) | the project's own, `signoff/array.limits.toml`, derived in `doc/array.md` and `doc/cpair.md` |
 | `signoff/delay.toml` | lt_delay (not drawn yet) | the specification's, locked: `signoff/delay.limits.toml` |
 | `signoff/tda.toml` | lt_tda (not drawn yet) and the gain encoder lt_encoder (doc/encoder.md) | the specification's, locked: `signoff/tda.limits.toml` |

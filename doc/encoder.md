@@ -101,28 +101,35 @@ less than twice that charge over VDD, or if the run sampled fewer than 256 codes
 `encoder` of the locked limits asks for errors = 0 at tt, ss, ff, sf and fs, each at VDD 3.0 and
 3.6 V and -40 and 125 C.
 
-We chose the 4 ns period for the slowest corner. The enables settle within 1.26 ns at worst (ss,
-125 C, 3.0 V), so the sample comes more than three times that late, and errors_at_half is zero at
-every corner.
+We chose the 4 ns period for the slowest corner. With the 160 fF load the enables settle within
+2.82 ns at worst (ss, 125 C, 3.0 V), so the sample at 4 ns still comes 1.2 ns after the last
+wrong point. errors_at_half is zero at -40 C and up to 498 at 125 C, where 2 ns is too early; it
+shows the margin and gates nothing.
+
+The transient's step adapts up to 1 ns between edges, and the deck runs at reltol 3e-4. At
+1e-4 the row and its fault took about 13 CPU-minutes with a fixed small step, and the whole
+`signoff/tda.toml` run (the encoder's row, its fault and the guard-ring fault) now takes 276
+CPU-s (runs/2026-12-22-cost.md).
 
 ## Results
 
-From `signoff run signoff/tda.toml --only drc,lvs,pex,spec` at fcb9eda, on the extracted netlist
-(capacitance only, 93.43 fF of wiring). lt_encoder passed drc, lvs (72 devices and 22 ports) and
-pex. Each line is the worst of the corner's four supply and temperature points.
+From `signoff run signoff/tda.toml` at f620468 (runs/2026-12-22-cost.md), on the
+extracted netlist. lt_encoder passed drc, lvs and pex. Each line is the worst of the corner's four
+supply and temperature points.
 
 | corner | errors | errors_at_half | settle_ns (at) | load_ff |
 |---|---|---|---|---|
-| tt | 0 | 0 | 1.16 (125 C, 3.0 V) | 13.43 to 14.14 |
-| ss | 0 | 0 | 1.26 (125 C, 3.0 V) | 13.08 to 13.82 |
-| ff | 0 | 0 | 1.06 (125 C, 3.0 V) | 13.80 to 14.50 |
-| sf | 0 | 0 | 1.10 (125 C, 3.0 V) | 13.40 to 14.10 |
-| fs | 0 | 0 | 1.22 (125 C, 3.0 V) | 13.46 to 14.21 |
+| tt | 0 | 498 | 2.58 (125 C, 3.0 V) | 69.4 to 72.8 |
+| ss | 0 | 498 | 2.82 (125 C, 3.0 V) | 67.6 to 71.1 |
+| ff | 0 | 498 | 2.36 (125 C, 3.0 V) | 71.3 to 74.6 |
+| sf | 0 | 498 | 2.42 (125 C, 3.0 V) | 69.6 to 72.8 |
+| fs | 0 | 498 | 2.76 (125 C, 3.0 V) | 69.3 to 72.8 |
 
 ## Planted fault
 
 `tests/faults/encoder_thermometer_swapped.patch` swaps D3 and D4, the first two enables of group
 1, in the schematic and in the layout alike, so LVS still matches and only the bench can see it.
-It is entered in signoff/tda.toml with `build = "make cells layout"` and must fail spec:encoder.
+It is entered in signoff/tda.toml with `build = "make cells layout-encoder"` and must fail
+spec:encoder.
 With it, the bench counts 128 errors at every corner. These are the 64 codes whose B3 B2 is 01,
 each with D3 low and D4 high where the table has them the other way round.

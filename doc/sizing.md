@@ -29,7 +29,15 @@ them on the present sizes at every test run.
 | gate | each switch's gate, in lt_nand2_1 units | the gate's pull-up R_on (pfet, VDD_min, worst point) times the switch's gate capacitance within an eighth of t_off, in whole units | 4 units for the 64-unit switches and 1 for the rest, 38 ps against 44 ps at ss 125 C |
 | select | each cascode's select NMOS | R_on at VGS 2.0 V (VDD_min less VBPC, less the body effect) times the cascode's gate capacitance within an eighth of t_off; the pull-up PMOS at the least width | 15.22, 3.82, 0.97 and 0.42 um for 64, 16, 4 and 1 unit, 44 ps at fs 125 C |
 | phase | each generator's CH and DM drivers, in lt_inv_4 units | R_on of the drivers' pull-up times the NAND2 inputs they feed (the side's gates, or I_B02's) within an eighth of t_off | 2 for a side (37 ps), 1 for I_B02 (7 ps) |
-| window in place | the delay line's tap difference | t_off less t_done, the charge the node takes after the dump line rises at DONE as time at I_16, measured on the test cell at tt (doc/source.md) | 0.237 ns of t_done, 0.113 ns of tap |
+| window in place | the delay line's tap difference | t_off less t_done, the charge the node takes after the dump line rises at DONE as time at I_16, measured on the test cell at tt, 27 C, 3.3 V (doc/source.md) | 0.327 ns of t_done, 0.023 ns of tap |
+| k_pads | a MiM on K of the 16- and 64-unit sources | the side of a square holding the rule's capacitance at 2 fF/um2 over the side grown by 0.15 um, set on the done bench so that t_done at 64 units matches 16 units | 8 fF, 1.87 um; 75 fF, 6.02 um |
+| vbp_decap | VBP's decap in lt_bias | PMOS squares of decap_side at 2.84 fF/um2, from VBP to VDD, set on the kick bench | 3 pF, 43 squares of 5 um |
+
+The gate and phase rules are first cuts. Their R_on C leaves out the wiring and the slope of the
+input, and on the extracted test cell the side generator's lines switch in 237 ps (CH1) and
+239 ps (DM1) from 10 to 90 % at tt, 27 C, 3.3 V, where 2.2 R_on C of the rule gives 81 ps. The
+drive's delays are therefore taken from the source's benches, not from these rules
+(runs/2026-12-22-source.md).
 
 t_off (0.35 ns) is a target: the window the delay element and the switch control must deliver
 (within 25 %). In place it is the delay line's tap difference plus t_done, so the tool prints

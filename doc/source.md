@@ -16,7 +16,7 @@ bulks on VSS unless the table says otherwise.
 |---|---|---|
 | lt_phase_side | PH CH DM VDD VSS | make-before-break phase generator of a side's twelve switched sources, from the gate library (below) |
 | lt_phase_b02 | PH CH DM VDD VSS | the same for I_B02's pair, with drivers for its one source |
-| lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD |
+| lt_bias | VBP VBPC VDD VSS | VBP diode: 2 unit fingers, drain and gate VBP. Mirror finger: 1 unit finger, gate VBP, drain NB. NMOS diode: drain and gate NB (nbias W, L). NMOS sink: gate NB, drain VBPC (nbias W, L). b1: diode from VDD to B (vbpc W, L). VBPC diode: one cascode unit, source B, drain and gate VBPC. VBPC decap: decap_units PMOS of decap W, L, gate VBPC, the rest on VDD. VBP decap: vbp_decap_units PMOS of decap W, L, gate VBP, the rest on VDD |
 | lt_src_N (N = 1, 4, 16, 64) | D CH DM X VBP VBPC VDD VSS | N unit fingers, gate VBP, drain S. Cascode, m = N cascode units, source S, gate CG, drain K. Select: NMOS from VBPC to CG and PMOS from VDD to CG, both gated by D (selects and pullups W, select_L). Charge switch: source K, gate GC, drain X, bulk K. Dump switch: source K, gate GD, drain VSS, bulk K. Gates: xgc (A = D, B = CH, Y = GC) and xgd (A = D, B = DM, Y = GD), each one lt_nand2_1 where gates is 1 and one lt_nand2_4 where it is 4. K's pad, in the sources of k_pad_units units only: a MiM (cap_mim_m3_1) of k_pad_side square, top plate K, bottom plate VSS. Each value is the sizes' value of the source with N units (N = 1: B02) |
 | lt_hold | X HOLD VDD VSS | NMOS hold (hold W, L): drain X, gate HOLD. Dummy NMOS (hold_dummy W, L): drain and source on X, gate HOLDB. lt_inv_4 from HOLD to HOLDB |
 | lt_cnode | XC VSS | the node's MiM units (cap_mim_m3_1, mim_units of mim_side square): top plate XC, bottom plate VSS |
@@ -69,12 +69,13 @@ and a CG that lags lets S, and through the fingers VBP, move with it.
 | xd3 | lt_inv_4 | d2 | d3 |
 | xd4_1 ... xd4_dm | lt_inv_4 | d3 | DM |
 
-ch and dm are the generator's driver counts in the sizes (`phase`). After merging, a source
-brings fourteen devices (fingers, cascode, the select's two, the pair, and two NAND2 of four),
-and a 64-unit source twenty-six, because the series NMOS of its four parallel NAND2 units sit on
-four different inner nodes and do not merge. A generator brings twenty. The block's sources and
-generators then come to 20 x 14 + 6 x 26 + 4 x 20 = 516 MOS, against about 780 with a driver a
-source (26 lt_mbb of 26 MOS beside the sources' own four).
+ch and dm are the generator's driver counts in the sizes (`phase`). The pre-drivers xc3 and xd3
+are lt_inv_4. With lt_inv_1 there the kick bench settled about 0.35 ns later, and that time pays
+for the pads on K below. After merging, every source brings fourteen devices (fingers,
+cascode, the select's two, the pair, and two NAND2 of four, the 64-unit source's being lt_nand2_4
+whose four stacks share one inner node), and a generator twenty. The block's sources and
+generators then come to 26 x 14 + 4 x 20 = 444 MOS, against about 780 with a driver a source
+(26 lt_mbb of 26 MOS beside the sources' own four).
 
 ## The test cell
 
@@ -118,7 +119,7 @@ mirrored to face the lines and holds xcap, xph1, xphb, the line loads, xt9 and t
 node's line X runs between VSS and VDD, and CH1, DM1 and D9 lie beyond the extractor's 8 um halo
 from X. The right-hand stubs of VBP, VBPC, CHB, DMB, CH1 and DM1 cross X and the bias lines on met1
 under a met2 lid on VSS, and the left-hand stubs cross the lines on met4. CH2 and DM2 are lines to
-ports, like PH1 and PB. The cell is 178 um wide and 190 um tall.
+ports, like PH1 and PB. The cell is 191 um wide and 205 um tall and merges to 127 MOS.
 
 The line loads are a cell of their own, lt_lineload. Its two NMOS rows sit in a closed ring of P+
 taps, which `make rings` checks, and its two PMOS rows lie above them in an N-well with a tap under
@@ -131,7 +132,11 @@ N-well on K, so the switch gates never cross the fingers. The unit rows and the 
 above them, in the VDD well. Each PMOS row has an N-well tap under its gate bar, to keep every
 diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The 64-unit source's driver is two lt_nand2_4, whose stack node
 strap lies on met1 across the way down, so their B pins reach CH and DM on met2. The node
-leaves the pair on met3 over the driver's well and runs out to the left on met2. VDD reaches the
+leaves the pair on met3 over the driver's well and runs out to the left on met2. K's met3 line
+rises from the pair to the cascode just beside the pair's well, not at the cell's right edge with
+S and VSS, because K's wiring does not grow with the source and its charge reaches the node at
+DONE. The 16- and 64-unit sources carry a MiM on K beyond the VSS line, whose bottom plate is that
+line's met3 and whose top plate reaches K's line on met4. VDD reaches the
 driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS mirror sits inside a closed ring of P+
 taps on VSS, which `make rings` checks too (doc/rings.md).
 
@@ -152,7 +157,21 @@ runs/2026-12-21-source.md.
 | the node's column lines between VSS and VDD | next to VBPC, X coupled 15.6 fF to it, and HOLD reached X through the column, which the dummy had been tuned against |
 | PHN and PHB on lt_mbb's d half | the 16- and 64-unit sources' windows were 0.63 to 0.83 of t_off, because the c half had one stage more from PH |
 
-The hold's dummy ratio is empirical. It was set on the extracted test cell so that the charge left
+The shared drive then moved the rows again, and these changes followed (runs/2026-12-22-drive.md
+for the schematic, runs/2026-12-22-source.md for the extracted cell):
+
+| change | why |
+|---|---|
+| a NAND2 of D and DM on every dump switch | a dump line shared by the side swung the dump switches outside the code, and their floating K kicked VBP by 1.6 mV at tt |
+| select NMOS at R_on C within an eighth of t_off | a narrow select let CG follow K's step, and VBP with it (0.61 to 0.26 mV at ff, -40 C, 3.6 V) |
+| one lt_nand2_4 a gate of the 64-unit source | four lt_nand2_1 left four stack nodes that no merge joins, 12 MOS more a source |
+| K's line beside the pair | at the cell's right edge it gave the 16-unit source's K 36.7 fF of wiring, 2.3 fF a unit against the 64-unit source's 1.2, and the 16-unit source 23 to 35 ps more t_done |
+| MiM pads on K, 8 fF (16 units) and 75 fF (64 units) | trim the 64-unit source's t_done to the 16-unit one's, and hold K's dip at the steering edge within kick_vbp |
+| lt_inv_4 pre-drivers in the generators | the pads cost 0.2 ns of settling, which the faster generator gives back |
+| five PH inverters | the faster pre-drivers shortened the window at fs, 125 C, 3.0 V to 0.90 of t_off |
+| 3 pF on VBP | the faster lines raised kick_vbp by a tenth; the decap takes 15 % off it |
+
+The pads and the hold's dummy ratio are empirical. The dummy was set on the extracted test cell so that the charge left
 on X spans zero over the corner grid, and the tool carries it as the rule `hold_dummy`.
 
 ## The window
@@ -163,44 +182,63 @@ delivers over a phase pulse, divided by its settled current. The switches conduc
 gates well below K (about 1.3 V), and while both conduct, the gates' coupling pulls K down by up to
 0.5 V and the source has to charge it back. The node gets almost nothing until the second switch
 lets go, so its current follows the dump switch's edges more than the charge switch's, and no gate
-crossing marks the window (DR13, DR15). With the first driver at tt, the 16-unit source's GC stayed
-under 0.5 V for 618 ps longer than t_d, while the node took 265 ps worth of charge.
+crossing marks the window (DR13, DR15).
 
 The window bench steers one source at a time with X held at 0.1 VDD, the middle of the node's
 swing. PH1 is high for t_d + t_off (3.85 ns) between its midpoints, as the lagging side's phase in
-the block, and its ramps take 200 ps, which is about what an lt_inv_4 gives when it drives one
-lt_mbb. A lone 350 ps pulse cannot be used. lt_mbb lets the dump go three stages after the charge
-switch turns on, which takes longer than 350 ps, and such a pulse gave the 16-unit source 0.17 ps
-of window at tt.
+the block, with 200 ps ramps. A lone 350 ps pulse cannot be used, because the generator lets the
+dump go three stages after the charge switch turns on, which takes longer than 350 ps.
 
-The first driver gave the 16- and 64-unit sources 0.63 to 0.83 of t_off, short at every corner,
-because the c half had one stage (xi) more from PH than the d half. The d half now takes PH
-through PHN and PHB as well. The balance is then set by strength rather than by count. A stronger
-PH inverter lengthens the window and narrows its spread between fs and sf, and stronger PHB drivers
-shorten it. Four units on PH and eight on PHB, with xd4 at four units, put the 16-unit window
-at 0.93 to 1.07 of t_off over the corners.
+The balance of the two edges is set by the generator's strengths. A stronger PH inverter
+lengthens the window and narrows its spread between fs and sf, and stronger PHB drivers shorten
+it. With five lt_inv_1 on PH, two lt_inv_4 on PHB and lt_inv_4 pre-drivers the windows read, over
+the grid (runs/2026-12-22-source.md):
 
-| source | first driver | now | worst corner now |
-|---|---|---|---|
-| 16 units | 0.630 to 0.831 | 0.930 to 1.069 | fs, 125 C, 3.0 V (low); sf, -40 C, 3.6 V (high) |
-| 64 units | 0.641 to 0.830 | 0.931 to 1.043 | fs, 125 C, 3.0 V (low) |
-| 1 unit | 0.739 to 1.052 | 1.026 to 1.235 | sf, -40 C, 3.6 V (high) |
+| source | window over t_off | worst point |
+|---|---|---|
+| 16 units | 0.933 to 1.065 | fs, 125 C, 3.0 V (low) |
+| 64 units | 0.926 to 1.062 | fs, 125 C, 3.0 V (low) |
+| 1 unit | 1.006 to 1.228 | sf, -40 C, 3.6 V (high) |
 
-The one-unit source's window stays 0.08 to 0.20 above the others' at every corner. It has the
-same driver as the larger sources, and no strength of lt_mbb's gates that we tried moved it
-separately. The window also depends on the node's voltage. With the node starting from 0 V
-instead of 0.1 VDD, the one-unit window was 7 % longer with the first driver, and the 16-unit one
-4.5 %.
-
-The balance costs area and input load. lt_mbb is 42.72 um long instead of 25.92 um, so the
-block's 26 drivers take about 8,000 um2 instead of 4,850 um2, and PH loads each source with
-15.2 um of gate instead of 8 um.
+The one-unit source's window stays 0.07 to 0.17 above the others' at every corner, as it did with
+a driver a source. Its gates are the same lt_nand2_1 as the 16-unit source's but drive a
+sixteenth of the switch, and nothing in the shared generator can move it alone. The window also
+depends on the node's voltage. With the node starting from 0 V instead of 0.1 VDD, the one-unit
+window was 7 % longer with the first driver, and the 16-unit one 4.5 %.
 
 Note that in the block a node's window opens when its hold lets go, t_d after PH rises (D4), and
 only PH's falling edge ends it. The bench opens the window with PH's own rising edge, so it holds
-the driver's two edges to each other. It also prints each edge's delay to the node (open_ps,
-close_ps), and the block's path to the hold must match close_ps, which is 0.62 to 1.19 ns for the
+the generator's two edges to each other. It also prints each edge's delay to the node (open_ps,
+close_ps), and the block's path to the hold must match close_ps, which is 0.73 to 1.45 ns for the
 16- and 64-unit sources over the corners.
+
+## The charge at DONE
+
+In the block the node is free when DONE ends its phase. The dump line rises, and the code's
+charge switches let go a few stages later, so the node takes charge for a while after DONE. The
+done bench runs that sequence: PH1 rises with the hold on, the hold lets go t_off before the dump
+line crosses mid-rail (the first run finds that instant), and PH1 falls at DONE with the node on
+its own capacitor. t_done is the node's rise from the hold's last instant to 3 ns after DONE, less
+the same rise at code 0, as time at the code's current, less t_off. The slope of each code comes
+from a run of its own in which PH1 never falls and the hold lets go 500 ps before DONE, so no line
+moves while it is read. Code 0's own charge is its rise against a run with no phase pulse, as time
+at I_16.
+
+t_done is mostly delay: the generator's path from the dump line to the charge line, and each
+source's own gate. It is 227 to 577 ps at code 16 over the grid and 327 ps at tt, 27 C, 3.3 V,
+which the tool carries as the rule done_time, so the delay line's tap difference is t_off less
+327 ps. Since the gates set both t_done and the corners' spread of it, the delay element must
+follow the same gates for the window in place to hold (issue 17).
+
+What differs between codes is K. K's charge reaches the node while the charge switch lets go, so
+t_done grows with K's capacitance over the source's current. Wiring and well do not shrink with a
+source. With K's line at the cell's right edge, the 16-unit source's K had 2.3 fF a unit against
+the 64-unit source's 1.2, and its t_done was 23 to 35 ps longer. K's line now rises beside the
+pair (1.28 against 1.22 fF a unit), and MiM pads of 8 and 75 fF on the 16- and 64-unit sources'
+K, the tool's rule k_pads, trim the difference to -5.9 to +6.5 ps over the grid. The MiM moves by
+about 14 % between its cap corners while the wiring does not, which is most of what remains. The
+one-unit source's K is 6.3 fF for one unit, and its t_done runs up to 92 ps longer
+(done_spread_1, a stretch row).
 
 ## Limits
 
@@ -253,9 +291,11 @@ The benches are in benches/source/ and signoff runs them on the merged extractio
 of VBP.
 
 - **kick**: code 64 on both sides, X and X2 held at 0 V by sources whose currents are I_hi. PH1
-  and PH2 rise at 5 ns and fall at 12 ns. The settled current comes from an operating point with
+  rises at 5 ns and falls at 12 ns, and the other side's D9 takes this side's CH1 and DM1, so
+  both sides steer at the same instant. The settled current comes from an operating point with
   every source at its final level. settle_ns runs from the start of the PH edge, so it includes
-  lt_mbb's delay.
+  the generator's delay, and is printed only when I_hi settles, so that an unsettled current
+  fails that row alone.
 - **settle**: code 16, HOLD falls 3.5 ns after PH. The same edge is then run again with the hold
   off and an ideal switch holding X until the hold's midpoint. lag_ps is the difference of the
   two crossings of V_Href, so the node's own C(V) cancels and only the charge the hold leaves
@@ -269,3 +309,5 @@ of VBP.
   the source in the dump. window_ratio_N is that charge over the source's current from an
   operating point in the charge position, less t_d, over t_off. open_ps and close_ps place each
   edge where an ideal step of that current would have given the same charge.
+- **done**: the block's sequence at DONE at codes 0, 1, 16 and 64, read as above (The charge at
+  DONE).

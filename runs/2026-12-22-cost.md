@@ -311,8 +311,9 @@ the same 20 window rows.
 
 ## The block's benches, planned from these figures
 
-The shared drive brings the block's sources and generators to about 516 MOS (doc/source.md), so
-the merged block will hold 650 to 750 MOS with the delay lines, comparators, latches, detector and
+The shared drive brings the block's sources and generators to 444 MOS (doc/source.md: 26 sources
+of 14 and four generators of 20, with the 64-unit sources' gates drawn as one lt_nand2_4 each), so
+the merged block will hold 600 to 700 MOS with the delay lines, comparators, latches, detector and
 bias. The benches of step 10 are planned as follows, before they are written:
 
 - `.options klu` in the block's [spice] options, which reads every figure as Sparse does and saves
@@ -332,8 +333,42 @@ DR22's 620. The block's sign-off then takes 195 CPU-minutes, 25 minutes on 8 cor
 CPU-minutes and 12 minutes at 620 points a pair. The first is over §8's row for the block (60 to
 110 CPU-minutes, 10 to 18 minutes), and CI would end near 50 minutes against the 45 planned, still
 under the specification's 60. That row is written here with the measured figure and stays open
-until the block's first pair is timed. The levers left are the block's own step study and fewer
-devices: the 64-unit sources' gates drawn as one wide NAND2 each would save 72 MOS.
+until the block's first pair is timed. The lever left is the block's own step study; the 72 MOS
+of the 64-unit sources' gates are already saved (lt_nand2_4).
+
+## The new test cell
+
+The test cell as signed off (runs/2026-12-22-source.md) holds one source of each size with the
+side's two generators and merges to 127 MOS. The kick deck that
+`signoff sim signoff/source.toml kick --corner tt --at temp=27 --at vdd=3.3` wrote, with
+`rusage` added and a start-up file of `set num_threads=1`, three runs:
+
+| cell | MOS | time points | transient analysis, s | ms a point | CPU-s a run |
+|---|---|---|---|---|---|
+| old (93a980e, five lt_mbb) | 163 | 1,635 | 2.3 to 2.7 | 1.41 to 1.65 | 3.8 to 4.5 |
+| new (f5d0f08) | 127 | 1,632 | 1.16 to 1.25 | 0.71 to 0.77 | 1.6 to 1.9 |
+
+The whole `signoff run signoff/source.toml` on the new cell took 796 CPU-s and 2 min 36 s of wall
+(spec 62 s, faults 94 s), against 19.1 CPU-minutes for the old one in runs/2026-12-21-source.md.
+
+## The encoder's row and its fault
+
+`/usr/bin/time -v signoff run signoff/tda.toml`, alone on the machine:
+
+| commit | encoder deck | fault builds | user + system CPU-s | wall |
+|---|---|---|---|---|
+| bf30868 | reltol 1e-4 | `make layout`, `make cells layout` | 419.6 + 11.5 (beside other runs) | 4 min 07 s |
+| f5d0f08 | reltol 1e-4 | the same | 294.5 + 13.3 | 2 min 48 s |
+| f620468 | reltol 3e-4 | `make layout-source`, `make cells layout-encoder` | 265.2 + 11.2 = 276 | 2 min 24 s |
+
+The encoder's 20 runs of the row and 20 of the fault are about 6 to 7 CPU-s each at reltol 3e-4
+and 8 at 1e-4 (one run at ss, 125 C, 3.0 V: 5.97 against 7.84 CPU-s, the same errors,
+errors_at_half 498 and settle_ns 2.82 against 2.78 ns). At ss, -40 C, 3.0 V reltol 3e-4 read
+settle_ns 1.96 ns and every count as 1e-4 did, and reltol 1e-3 read 2.12 ns and 286 errors at
+half, so 1e-3 was not taken. The fault still counts 128 errors at all 20 points, and the row 0.
+Each fault build now redraws only the generator it patches, which saves about 25 CPU-s of Magic
+a build; the gate library's four faults in signoff/cells.toml use `make layout-gates` the same
+way.
 
 ## Files
 
