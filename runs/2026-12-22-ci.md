@@ -5,8 +5,9 @@ empty folder, under `/usr/bin/time -v`, on the 8-core machine with little else r
 
 | commit | result | wall | user + system CPU |
 |---|---|---|---|
-| 1e3c231 (before issue 16) | green | 21 min 44 s | 80 CPU-minutes |
+| 1e3c231 (before issue 16, as the issue gives it) | green | 21 min 44 s | 80 CPU-minutes |
 | f620468 | green (848 passed, 0 failed) | 10 min 08 s | 2,055 + 91 s = 35.8 CPU-minutes |
+| daa7768 | green (848 passed, 0 failed) | 10 min 17 s | 2,073 + 88 s = 36.0 CPU-minutes |
 
 At f620468 the configurations' runs took, in wall: cells 127 s, source 162 s, array 12 s, delay
 1 s (open, not built) and tda 141 s; the rest is `make gmid`, the build, the unit tests and apt.
