@@ -130,9 +130,9 @@ row, each row with its own well tap.
 In a steered source the driver sits at the origin with the steering pair beside it, in its own
 N-well on K, so the switch gates never cross the fingers. The unit rows and the cascode row lie
 above them, in the VDD well. Each PMOS row has an N-well tap under its gate bar, to keep every
-diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The 64-unit source's driver is two lt_nand2_4, whose stack node
-strap lies on met1 across the way down, so their B pins reach CH and DM on met2. The node
-leaves the pair on met3 over the driver's well and runs out to the left on met2. K's met3 line
+diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The
+64-unit source's driver is two lt_nand2_4, whose stack-node strap lies on met1 across the way
+down, so their B pins reach CH and DM on met2. The node leaves the pair on met3 over the driver's well and runs out to the left on met2. K's met3 line
 rises from the pair to the cascode just beside the pair's well, not at the cell's right edge with
 S and VSS, because K's wiring does not grow with the source and its charge reaches the node at
 DONE. The 16- and 64-unit sources carry a MiM on K beyond the VSS line, whose bottom plate is that
@@ -171,8 +171,10 @@ for the schematic, runs/2026-12-22-source.md for the extracted cell):
 | five PH inverters | the faster pre-drivers shortened the window at fs, 125 C, 3.0 V to 0.90 of t_off |
 | 3 pF on VBP | the faster lines raised kick_vbp by a tenth; the decap takes 15 % off it |
 
-The pads and the hold's dummy ratio are empirical. The dummy was set on the extracted test cell so that the charge left
-on X spans zero over the corner grid, and the tool carries it as the rule `hold_dummy`.
+The pads and the hold's dummy ratio are empirical. The dummy was set on the extracted test cell
+so that the charge left on X spans zero over the corner grid, and the tool carries it as the rule
+`hold_dummy`. The pads were set on the done bench, and the tool carries them as the rule
+`k_pads`.
 
 ## The window
 
