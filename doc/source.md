@@ -131,14 +131,14 @@ In a steered source the driver sits at the origin with the steering pair beside 
 N-well on K, so the switch gates never cross the fingers. The unit rows and the cascode row lie
 above them, in the VDD well. Each PMOS row has an N-well tap under its gate bar, to keep every
 diffusion within 15 um of a tap (LU.3). A pair longer than 14 um is tapped at both ends. The
-64-unit source's driver is two lt_nand2_4, whose stack-node strap lies on met1 across the way
-down, so their B pins reach CH and DM on met2. The node leaves the pair on met3 over the
-driver's well and runs out to the left on met2. K's met3 line rises from the pair to the cascode just beside the pair's well, not at the cell's right edge with
-S and VSS, because K's wiring does not grow with the source and its charge reaches the node at
-DONE. The 16- and 64-unit sources carry a MiM on K beyond the VSS line, whose bottom plate is that
-line's met3 and whose top plate reaches K's line on met4. VDD reaches the
-driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS mirror sits inside a closed ring of P+
-taps on VSS, which `make rings` checks too (doc/rings.md).
+64-unit source's driver is two lt_nand2_4, whose stack-node strap lies on met1 across the way down,
+so their B pins reach CH and DM on met2. The node leaves the pair on met3 over the driver's well
+and runs out to the left on met2. K's met3 line rises from the pair to the cascode just beside the
+pair's well, not at the cell's right edge with S and VSS, because K's wiring does not grow with the
+source and its charge reaches the node at DONE. The 16- and 64-unit sources carry a MiM on K beyond
+the VSS line, whose bottom plate is that line's met3 and whose top plate reaches K's line on met4.
+VDD reaches the driver's rail on met3 at x = 1.8 um. In lt_bias the NMOS mirror sits inside a
+closed ring of P+ taps on VSS, which `make rings` checks too (doc/rings.md).
 
 ## What the benches changed
 
