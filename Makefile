@@ -54,20 +54,18 @@ cells:
 # each: build/mag/*.mag and build/gds/*.gds. `make layout-NAME` runs lib/lumtas/layout/NAME.tcl
 # alone, which the planted faults use to redraw only the cell they patch.
 LAYOUTS  := gates phase source src side array cpair encoder
+magic_run = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/$(1).tcl </dev/null >> $(2) 2>&1 \
+	|| { tail -40 $(2); echo "layout: magic failed, see $(2)"; exit 1; }
 layout:
 	@mkdir -p build
 	@: > build/layout.log
-	@for g in $(LAYOUTS); do \
-	  echo "$(MAGIC) lib/lumtas/layout/$$g.tcl"; \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/$$g.tcl </dev/null >> build/layout.log 2>&1 \
-	    || { tail -40 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }; \
-	done
+	@for g in $(LAYOUTS); do echo "$(MAGIC) lib/lumtas/layout/$$g.tcl"; $(call magic_run,$$g,build/layout.log); done
 	@grep -E "^(lt_|layout:)" build/layout.log
 
 layout-%:
 	@mkdir -p build
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/lumtas/layout/$*.tcl </dev/null > build/layout-$*.log 2>&1 \
-	  || { tail -40 build/layout-$*.log; echo "layout: magic failed, see build/layout-$*.log"; exit 1; }
+	@: > build/layout-$*.log
+	$(call magic_run,$*,build/layout-$*.log)
 	@grep -E "^(lt_|layout:)" build/layout-$*.log
 
 # The guard-ring check on the GDS that `make layout` wrote, a line a cell.

@@ -61,8 +61,6 @@ namespace eval lumtas::size {
         inv4_p          11.2e-6
         done_time       3.27e-10
         k_pads          {16 8e-15 64 7.5e-14}
-        mim_density     2e-3
-        mim_grow        0.15e-6
     }
     # Blocks not sized yet, from the plan's first numbers (architecture section 4).
     variable allowance_supply {comparators 40e-6 ladder 10e-6 delay 20e-6 logic 40e-6}
@@ -262,9 +260,14 @@ proc lumtas::size::unit_current {spec} {
 proc lumtas::size::k_pad_sides {} {
     set sides {}
     foreach {units c} [rule k_pads] {
-        dict set sides $units [Snap [expr {sqrt($c / [rule mim_density]) - [rule mim_grow]}]]
+        dict set sides $units [Snap [lumtas::predict::mim_side $c 1]]
     }
     return $sides
+}
+
+# Squares of decap_side that hold C at decap_cox, rounded up.
+proc lumtas::size::decap_squares {C} {
+    expr {int(ceil($C / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}
 }
 
 # The window in place (D5, DR20): the delay line's tap difference plus t_done, the charge the
@@ -764,8 +767,7 @@ proc lumtas::size::size {spec tables} {
         vbpc_W [dict get $stack W_b1] vbpc_L [rule bias_L] \
         nbias_W $W_nbias nbias_L [rule nbias_L] \
         decap_W [rule decap_side] decap_L [rule decap_side] \
-        decap_units [expr {int(ceil([rule vbpc_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
-        vbp_decap_units [expr {int(ceil([rule vbp_decap] / ([rule decap_cox] * [rule decap_side] ** 2) - 1e-9))}] \
+        decap_units [decap_squares [rule vbpc_decap]] vbp_decap_units [decap_squares [rule vbp_decap]] \
         hold_W [dict get $node W_hold] hold_L [rule hold_L] \
         hold_dummy_W [Snap [expr {[rule hold_dummy] * [dict get $node W_hold]}]] \
         dump VSS sources [sources] switches [dict get $node switches] \

@@ -1,10 +1,4 @@
-# LUMTAS thick-oxide gates on the row template (Magic Tcl, run inside magic).
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       lib/lumtas/layout/gates.tcl
-#
-# Writes build/mag/CELL.mag and build/gds/CELL.gds for each gate. Sizes match the xschem
-# schematics under xschem/gates: L = 0.5 um, inverter N 1.0 um / P 2.8 um.
+# The thick-oxide gates on the row template (Magic Tcl).
 
 source [file join [file dirname [info script]] row.tcl]
 
@@ -178,13 +172,5 @@ proc lumtas::layout::write_gates {outdir cells} {
 # Magic's own DRC count is printed as the cells are drawn, for the designer; the gate is
 # `signoff run signoff/cells.toml`, whose drc check runs the kit's decks on the GDS.
 if {[info exists ::argv0] && [file tail [info script]] eq "gates.tcl" && ![info exists ::lumtas_no_main]} {
-    set cells {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4 lt_nor2_1}
-    if {[info exists ::env(LUMTAS_CELLS)]} {
-        set cells $::env(LUMTAS_CELLS)
-    }
-    set bad [lumtas::layout::write_gates build $cells]
-    if {$bad} {
-        puts "layout: $bad cell(s) with Magic DRC errors; signoff's drc check will refuse them"
-    }
-    exit 0
+    lumtas::layout::main lumtas::layout::write_gates {lt_inv_1 lt_inv_4 lt_nand2_1 lt_nand2_4 lt_nor2_1}
 }

@@ -1,10 +1,4 @@
-# LUMTAS row template for thick-oxide logic cells (Magic Tcl, run inside magic).
-#
-# One template for every gate: fixed height, VSS rail on met1 at the bottom, VDD rail on met1 at
-# the top, a substrate tap under VSS and an N-well tap under VDD inside each cell. NMOS and PMOS
-# are mvnmos/mvpmos (nfet_g5v0d10v5 / pfet_g5v0d10v5) at L = 0.5 um; poly gates run as columns
-# through both diffusion rows at one pitch, and diffusion between two columns is one terminal.
-# Lengths are in um; Magic's internal grid is 5 nm.
+# The row template of the thick-oxide gates and its drawing helpers (Magic Tcl).
 
 namespace eval lumtas::layout {
     variable folder [file dirname [file normalize [info script]]]
@@ -250,6 +244,19 @@ proc lumtas::layout::require {name} {
             unset ::lumtas_no_main
         }
     }
+}
+
+# A generator's main: write CELLS (or those of LUMTAS_CELLS) with WRITER into build/, then leave
+# Magic.
+proc lumtas::layout::main {writer cells} {
+    if {[info exists ::env(LUMTAS_CELLS)]} {
+        set cells $::env(LUMTAS_CELLS)
+    }
+    set bad [$writer build $cells]
+    if {$bad} {
+        puts "layout: $bad cell(s) with Magic DRC errors; signoff's drc check will refuse them"
+    }
+    exit 0
 }
 
 # Magic's full DRC count over a cell and everything under it, printing the reasons if any.

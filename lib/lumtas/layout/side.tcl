@@ -59,15 +59,7 @@ proc lumtas::layout::lt_load {} {
     set uw [size_um unit_W]
     set ul [size_um unit_L]
     set x0 3.0
-    set y 2.5
-    set rows {}
-    set left [side_load]
-    while {$left > 0} {
-        set nf [expr {min($left, 16)}]
-        lappend rows [prow $x0 $y $uw $ul [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
-        set left [expr {$left - $nf}]
-        set y [expr {$y + [row_pitch $uw]}]
-    }
+    lassign [off_rows $x0 2.5 $uw $ul [side_load] 16] rows
     set xr 0
     foreach g $rows {
         set xr [expr {max($xr, [dict get $g x2])}]

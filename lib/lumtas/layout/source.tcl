@@ -430,6 +430,19 @@ proc lumtas::layout::tap_ring {x1 y1 x2 y2} {
     }
 }
 
+# Rows of n PMOS fingers with every terminal but the gate on VDD, at most per_row a row, from y
+# up. Returns the rows and the y above the last.
+proc lumtas::layout::off_rows {x0 y w l n per_row} {
+    set rows {}
+    while {$n > 0} {
+        set nf [expr {min($n, $per_row)}]
+        lappend rows [prow $x0 $y $w $l [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
+        set n [expr {$n - $nf}]
+        set y [expr {$y + [row_pitch $w]}]
+    }
+    list $rows $y
+}
+
 # Decap rows of lt_bias: VDD buses to the tap column, the gate bars joined on met1 at the left
 # and taken on a met3 line at x down to the bus at y_net.
 proc lumtas::layout::decap_rows {rows x0 xtap x y_net} {
@@ -479,26 +492,12 @@ proc lumtas::layout::lt_bias {} {
     to_bar $gc VBPC b
     lassign [bus_ys $gc 2] yc_b yc_vbpc
 
-    # VBPC decap: rows of PMOS, gate VBPC, the rest on VDD
+    # decaps, PMOS on VDD: VBPC's rows, then VBP's above them
     set dw [size_um decap_W]
-    set decaps {}
-    set left [dict get [sizes] decap_units]
+    set dl [size_um decap_L]
     set y [expr {$yc + [row_pitch [size_um cascode_W]]}]
-    while {$left > 0} {
-        set nf [expr {min($left, 10)}]
-        lappend decaps [prow $x0 $y $dw [size_um decap_L] [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
-        set left [expr {$left - $nf}]
-        set y [expr {$y + [row_pitch $dw]}]
-    }
-    # VBP decap: the same rows above, gate VBP
-    set vbp_decaps {}
-    set left [dict get [sizes] vbp_decap_units]
-    while {$left > 0} {
-        set nf [expr {min($left, 10)}]
-        lappend vbp_decaps [prow $x0 $y $dw [size_um decap_L] [repeat VDD [expr {$nf + 1}]] [repeat b $nf]]
-        set left [expr {$left - $nf}]
-        set y [expr {$y + [row_pitch $dw]}]
-    }
+    lassign [off_rows $x0 $y $dw $dl [dict get [sizes] decap_units] 10] decaps y
+    lassign [off_rows $x0 $y $dw $dl [dict get [sizes] vbp_decap_units] 10] vbp_decaps
     set decaps_all [concat $decaps $vbp_decaps]
 
     set xr 0
@@ -638,13 +637,5 @@ proc lumtas::layout::write_cells {outdir cells} {
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
     set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
-    set cells {lt_hold lt_bias lt_cnode}
-    if {[info exists ::env(LUMTAS_CELLS)]} {
-        set cells $::env(LUMTAS_CELLS)
-    }
-    set bad [lumtas::layout::write_cells build $cells]
-    if {$bad} {
-        puts "layout: $bad cell(s) with Magic DRC errors; signoff's drc check will refuse them"
-    }
-    exit 0
+    lumtas::layout::main lumtas::layout::write_cells {lt_hold lt_bias lt_cnode}
 }

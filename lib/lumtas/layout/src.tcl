@@ -361,13 +361,5 @@ proc lumtas::layout::lt_src_64 {} { lt_src 64 }
 if {[info exists ::argv] && [llength $::argv] && ![info exists ::lumtas_no_main]
         && [file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
     set lumtas_sizes [lumtas::layout::design_file sizes.tcl sizes]
-    set cells {lt_src_1 lt_src_4 lt_src_16 lt_src_64}
-    if {[info exists ::env(LUMTAS_CELLS)]} {
-        set cells $::env(LUMTAS_CELLS)
-    }
-    set bad [lumtas::layout::write_cells build $cells]
-    if {$bad} {
-        puts "layout: $bad cell(s) with Magic DRC errors; signoff's drc check will refuse them"
-    }
-    exit 0
+    lumtas::layout::main lumtas::layout::write_cells {lt_src_1 lt_src_4 lt_src_16 lt_src_64}
 }

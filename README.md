@@ -128,7 +128,9 @@ copies (`signoff lock` compares them) and may only drop or narrow locked rows of
 | lt_nor2_1 | 2 x 0.65/0.5 a input, in parallel | two stacks of 2.8/0.5 in series | 4.32 x 7.20 |
 
 All share one row template: height 7.20 um, VSS and VDD rails on met1 (0.48 um), a substrate tap
-under VSS and an N-well tap under VDD inside each cell, pins A, B, Y on met1 labels. Figures and
+under VSS and an N-well tap under VDD inside each cell, pins A, B, Y on met1 labels. Poly gates
+run as columns through both diffusion rows at one pitch, and the diffusion between two columns is
+one terminal. `lib/lumtas/layout/gates.tcl` draws them into build/mag and build/gds. Figures and
 the run that made them: `runs/`.
 
 ## Layout of the repository
