@@ -192,7 +192,7 @@ proc lumtas::layout::via1_cut {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# lt_nand2_4's met1 track joining its PMOS drains, the height of lt_src's GC track.
+# lt_nand2_4's met1 track joining its PMOS drains, which lt_src takes as its GC track.
 proc lumtas::layout::nand2_4_y_out {} {
     return 4.60
 }

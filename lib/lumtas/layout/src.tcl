@@ -5,8 +5,8 @@ lumtas::layout::require source.tcl
 
 namespace eval lumtas::layout {
     # Tracks of the gate row, um: D on met2 over the A pins, CH and DM on met1 under the B pins,
-    # GC and GD on met2 out to the pair
-    variable src_y [dict create d 6.10 ch 1.80 dm 1.00 gc 4.60 gd 1.50]
+    # GC and GD on met2 out to the pair. GC is at lt_nand2_4's output track.
+    variable src_y [dict create d 6.10 ch 1.80 dm 1.00 gc [nand2_4_y_out] gd 1.50]
     # Met3 lines at the left, um: D up to the select pair, VDD up to the unit rows
     variable src_x [dict create d 1.40 vdd 2.20]
 }
@@ -43,10 +43,11 @@ proc lumtas::layout::switch_terms {m} {
 # (n = 4). Returns the row's width and the x of each half's output.
 proc lumtas::layout::src_gates {n} {
     variable src_y
-    if {![dict exists {1 lt_nand2_1 4 lt_nand2_4} $n]} {
+    set gates {1 lt_nand2_1 4 lt_nand2_4}
+    if {![dict exists $gates $n]} {
         error "src_gates: a switch's gate of $n units; one lt_nand2_1 or one lt_nand2_4 only"
     }
-    set gate [dict get {1 lt_nand2_1 4 lt_nand2_4} $n]
+    set gate [dict get $gates $n]
     set w [cell_width [gate_columns $gate]]
     set pins [gate_pins $gate]
     set x 0.0
