@@ -280,10 +280,11 @@ low where it concerns only records or internal budgets).
        codes bench, which sets the code per run, cannot see it.
      - low
      - One bench case changes the code in mid-stream, and the datasheet gives the settling time.
-     - Measured once on the extracted test cell (``runs/2026-12-21-source.md``, stretch rows of
-       ``signoff/source.toml``): from code 16 to 64 VBP moves 51.1 mV and I_hi takes 2.0 us to
-       settle to 0.2 %, against the hand estimate of about 40 mV and 1.8 us from the flat-deck
-       study's 470 ns time constant. Open: the datasheet that prints it (step 11).
+     - Measured on the extracted test cell at tt, 27 C, 3.3 V and at no other corner
+       (``runs/2026-12-22-source.md``, stretch rows of ``signoff/source.toml``): from code 16 to 64
+       VBP moves 37.5 mV and I_hi takes 2.39 us to settle to 0.2 %, against the hand estimate of
+       about 40 mV and 1.8 us from the flat-deck study's 470 ns time constant. Open: the datasheet
+       that prints it (step 11).
    * - DR20 A shared charge-gate line swings every switch of a side at DONE
      - Code 16 at tt, 3.3 V: only D6 is in the code, but all twelve charge switches (184 um a
        side) have their gates on the shared line, which rises at DONE after the hold has let both

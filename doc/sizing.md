@@ -153,8 +153,9 @@ cross-quad with half-width dummy units, 1,017 um2 against 887 um2 drawn (doc/cpa
 - The hold's charge at release, the kick of a code change on VBP (DR19), the settling of a newly
   steered source and K's peak at a steering edge with real drivers (DR17) are not in the rules.
   The source's sign-off measures them on the extracted test cell (doc/source.md,
-  runs/2026-12-21-source.md), and the tool takes t_d and the hold's dummy ratio from it. A code
-  change from 16 to 64 moves VBP 51 mV and takes 2.0 us to settle to 0.2 %.
+  runs/2026-12-21-source.md), and the tool takes t_d and the hold's dummy ratio from it. At tt,
+  27 C, 3.3 V a code change from 16 to 64 moves VBP 37.5 mV and takes 2.39 us to settle to 0.2 %
+  (runs/2026-12-22-source.md); it is not measured at any other corner.
 - Narrow-width effects: the tables are swept at W = 10 um, while the unit finger is 1.97 um and
   the switches down to 0.42 um. The Monte Carlo of the sized fingers and the ratio bench of step 4
   run the real sizes.
